@@ -1,0 +1,483 @@
+"""Draw a cell's layout from its topology table and the rule table: build/gds/CELL.gds.
+
+    python -m adsel.draw CELL [--out build/gds]
+
+All lengths are integers in nm while drawing; every one comes from rules/sky130.csv, tech/template.csv
+or the cell's topology (device widths). The floor plan is the double-height template of architecture
+section 6: VGND rail, bottom nmos band (nb), bottom gap, the pmos pair drawn as one band (p) under the
+VPWR rail, top gap, top nmos band (nt), VGND rail.
+"""
+import argparse
+import math
+import sys
+from collections import Counter, defaultdict
+from pathlib import Path
+
+import gdstk
+
+from adsel.rules import load_rules
+from adsel.template import ROOT, load_layers, load_template
+from adsel.topology import BANDS, load_topology
+
+RAILS = {"VGND", "VPWR"}
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+class Box:
+    __slots__ = ("x0", "y0", "x1", "y1")
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((x0, x1))
+        self.y0, self.y1 = sorted((y0, y1))
+
+    def hull(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def __repr__(self):
+        return f"Box({self.x0},{self.y0},{self.x1},{self.y1})"
+
+
+class DrawError(ValueError):
+    """A topology that the template can't hold; the message names the cell and the row."""
+
+
+class Dimensions:
+    """The rule and template numbers the drawing uses, in nm, with names that say what they are."""
+
+    def __init__(self, rules, template):
+        r = lambda *key: nm(rules(*key))
+        t = lambda key: nm(template[key])
+        self.site, self.height, self.rail_w = t("site_width"), t("cell_height"), t("rail_width")
+        self.nwell_lo, self.nwell_hi = t("nwell_lo"), t("nwell_hi")
+        self.nwell_over, self.implant_over, self.hvtp_lo = t("nwell_overhang"), t("implant_overhang"), t("hvtp_lo")
+        self.nsdm_top = t("nsdm_top")
+        self.track_x0, self.track_dx, self.track_y0, self.track_dy = t("track_x0"), t("track_dx"), t("track_y0"), t("track_dy")
+        self.gate_l, self.grid = t("gate_length"), t("grid")
+        self.half_pitch = self.site // 2
+        self.diff_space, self.diff_nwell = r("diff", "spacing", "diff"), r("diff", "spacing", "nwell")
+        self.nwell_encl_diff = r("nwell", "enclosure", "diff")
+        self.poly_w, self.poly_space, self.poly_diff = r("poly", "width"), r("poly", "spacing", "poly"), r("poly", "spacing", "diff")
+        self.endcap = r("poly", "extension", "diff")
+        self.licon = r("licon1", "exact")
+        self.licon_space = r("licon1", "spacing", "licon1")
+        self.diff_encl = r("diff", "enclosure", "licon1")
+        self.diff_encl_opp = r("diff", "enclosure", "licon1", "opposite")
+        self.poly_encl, self.poly_encl_opp = r("poly", "enclosure", "licon1"), r("poly", "enclosure", "licon1", "opposite")
+        self.pc_diff = r("licon1", "spacing", "diff")
+        self.pc_psdm = r("licon1", "spacing", "psdm")
+        self.sdm_encl = max(r("nsdm", "enclosure", "diff"), r("psdm", "enclosure", "diff"))
+        self.pc_pdiff = self.pc_psdm + r("psdm", "enclosure", "diff")
+        self.npc_encl, self.npc_w, self.npc_space = r("npc", "enclosure", "licon1"), r("npc", "width"), r("npc", "spacing", "npc")
+        self.li_w, self.li_space = r("li1", "width"), r("li1", "spacing", "li1")
+        self.li_encl_opp = r("li1", "enclosure", "licon1", "opposite")
+        self.mcon = r("mcon", "exact")
+        self.m1_encl, self.m1_encl_opp = r("met1", "enclosure", "mcon"), r("met1", "enclosure", "mcon", "opposite")
+
+    def snap_up(self, value):
+        return int(math.ceil(value / self.grid)) * self.grid
+
+
+def gap_height(dim, n_side, p_side):
+    """Least distance from nmos to pmos diffusion for what a gap holds next to each band."""
+    n_part = {"pad": dim.pc_diff + dim.licon + dim.poly_encl, "bar": dim.poly_diff + dim.poly_w, None: dim.endcap}[n_side]
+    p_part = {"pad": dim.pc_pdiff + dim.licon + dim.poly_encl, "bar": dim.poly_diff + dim.poly_w, None: dim.endcap}[p_side]
+    need = [n_part + dim.poly_space + p_part]
+    if "pad" in (n_side, p_side):
+        need.append(dim.pc_diff + dim.licon + dim.pc_pdiff)
+    if n_side == "pad" and p_side == "pad":
+        need.append(dim.pc_diff + 2 * dim.licon + dim.li_space + dim.pc_pdiff)
+    return max(need)
+
+
+class Layout:
+    """Shapes by layer name, plus labels; knows nothing of the topology."""
+
+    def __init__(self):
+        self.shapes = defaultdict(list)
+        self.labels = []
+
+    def add(self, layer, box):
+        self.shapes[layer].append(box)
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, x, y))
+
+
+class CellDrawer:
+    def __init__(self, topology, rules, template):
+        self.topo = topology
+        self.dim = Dimensions(rules, template)
+        self.out = Layout()
+        self._place_columns()
+        self._place_bands()
+
+    # ---------------------------------------------------------------- floor plan
+    def _place_columns(self):
+        d = self.dim
+        us = [dev.u for dev in self.topo.devices]
+        self.u_lo, self.u_hi = min(us) - 1, max(us) + 1
+        end_ext = d.licon // 2 + d.diff_encl
+        span = (self.u_hi - self.u_lo) * d.half_pitch + 2 * end_ext
+        sites = math.ceil((span + d.diff_space) / d.site)
+        self.width = sites * d.site
+        self.x0 = (self.width - (self.u_hi - self.u_lo) * d.half_pitch) // 2 - self.u_lo * d.half_pitch
+        self.x0 = (self.x0 // d.grid) * d.grid
+
+    def x(self, u):
+        return self.x0 + u * self.dim.half_pitch
+
+    def _gap_sides(self, gap):
+        sides = {"n": None, "p": None}
+        for item in self.topo.items:
+            if item.kind in ("bar", "pad") and item.at.startswith(gap + "."):
+                side = item.at[-1]
+                if item.kind == "pad" or sides[side] is None:
+                    sides[side] = item.kind
+        return sides["n"], sides["p"]
+
+    def _place_bands(self):
+        d = self.dim
+        width = {b: max((dev.w_um for dev in self.topo.devices if dev.band == b), default=0) for b in BANDS}
+        self.band_w = {b: nm(w) for b, w in width.items()}
+        nb_lo = d.li_w // 2 + d.li_space + d.li_encl_opp - d.diff_encl_opp
+        nb_hi = nb_lo + self.band_w["nb"]
+        nt_hi = d.height - nb_lo
+        nt_lo = nt_hi - self.band_w["nt"]
+        for band, hi in (("nb", nb_hi), ("nt", d.height - nt_lo)):
+            if hi > d.nwell_lo - d.diff_nwell:
+                raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm comes within "
+                                f"{d.diff_nwell} nm of the n-well (difftap.9)")
+        for band, hi in (("nb", nb_hi), ("nt", d.height - nt_lo)):
+            if hi + d.sdm_encl > d.nsdm_top:
+                raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm puts nsdm above "
+                                f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
+        gb = gap_height(d, *self._gap_sides("gb"))
+        gt = gap_height(d, *self._gap_sides("gt"))
+        p_lo = d.snap_up(max(d.nwell_lo + d.nwell_encl_diff, nb_hi + gb))
+        p_hi = p_lo + self.band_w["p"]
+        if p_hi > min(d.nwell_hi - d.nwell_encl_diff, nt_lo - gt):
+            room = min(d.nwell_hi - d.nwell_encl_diff, nt_lo - gt) - p_lo
+            raise DrawError(f"{self.topo.cell}: pmos band W {self.band_w['p']} nm does not fit; room is {room} nm")
+        self.band_y = {"nb": (nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, nt_hi)}
+
+    # ---------------------------------------------------------------- levels
+    def level(self, at, u=None):
+        """The y interval (lo, hi) of a named level; for a band, its contact column at u."""
+        d = self.dim
+        nb_lo, nb_hi = self.band_y["nb"]
+        p_lo, p_hi = self.band_y["p"]
+        nt_lo, nt_hi = self.band_y["nt"]
+        if at in BANDS:
+            column = self.contact_li1.get((at, u))
+            if column is None:
+                raise DrawError(f"{self.topo.cell}: no contact column in band {at} at u {u}")
+            return column.y0, column.y1
+        if at.startswith("y:"):
+            y = d.track_y0 + int(at[2:]) * d.track_dy
+            return y - d.li_w // 2, y + d.li_w // 2
+        rails = {"rail.b": 0, "rail.m": d.height // 2, "rail.t": d.height}
+        if at in rails:
+            return rails[at] - d.li_w // 2, rails[at] + d.li_w // 2
+        licon_rows = {
+            "gb.n": nb_hi + d.pc_diff,
+            "gb.p": p_lo - d.pc_pdiff - d.licon,
+            "gt.p": p_hi + d.pc_pdiff,
+            "gt.n": nt_lo - d.pc_diff - d.licon,
+        }
+        return licon_rows[at], licon_rows[at] + d.licon
+
+    def bar_y(self, at):
+        d = self.dim
+        p_lo, p_hi = self.band_y["p"]
+        return {
+            "gb.n": (self.band_y["nb"][1] + d.poly_diff, self.band_y["nb"][1] + d.poly_diff + d.poly_w),
+            "gb.p": (p_lo - d.poly_diff - d.poly_w, p_lo - d.poly_diff),
+            "gt.p": (p_hi + d.poly_diff, p_hi + d.poly_diff + d.poly_w),
+            "gt.n": (self.band_y["nt"][0] - d.poly_diff - d.poly_w, self.band_y["nt"][0] - d.poly_diff),
+        }[at]
+
+    # ---------------------------------------------------------------- drawing
+    def draw(self):
+        self._check_strips()
+        self._draw_diffusion_and_contacts()
+        self._draw_poly()
+        self._draw_pads()
+        self._draw_routes()
+        self._draw_rails()
+        self._draw_wells_and_implants()
+        self._draw_pins()
+        return self.out
+
+    def _band_devices(self, band):
+        return sorted((dev for dev in self.topo.devices if dev.band == band), key=lambda dev: dev.u)
+
+    def _check_strips(self):
+        """Devices side by side share their node; a break between strips leaves a node column empty."""
+        self.nodes = {}
+        for band in BANDS:
+            for dev in self._band_devices(band):
+                for u, net in ((dev.u - 1, dev.left), (dev.u + 1, dev.right)):
+                    old = self.nodes.get((band, u))
+                    if old is not None and old != net:
+                        raise DrawError(f"{self.topo.cell}: line {dev.line}: band {band} node u {u} is "
+                                        f"{old} on one side and {net} on the other")
+                    self.nodes[(band, u)] = net
+            us = sorted(u for b, u in self.nodes if b == band)
+            for a, b in zip(us, us[1:]):
+                if b - a == 2 and not any(dev.u == a + 1 for dev in self._band_devices(band)):
+                    raise DrawError(f"{self.topo.cell}: band {band} strips at u {a} and {b} are closer than "
+                                    f"difftap.3 allows; leave a node column empty")
+
+    def _net_uses(self):
+        uses = Counter(self.nodes.values())
+        for dev in self.topo.devices:
+            uses[dev.gate] += 1
+        for item in self.topo.items:
+            uses[item.net] += 1
+        return uses
+
+    def _draw_diffusion_and_contacts(self):
+        d = self.dim
+        end_ext = d.licon // 2 + d.diff_encl
+        self.contact_li1 = {}
+        uses = self._net_uses()
+        for band in BANDS:
+            lo = self.band_y[band][0]
+            devices = {dev.u: dev for dev in self._band_devices(band)}
+            for u, dev in devices.items():
+                w = nm(dev.w_um)
+                y0, y1 = (lo, lo + w) if band != "nt" else (self.band_y[band][1] - w, self.band_y[band][1])
+                left = self.x(u - 1) - (end_ext if (u - 2) not in devices else 0)
+                right = self.x(u + 1) + (end_ext if (u + 2) not in devices else 0)
+                self.out.add("diff", Box(left, y0, right, y1))
+            for (b, u), net in sorted(self.nodes.items()):
+                if b != band or not (net in RAILS or uses[net] > 1):
+                    continue
+                sides = [devices[v] for v in (u - 1, u + 1) if v in devices]
+                w = min(nm(dev.w_um) for dev in sides)
+                y0, y1 = (lo, lo + w) if band != "nt" else (self.band_y[band][1] - w, self.band_y[band][1])
+                self._contact_column(band, u, net, y0 + d.diff_encl_opp, y1 - d.diff_encl_opp)
+
+    def _contact_column(self, band, u, net, y_lo, y_hi):
+        d = self.dim
+        count = (y_hi - y_lo + d.licon_space) // (d.licon + d.licon_space)
+        if count < 1:
+            raise DrawError(f"{self.topo.cell}: band {band} u {u}: no room for a licon1")
+        used = count * d.licon + (count - 1) * d.licon_space
+        start = y_lo + ((y_hi - y_lo - used) // 2 // d.grid) * d.grid
+        x = self.x(u)
+        for k in range(count):
+            y = start + k * (d.licon + d.licon_space)
+            self.out.add("licon1", Box(x - d.licon // 2, y, x + d.licon // 2, y + d.licon))
+        li = Box(x - d.li_w // 2, start - d.li_encl_opp, x + d.li_w // 2, start + used + d.li_encl_opp)
+        if net == "VGND" and band == "nb":
+            li = li.hull(Box(li.x0, 0, li.x1, li.y0))
+        if net == "VGND" and band == "nt":
+            li = li.hull(Box(li.x0, li.y1, li.x1, d.height))
+        if net == "VPWR":
+            mid = d.height // 2
+            li = li.hull(Box(li.x0, mid - d.mcon // 2, li.x1, mid + d.mcon // 2))
+            self.out.add("mcon", Box(x - d.mcon // 2, mid - d.mcon // 2, x + d.mcon // 2, mid + d.mcon // 2))
+        self.contact_li1[(band, u)] = li
+        self.out.add("li1", li)
+
+    def _poly_reach(self, u, net, gap):
+        """The y span of bars and pads of this net that touch gate column u in a gap."""
+        d = self.dim
+        spans = []
+        for item in self.topo.items:
+            if item.net != net or not item.at.startswith(gap + "."):
+                continue
+            if item.kind == "bar" and min(item.u, item.u2) <= u <= max(item.u, item.u2):
+                spans.append(self.bar_y(item.at))
+            if item.kind == "pad" and item.u == u:
+                lo, hi = self.level(item.at)
+                spans.append((lo - d.poly_encl, hi + d.poly_encl))
+        return spans
+
+    def _draw_poly(self):
+        d = self.dim
+        columns = sorted({dev.u for dev in self.topo.devices})
+        for u in columns:
+            stack = [(b, dev.gate) for b in BANDS for dev in self.topo.devices if dev.band == b and dev.u == u]
+            segments = []
+            for band, net in stack:
+                if segments and segments[-1][1] == net and BANDS.index(band) == BANDS.index(segments[-1][0][-1]) + 1:
+                    segments[-1][0].append(band)
+                else:
+                    segments.append(([band], net))
+            for bands, net in segments:
+                lo = self._band_bottom(bands[0], u) - d.endcap
+                hi = self._band_top(bands[-1], u) + d.endcap
+                gaps = [g for g, a, b in (("gb", "nb", "p"), ("gt", "p", "nt")) if a in bands or b in bands]
+                for gap in gaps:
+                    for s_lo, s_hi in self._poly_reach(u, net, gap):
+                        lo, hi = min(lo, s_lo), max(hi, s_hi)
+                x = self.x(u)
+                self.out.add("poly", Box(x - d.gate_l // 2, lo, x + d.gate_l // 2, hi))
+        for bar in self.topo.of("bar"):
+            y0, y1 = self.bar_y(bar.at)
+            x0, x1 = sorted((self.x(bar.u), self.x(bar.u2)))
+            self.out.add("poly", Box(x0 - d.gate_l // 2, y0, x1 + d.gate_l // 2, y1))
+
+    def _device_y(self, band, u):
+        dev = next(dev for dev in self.topo.devices if dev.band == band and dev.u == u)
+        w = nm(dev.w_um)
+        lo, hi = self.band_y[band]
+        return (lo, lo + w) if band != "nt" else (hi - w, hi)
+
+    def _band_bottom(self, band, u):
+        return self._device_y(band, u)[0]
+
+    def _band_top(self, band, u):
+        return self._device_y(band, u)[1]
+
+    def _draw_pads(self):
+        d = self.dim
+        self.pad_licons = []
+        for pad in self.topo.of("pad"):
+            x = self.x(pad.u)
+            lo, hi = self.level(pad.at)
+            self.out.add("licon1", Box(x - d.licon // 2, lo, x + d.licon // 2, hi))
+            self.out.add("poly", Box(x - d.licon // 2 - d.poly_encl_opp, lo - d.poly_encl,
+                                     x + d.licon // 2 + d.poly_encl_opp, hi + d.poly_encl))
+            self.out.add("li1", Box(x - d.licon // 2 - d.li_encl_opp, lo, x + d.licon // 2 + d.li_encl_opp, hi))
+            self.pad_licons.append((x - d.licon // 2, lo, x + d.licon // 2, hi))
+
+    def _point(self, u, at, half):
+        lo, hi = self.level(at, u)
+        x = self.x(u)
+        return Box(x - half, lo, x + half, hi)
+
+    def _draw_routes(self):
+        d = self.dim
+        for item in self.topo.of("li1"):
+            box = self._point(item.u, item.at, d.li_w // 2).hull(self._point(item.u2, item.at2, d.li_w // 2))
+            self.out.add("li1", box)
+        for item in self.topo.of("mcon"):
+            lo, hi = self.level(item.at, item.u)
+            y = (lo + hi) // 2
+            x = self.x(item.u)
+            self.out.add("mcon", Box(x - d.mcon // 2, y - d.mcon // 2, x + d.mcon // 2, y + d.mcon // 2))
+        for item in self.topo.of("met1"):
+            a, b = self._met1_end(item.u, item.at), self._met1_end(item.u2, item.at2)
+            self.out.add("met1", a.hull(b))
+
+    def _met1_end(self, u, at):
+        """A met1 end that encloses an mcon there: m1.4 on every side, m1.5 on the two along x."""
+        d = self.dim
+        lo, hi = self.level(at, u)
+        y = (lo + hi) // 2
+        x = self.x(u)
+        half_x, half_y = d.mcon // 2 + d.m1_encl_opp, d.mcon // 2 + d.m1_encl
+        return Box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def _draw_rails(self):
+        d = self.dim
+        for y in (0, d.height // 2, d.height):
+            self.out.add("met1", Box(0, y - d.rail_w // 2, self.width, y + d.rail_w // 2))
+        for y in (0, d.height):
+            self.out.add("li1", Box(0, y - d.li_w // 2, self.width, y + d.li_w // 2))
+            x = d.track_x0
+            while x + d.mcon // 2 <= self.width:
+                self.out.add("mcon", Box(x - d.mcon // 2, y - d.mcon // 2, x + d.mcon // 2, y + d.mcon // 2))
+                x += d.track_dx
+
+    def _draw_wells_and_implants(self):
+        d, w, h = self.dim, self.width, self.dim.height
+        nb_hi, p_lo, p_hi, nt_lo = self.band_y["nb"][1], self.band_y["p"][0], self.band_y["p"][1], self.band_y["nt"][0]
+        self.out.add("nwell", Box(-d.nwell_over, d.nwell_lo, w + d.nwell_over, d.nwell_hi))
+        self.out.add("nsdm", Box(0, -d.implant_over, w, nb_hi + d.sdm_encl))
+        self.out.add("nsdm", Box(0, nt_lo - d.sdm_encl, w, h + d.implant_over))
+        self.out.add("psdm", Box(0, p_lo - d.sdm_encl, w, p_hi + d.sdm_encl))
+        self.out.add("hvtp", Box(0, d.hvtp_lo, w, h - d.hvtp_lo))
+        self.out.add("areaid.standardc", Box(0, 0, w, h))
+        self.out.add("prboundary", Box(0, 0, w, h))
+        for box in self._npc_boxes():
+            self.out.add("npc", box)
+
+    def _npc_boxes(self):
+        """npc around each poly licon1 (licon.6, at least npc.1 wide), merged where closer than npc.2."""
+        d = self.dim
+        grow = max(d.npc_encl, (d.npc_w - d.licon) // 2)
+        boxes = [Box(x0 - grow, y0 - grow, x1 + grow, y1 + grow) for x0, y0, x1, y1 in self.pad_licons]
+        merged = True
+        while merged:
+            merged = False
+            for i in range(len(boxes)):
+                for j in range(i + 1, len(boxes)):
+                    a, b = boxes[i], boxes[j]
+                    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+                    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+                    if dx * dx + dy * dy < d.npc_space * d.npc_space:
+                        boxes[i] = a.hull(b)
+                        del boxes[j]
+                        merged = True
+                        break
+                if merged:
+                    break
+        return boxes
+
+    def _draw_pins(self):
+        d, w, h = self.dim, self.width, self.dim.height
+        half = d.li_w // 2
+        for pin in self.topo.of("pin"):
+            x = d.track_x0 + pin.u * d.track_dx
+            if not pin.at.startswith("y:"):
+                raise DrawError(f"{self.topo.cell}: line {pin.line}: a pin sits on a track y:K")
+            y = d.track_y0 + int(pin.at[2:]) * d.track_dy
+            self.out.add("li1.pin", Box(x - half, y - half, x + half, y + half))
+            self.out.label("li1.label", pin.net, x, y)
+        for net, y in (("VGND", 0), ("VPWR", h // 2), ("VGND", h)):
+            self.out.add("met1.pin", Box(0, y - d.rail_w // 2, w, y + d.rail_w // 2))
+            self.out.label("met1.label", net, d.track_x0, y)
+        mid = h // 2
+        self.out.add("nwell.pin", Box(d.track_x0 - half, mid - half, d.track_x0 + half, mid + half))
+        self.out.label("nwell.label", "VPB", d.track_x0, mid)
+        self.out.add("pwell.pin", Box(d.track_x0 - half, -half, d.track_x0 + half, half))
+        self.out.label("pwell.label", "VNB", d.track_x0, 0)
+
+
+def merged_polygons(boxes):
+    polygons = [gdstk.rectangle((b.x0 / 1000, b.y0 / 1000), (b.x1 / 1000, b.y1 / 1000)) for b in boxes]
+    return gdstk.boolean(polygons, [], "or", precision=1e-4)
+
+
+def write_gds(name, layout, path, layers):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = lib.new_cell(name)
+    for layer, boxes in layout.shapes.items():
+        gds_layer, datatype = layers[layer]
+        for polygon in merged_polygons(boxes):
+            polygon.layer, polygon.datatype = gds_layer, datatype
+            cell.add(polygon)
+    for layer, text, x, y in layout.labels:
+        gds_layer, datatype = layers[layer]
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=gds_layer, texttype=datatype))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+
+
+def build(cell, out_dir=ROOT / "build" / "gds"):
+    drawer = CellDrawer(load_topology(cell), load_rules(), load_template())
+    layout = drawer.draw()
+    path = Path(out_dir) / f"{cell}.gds"
+    write_gds(cell, layout, path, load_layers())
+    return path, drawer
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        path, drawer = build(cell, args.out)
+        print(f"{path}: {drawer.width / 1000:.2f} x {drawer.dim.height / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Load the design-rule table rules/sky130.csv.
+
+One row a rule: layer, kind, other_layer, sides, value_um, kit_rule, decks.
+Every drawing step reads its numbers from here. The loader refuses a table it cannot trust and
+names the line: an unknown layer, kind, sides or deck, a duplicate key, a value off the 0.005 um
+grid, a missing column and a garbled number.
+"""
+import csv
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+LAYERS = {"diff", "poly", "licon1", "li1", "mcon", "met1", "nwell", "nsdm", "psdm", "hvtp",
+          "npc", "areaid.standardc"}
+KINDS = {"width", "spacing", "enclosure", "extension", "exact"}
+SIDES = {"all", "opposite"}
+DECKS = {"magic", "klayout", "both", "none"}
+COLUMNS = ["layer", "kind", "other_layer", "sides", "value_um", "kit_rule", "decks"]
+GRID = Decimal("0.005")
+DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "rules" / "sky130.csv"
+
+
+class RuleTableError(ValueError):
+    """A rule table that cannot be used; the message names the file and line."""
+
+
+@dataclass(frozen=True)
+class Rule:
+    layer: str
+    kind: str
+    other_layer: str
+    sides: str
+    value: float
+    kit_rule: str
+    decks: str
+    line: int
+
+    @property
+    def key(self):
+        return (self.layer, self.kind, self.other_layer, self.sides)
+
+
+class Rules:
+    """The rule table, looked up by (layer, kind, other_layer, sides)."""
+
+    def __init__(self, rules, source="rules"):
+        self.source = source
+        self._by_key = {}
+        for rule in rules:
+            self._by_key[rule.key] = rule
+
+    def __iter__(self):
+        return iter(sorted(self._by_key.values(), key=lambda r: r.line))
+
+    def __len__(self):
+        return len(self._by_key)
+
+    def rule(self, layer, kind, other="", sides="all"):
+        try:
+            return self._by_key[(layer, kind, other, sides)]
+        except KeyError:
+            raise KeyError(f"{self.source}: no rule ({layer}, {kind}, {other or '-'}, {sides})") from None
+
+    def __call__(self, layer, kind, other="", sides="all"):
+        return self.rule(layer, kind, other, sides).value
+
+
+def _fail(path, line, message):
+    raise RuleTableError(f"{path}:{line}: {message}")
+
+
+def parse_rule(row, path, line):
+    missing = [c for c in COLUMNS if row.get(c) is None]
+    if missing:
+        _fail(path, line, f"missing column(s) {', '.join(missing)}")
+    layer, kind, other, sides = (row[c].strip() for c in ("layer", "kind", "other_layer", "sides"))
+    decks = row["decks"].strip()
+    if layer not in LAYERS:
+        _fail(path, line, f"unknown layer '{layer}'")
+    if kind not in KINDS:
+        _fail(path, line, f"unknown kind '{kind}'")
+    if other and other not in LAYERS:
+        _fail(path, line, f"unknown other_layer '{other}'")
+    if kind in ("spacing", "enclosure", "extension") and not other:
+        _fail(path, line, f"a {kind} rule needs other_layer")
+    if kind in ("width", "exact") and other:
+        _fail(path, line, f"a {kind} rule takes no other_layer")
+    if sides not in SIDES:
+        _fail(path, line, f"unknown sides '{sides}'")
+    if decks not in DECKS:
+        _fail(path, line, f"unknown deck '{decks}'")
+    text = row["value_um"].strip()
+    try:
+        value = Decimal(text)
+    except InvalidOperation:
+        _fail(path, line, f"garbled number '{text}'")
+    if not value.is_finite() or value < 0:
+        _fail(path, line, f"garbled number '{text}'")
+    if value % GRID != 0:
+        _fail(path, line, f"value {text} um is off the {GRID} um grid")
+    kit_rule = row["kit_rule"].strip()
+    if not kit_rule:
+        _fail(path, line, "empty kit_rule")
+    return Rule(layer, kind, other, sides, float(value), kit_rule, decks, line)
+
+
+def load_rules(path=DEFAULT_TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleTableError(f"{path}: no such rule table")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        header = reader.fieldnames or []
+        missing = [c for c in COLUMNS if c not in header]
+        if missing:
+            _fail(path, 1, f"missing column(s) {', '.join(missing)}")
+        seen = {}
+        rules = []
+        for row in reader:
+            line = reader.line_num
+            if None in row:
+                _fail(path, line, "more fields than columns")
+            rule = parse_rule(row, path, line)
+            if rule.key in seen:
+                _fail(path, line, f"duplicate of line {seen[rule.key]} for {rule.key}")
+            seen[rule.key] = line
+            rules.append(rule)
+    if not rules:
+        raise RuleTableError(f"{path}: no rules")
+    return Rules(rules, str(path))

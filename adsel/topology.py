@@ -1,0 +1,152 @@
+"""Load a cell's topology table, cells/CELL/topology.csv.
+
+The table is the cell's stick diagram: which transistor sits in which column of which band, and
+which poly bar, poly pad, li1 or met1 track carries each net. Positions are in half-pitch units u:
+node (diffusion contact) columns at even u, gate columns at odd u; the generator turns u and the
+named levels into coordinates with the rule table.
+
+Rows (column `row`):
+  device  net=gate band=nb|p|nt u=gate column left=net right=net w_um=W   (one row a finger)
+  bar     net at=gap level u..u2                                          (horizontal poly)
+  pad     net at=gap level u                                              (poly, licon1, li1)
+  li1     net u at u2 at2                                                 (li1 from point to point)
+  met1    net u at u2 at2                                                 (met1 from point to point)
+  mcon    net u at                                                        (mcon at a point)
+  pin     net u at                                                        (li1 pin square, on the track grid)
+Levels: nb, p, nt (that band's contact column at u), gb.n, gb.p, gt.n, gt.p (poly contact rows in the
+bottom and top gap, next to the nmos or the pmos band), y:K (hd li1 track K), rail.b, rail.m, rail.t.
+"""
+import csv
+import re
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = ("nb", "p", "nt")
+GAP_LEVELS = ("gb.n", "gb.p", "gt.n", "gt.p")
+ROW_KINDS = ("device", "bar", "pad", "li1", "met1", "mcon", "pin")
+COLUMNS = ["row", "net", "band", "u", "at", "u2", "at2", "left", "right", "w_um"]
+LEVEL = re.compile(r"^(nb|p|nt|gb\.n|gb\.p|gt\.n|gt\.p|rail\.b|rail\.m|rail\.t|y:\d+)$")
+NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class TopologyError(ValueError):
+    """A topology table that cannot be used; the message names the file and line."""
+
+
+@dataclass(frozen=True)
+class Device:
+    band: str
+    u: int
+    gate: str
+    left: str
+    right: str
+    w_um: float
+    line: int
+
+
+@dataclass(frozen=True)
+class Item:
+    """A bar, pad, li1, met1, mcon or pin row."""
+    kind: str
+    net: str
+    u: int
+    at: str
+    u2: int
+    at2: str
+    line: int
+
+
+@dataclass
+class Topology:
+    cell: str
+    devices: list
+    items: list
+
+    def of(self, kind):
+        return [i for i in self.items if i.kind == kind]
+
+
+def _fail(path, line, message):
+    raise TopologyError(f"{path}:{line}: {message}")
+
+
+def _int(text, path, line, what):
+    try:
+        return int(text)
+    except (TypeError, ValueError):
+        _fail(path, line, f"garbled {what} '{text}'")
+
+
+def _level(text, path, line):
+    if not LEVEL.match(text or ""):
+        _fail(path, line, f"unknown level '{text}'")
+    return text
+
+
+def _net(text, path, line, what="net"):
+    if not NET.match(text or ""):
+        _fail(path, line, f"garbled {what} '{text}'")
+    return text
+
+
+def parse_row(row, path, line):
+    kind = (row.get("row") or "").strip()
+    if kind not in ROW_KINDS:
+        _fail(path, line, f"unknown row kind '{kind}'")
+    get = {c: (row.get(c) or "").strip() for c in COLUMNS}
+    net = _net(get["net"], path, line)
+    if kind == "device":
+        if get["band"] not in BANDS:
+            _fail(path, line, f"unknown band '{get['band']}'")
+        u = _int(get["u"], path, line, "u")
+        if u % 2 != 1:
+            _fail(path, line, f"a gate sits at an odd u, not {u}")
+        try:
+            w = Decimal(get["w_um"])
+        except InvalidOperation:
+            _fail(path, line, f"garbled w_um '{get['w_um']}'")
+        if not w.is_finite() or w <= 0:
+            _fail(path, line, f"garbled w_um '{get['w_um']}'")
+        return Device(get["band"], u, net, _net(get["left"], path, line, "left"),
+                      _net(get["right"], path, line, "right"), float(w), line)
+    u = _int(get["u"], path, line, "u")
+    if kind in ("bar", "pad"):
+        at = _level(get["at"], path, line)
+        if at not in GAP_LEVELS:
+            _fail(path, line, f"a {kind} sits at a gap level, not '{at}'")
+        u2 = _int(get["u2"], path, line, "u2") if kind == "bar" else u
+        return Item(kind, net, u, at, u2, at, line)
+    at = _level(get["at"], path, line)
+    if kind in ("li1", "met1"):
+        return Item(kind, net, u, at, _int(get["u2"], path, line, "u2"), _level(get["at2"], path, line), line)
+    return Item(kind, net, u, at, u, at, line)
+
+
+def load_topology(cell, path=None):
+    path = Path(path) if path else ROOT / "cells" / cell / "topology.csv"
+    if not path.is_file():
+        raise TopologyError(f"{path}: no such topology table")
+    devices, items = [], []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [c for c in COLUMNS if c not in (reader.fieldnames or [])]
+        if missing:
+            _fail(path, 1, f"missing column(s) {', '.join(missing)}")
+        for row in reader:
+            if (row.get("row") or "").lstrip().startswith("#"):
+                continue
+            if None in row:
+                _fail(path, reader.line_num, "more fields than columns")
+            parsed = parse_row(row, path, reader.line_num)
+            (devices if isinstance(parsed, Device) else items).append(parsed)
+    if not devices:
+        raise TopologyError(f"{path}: no device rows")
+    seen = {}
+    for d in devices:
+        key = (d.band, d.u)
+        if key in seen:
+            _fail(path, d.line, f"two devices at band {d.band} u {d.u} (line {seen[key]})")
+        seen[key] = d.line
+    return Topology(cell, devices, items)
