@@ -9,7 +9,7 @@ from pathlib import Path
 
 from adsel.template import ROOT
 
-COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "hd_area_um2", "phase"]
+COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "phase"]
 
 
 class CellTableError(ValueError):
@@ -24,7 +24,6 @@ class CellInfo:
     function: str
     three_state: str
     hd_neighbour: str
-    hd_area_um2: float
     phase: str
 
 
@@ -39,7 +38,7 @@ def load_cells(path=ROOT / "cells" / "cells.csv"):
             try:
                 info = CellInfo(row["name"].strip(), row["output"].strip(), tuple(row["inputs"].split()),
                                 row["function"].strip(), row["three_state"].strip(), row["hd_neighbour"].strip(),
-                                float(row["hd_area_um2"]), row["phase"].strip())
+                                row["phase"].strip())
             except (ValueError, AttributeError, TypeError):
                 raise CellTableError(f"{path}:{reader.line_num}: garbled row") from None
             cells[info.name] = info

@@ -118,9 +118,6 @@ def cell_lef(cell_name, gds_path):
             pins.setdefault(net, []).append((kind, polygon))
     pins["VPB"] = [("nwell", p) for p in layer_polygons(cell, layers["nwell"])]
     pins["VNB"] = [("pwell", p) for p in layer_polygons(cell, layers["pwell.pin"])]
-    wanted = set(info.inputs) | {info.output, "VPWR", "VGND", "VPB", "VNB"}
-    if set(pins) != wanted:
-        raise ValueError(f"{gds_path}: pins {sorted(pins)} but cells.csv names {sorted(wanted)}")
     lines = [HEADER.format(cell=cell_name).rstrip(), f"MACRO {cell_name}", "  CLASS CORE ;",
              f"  FOREIGN {cell_name} ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(x1 - x0)} BY {um(y1 - y0)} ;",
              "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]

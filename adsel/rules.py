@@ -6,8 +6,9 @@ names the line: an unknown layer, kind, sides or deck, a duplicate key, a value 
 grid, a missing column and a garbled number.
 """
 import csv
+import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 LAYERS = {"diff", "poly", "licon1", "li1", "mcon", "met1", "nwell", "nsdm", "psdm", "hvtp",
@@ -17,6 +18,7 @@ SIDES = {"all", "opposite"}
 DECKS = {"magic", "klayout", "both", "none"}
 COLUMNS = ["layer", "kind", "other_layer", "sides", "value_um", "kit_rule", "decks"]
 GRID = Decimal("0.005")
+NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
 DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "rules" / "sky130.csv"
 
 
@@ -90,12 +92,11 @@ def parse_rule(row, path, line):
     if decks not in DECKS:
         _fail(path, line, f"unknown deck '{decks}'")
     text = row["value_um"].strip()
-    try:
-        value = Decimal(text)
-    except InvalidOperation:
+    if not NUMBER.match(text):
         _fail(path, line, f"garbled number '{text}'")
-    if not value.is_finite() or value < 0:
-        _fail(path, line, f"garbled number '{text}'")
+    value = Decimal(text)
+    if value == 0 and kind in ("width", "spacing", "exact"):
+        _fail(path, line, f"a {kind} of 0 um is no rule")
     if value % GRID != 0:
         _fail(path, line, f"value {text} um is off the {GRID} um grid")
     kit_rule = row["kit_rule"].strip()

@@ -1,0 +1,276 @@
+"""Check that a built cell GDS keeps the double-height template (architecture, sections 2 and 6).
+
+check_cell(gds_path) reads the top cell, flattened, and returns findings, one string each; an empty
+list means the cell keeps the template:
+  - prBoundary: one rectangle, y 0 to cell_height, x 0 to a whole number of sites;
+  - met1 rails: VGND at y = 0 and y = cell_height, VPWR at y = cell_height / 2, each spanning the cell
+    width, each exactly rail_width tall, each carrying its own met1 label and not the other;
+  - li1 pins: centred on the hd li1 track grid, inside li1 drawing; every li1 label on a pin;
+  - gates (poly AND diff): nfet under nsdm outside nwell, pfet under psdm inside nwell;
+    L (extent along x) >= gate_length, nfet W (extent along y) >= nfet_min_width;
+  - no well tap: no diff under nsdm inside nwell, no diff under psdm outside nwell.
+Every number comes from tech/template.csv, tech/layers.csv and rules/sky130.csv. Tolerance: half
+the 0.005 um grid.
+
+    python -m adsel.invariants build/gds/*.gds   # prints findings, exits 1 when there are any
+"""
+import sys
+from pathlib import Path
+
+import gdstk
+
+from adsel.rules import load_rules
+from adsel.template import load_layers, load_template
+
+RAIL_NETS = ("VGND", "VPWR", "VGND")  # bottom, middle, top rail
+PRECISION = 1e-4  # um: gdstk.boolean rounds to this; far below the grid, so no measured edge moves
+
+
+class UnreadableCell(ValueError):
+    """A GDS that holds no single top cell to check."""
+
+
+def read_top_cell(gds_path):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such GDS file")
+    library = gdstk.read_gds(str(path), unit=1e-6)  # raises OSError on a garbled file
+    tops = library.top_level()
+    if len(tops) != 1:
+        names = ", ".join(c.name for c in tops) or "none"
+        raise UnreadableCell(f"{path}: expected one top cell, found {len(tops)} ({names})")
+    return tops[0]
+
+
+class Shapes:
+    """The top cell's flattened polygons and labels, fetched by the kit's layer names."""
+
+    def __init__(self, cell, layers):
+        self.cell = cell
+        self.layers = layers
+
+    def polygons(self, name):
+        layer, datatype = self.layers[name]
+        return self.cell.get_polygons(layer=layer, datatype=datatype)
+
+    def labels(self, *names):
+        found = []
+        for name in names:
+            layer, texttype = self.layers[name]
+            found += self.cell.get_labels(layer=layer, texttype=texttype)
+        return found
+
+
+def merged(polygons):
+    return gdstk.boolean(polygons, [], "or", precision=PRECISION)
+
+
+def both(a, b):
+    return gdstk.boolean(a, b, "and", precision=PRECISION)
+
+
+def less(a, b):
+    return gdstk.boolean(a, b, "not", precision=PRECISION)
+
+
+def box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+def is_rectangle(polygon, tol):
+    """True when every vertex lies on a corner of the bounding box."""
+    x0, y0, x1, y1 = box(polygon)
+    return all((near(x, x0, tol) or near(x, x1, tol)) and (near(y, y0, tol) or near(y, y1, tol))
+               for x, y in polygon.points)
+
+
+def centre(polygon):
+    x0, y0, x1, y1 = box(polygon)
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def where(polygon):
+    x, y = centre(polygon)
+    return f"({x:.3f}, {y:.3f}) um"
+
+
+def near(a, b, tol):
+    return abs(a - b) <= tol
+
+
+def on_grid(value, origin, pitch, tol):
+    steps = (value - origin) / pitch
+    return abs(steps - round(steps)) * pitch <= tol
+
+
+def covers(region, polygon):
+    """True when polygon lies wholly inside region (nothing of it is left outside)."""
+    return not less([polygon], region)
+
+
+class Limits:
+    """The figures the checker judges by, read from the project's tables."""
+
+    def __init__(self, template, rules):
+        self.site = template["site_width"]
+        self.height = template["cell_height"]
+        self.rail = template["rail_width"]
+        self.track = (template["track_x0"], template["track_dx"], template["track_y0"], template["track_dy"])
+        self.tol = template["grid"] / 2
+        self.length = max(template["gate_length"], rules("poly", "width"))  # poly.1a
+        self.nfet_width = max(template["nfet_min_width"], rules("diff", "width"))  # difftap.1
+
+
+def check_boundary(shapes, limits):
+    """Return (findings, cell width in um or None)."""
+    boundary = shapes.polygons("prboundary")
+    if len(boundary) != 1:
+        layer, datatype = shapes.layers["prboundary"]
+        return [f"prBoundary: {len(boundary)} shapes on {layer}/{datatype}, expected one rectangle"], None
+    shape = boundary[0]
+    x0, y0, x1, y1 = box(shape)
+    findings = []
+    if not is_rectangle(shape, limits.tol):
+        findings.append(f"prBoundary is not a rectangle (bounding box {x0:.3f}, {y0:.3f} to {x1:.3f}, {y1:.3f} um)")
+    if not (near(y0, 0, limits.tol) and near(y1, limits.height, limits.tol)):
+        findings.append(f"prBoundary spans y {y0:.3f} to {y1:.3f} um, expected 0 to {limits.height:.3f} um")
+    if not near(x0, 0, limits.tol):
+        findings.append(f"prBoundary starts at x = {x0:.3f} um, expected 0")
+    sites = (x1 - x0) / limits.site
+    if round(sites) < 1 or not on_grid(x1 - x0, 0, limits.site, limits.tol):
+        findings.append(f"prBoundary is {x1 - x0:.3f} um wide, not a whole number of {limits.site} um sites")
+    return findings, x1
+
+
+def rail_extent(met1, width, y, reach, tol):
+    """The y extent of the met1 that crosses y on both cell sides (straps stay off the sides), or None.
+
+    The rail is measured in a strip tol wide just inside each side; the narrower side counts."""
+    extents = []
+    for x0, x1 in ((0.0, tol), (width - tol, width)):
+        strip = gdstk.rectangle((x0, y - reach), (x1, y + reach))
+        pieces = [p for p in both(met1, [strip]) if p.contain(((x0 + x1) / 2, y))]
+        if not pieces:
+            return None
+        _, y0, _, y1 = box(pieces[0])
+        extents.append((y0, y1))
+    return max(e[0] for e in extents), min(e[1] for e in extents)
+
+
+def check_rails(shapes, limits, width):
+    met1 = merged(shapes.polygons("met1"))
+    labels = shapes.labels("met1.label", "met1.pin")
+    findings = []
+    for net, y in zip(RAIL_NETS, (0.0, limits.height / 2, limits.height)):
+        name = f"{net} rail at y = {y:.3f} um"
+        band = gdstk.rectangle((0, y - limits.rail / 2), (width, y + limits.rail / 2))
+        extent = rail_extent(met1, width, y, limits.height, limits.tol)
+        if extent is None:
+            findings.append(f"{name}: missing (no met1 crossing y = {y:.3f} um at both cell sides)")
+            continue
+        low, high = extent
+        if not (near(high - low, limits.rail, limits.tol) and near(low, y - limits.rail / 2, limits.tol)
+                and near(high, y + limits.rail / 2, limits.tol)):
+            findings.append(f"{name}: met1 {high - low:.3f} um tall from y {low:.3f} to {high:.3f} um "
+                            f"at the cell sides, expected {limits.rail:.3f} um centred on the rail")
+        elif not covers(met1, band):
+            findings.append(f"{name}: met1 does not cover the full cell width 0 to {width:.3f} um")
+        texts = {label.text for label in labels if band.contain(label.origin)}
+        other = "VGND" if net == "VPWR" else "VPWR"
+        if net not in texts:
+            findings.append(f"{name}: no met1 label {net}")
+        if other in texts:
+            findings.append(f"{name}: labelled {other}")
+    return findings
+
+
+def check_pins(shapes, limits):
+    x0, dx, y0, dy = limits.track
+    li1 = merged(shapes.polygons("li1"))
+    pins = shapes.polygons("li1.pin")
+    findings = []
+    for pin in pins:
+        x, y = centre(pin)
+        if not (on_grid(x, x0, dx, limits.tol) and on_grid(y, y0, dy, limits.tol)):
+            findings.append(f"li1 pin at {where(pin)}: centre off the track grid "
+                            f"x = {x0} + {dx} k, y = {y0} + {dy} k")
+        if not covers(li1, pin):
+            findings.append(f"li1 pin at {where(pin)}: not inside li1 drawing")
+    for label in shapes.labels("li1.label"):
+        if not any(pin.contain(label.origin) for pin in pins):
+            x, y = label.origin
+            findings.append(f"li1 label {label.text} at ({x:.3f}, {y:.3f}) um: not on a li1 pin shape")
+    return findings
+
+
+def check_devices(shapes, limits):
+    diff = merged(shapes.polygons("diff"))
+    tap_layer = merged(shapes.polygons("tap"))
+    nwell = merged(shapes.polygons("nwell"))
+    nsdm = merged(shapes.polygons("nsdm"))
+    psdm = merged(shapes.polygons("psdm"))
+    findings = []
+    for gate in both(merged(shapes.polygons("poly")), diff):
+        x0, y0, x1, y1 = box(gate)
+        length, width = x1 - x0, y1 - y0
+        if covers(nsdm, gate) and not both([gate], psdm + nwell):
+            kind = "nfet"
+        elif covers(psdm, gate) and covers(nwell, gate) and not both([gate], nsdm):
+            kind = "pfet"
+        else:
+            findings.append(f"gate at {where(gate)}: neither an nfet (under nsdm only, outside nwell) "
+                            f"nor a pfet (under psdm only, inside nwell)")
+            continue
+        if not is_rectangle(gate, limits.tol):
+            findings.append(f"{kind} gate at {where(gate)}: not a rectangle")
+        if length < limits.length - limits.tol:
+            findings.append(f"{kind} gate at {where(gate)}: L = {length:.3f} um < {limits.length:.3f} um")
+        if kind == "nfet" and width < limits.nfet_width - limits.tol:
+            findings.append(f"nfet gate at {where(gate)}: W = {width:.3f} um < {limits.nfet_width:.3f} um")
+    for tap in both(both(diff, nsdm), nwell):
+        findings.append(f"tap: diff under nsdm inside nwell at {where(tap)}")
+    for tap in less(both(diff, psdm), nwell):
+        findings.append(f"tap: diff under psdm outside nwell at {where(tap)}")
+    for tap in tap_layer:
+        findings.append(f"tap: shape on the kit's tap layer at {where(tap)}")
+    return findings
+
+
+def check_cell(gds_path, template=None, layers=None, rules=None):
+    """Findings for one built cell GDS; [] when it keeps the template. Raises on a missing or garbled file."""
+    template = template or load_template()
+    layers = layers or load_layers()
+    rules = rules or load_rules()
+    limits = Limits(template, rules)
+    shapes = Shapes(read_top_cell(gds_path), layers)
+    findings, width = check_boundary(shapes, limits)
+    if width is not None and width > 0:
+        findings += check_rails(shapes, limits, width)
+    else:
+        findings.append("met1 rails: not checked, no prBoundary to give the cell width")
+    findings += check_pins(shapes, limits)
+    findings += check_devices(shapes, limits)
+    return findings
+
+
+def main(argv):
+    if not argv:
+        print("usage: python -m adsel.invariants CELL.gds ...", file=sys.stderr)
+        return 2
+    template, layers, rules = load_template(), load_layers(), load_rules()
+    failed = 0
+    for path in argv:
+        try:
+            findings = check_cell(path, template, layers, rules)
+        except (OSError, ValueError) as error:
+            findings = [f"cannot be checked: {error}"]
+        for finding in findings:
+            print(f"{path}: {finding}")
+        failed += bool(findings)
+    print(f"invariants: {len(argv) - failed} of {len(argv)} cells keep the template")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

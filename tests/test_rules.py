@@ -1,0 +1,95 @@
+"""The rule loader (adsel.rules) on the real table and on small tables written to tmp_path.
+
+Each refused table must raise RuleTableError naming the file's line, as "path:LINE: reason".
+Base table: header on line 1, li1 width on line 2, met1-over-mcon enclosure on line 3; a bad row
+appended is line 4.
+"""
+import pytest
+
+from adsel.rules import COLUMNS, RuleTableError, load_rules
+
+BASE = """layer,kind,other_layer,sides,value_um,kit_rule,decks
+li1,width,,all,0.17,li.1,both
+met1,enclosure,mcon,all,0.03,m1.4,both
+"""
+
+
+def table(tmp_path, text):
+    path = tmp_path / "rules.csv"
+    path.write_text(text)
+    return path
+
+
+def refused(tmp_path, text, line):
+    with pytest.raises(RuleTableError) as caught:
+        load_rules(table(tmp_path, text))
+    assert f":{line}:" in str(caught.value)
+    return str(caught.value)
+
+
+def test_real_table_covers_every_drawn_layer():
+    rules = load_rules()
+    layers = {rule.layer for rule in rules}
+    for layer in ("diff", "poly", "licon1", "li1", "mcon", "met1", "nwell", "nsdm", "psdm", "hvtp"):
+        assert layer in layers, f"rules/sky130.csv has no rule for {layer}"
+
+
+def test_base_table_loads(tmp_path):
+    rules = load_rules(table(tmp_path, BASE))
+    assert len(rules) == 2
+    assert rules("li1", "width") == 0.17
+    assert rules("met1", "enclosure", "mcon") == 0.03
+
+
+@pytest.mark.parametrize("row, reason", [
+    ("met9,width,,all,0.14,m9.1,both", "unknown layer"),
+    ("met1,area,,all,0.083,m1.6,both", "unknown kind"),
+    ("met1,width,,all,0.14,m1.1,calibre", "unknown deck"),
+    ("met1,enclosure,mcon,left,0.06,m1.5,both", "unknown sides"),
+    ("li1,width,,all,0.17,li.1,klayout", "duplicate of line 2"),
+    ("met1,enclosure,mcon,all,0.06,m1.5,both", "duplicate of line 3"),  # same sides twice
+    ("met1,width,,all,0.172,m1.1,both", "off the 0.005 um grid"),
+    ("met1,width,,all,0.1x7,m1.1,both", "garbled number"),
+    ("met1,width,,all,,m1.1,both", "garbled number"),
+    ("met1,width,,all,nan,m1.1,both", "garbled number"),
+    ("met1,width,,all,-0.17,m1.1,both", "garbled number"),
+    ("met1,width,,all,0.14,m1.1", "missing column"),  # a row with a missing field
+    ("met1,width,,all,0.14,m1.1,both,extra", "more fields"),
+])
+def test_bad_row_is_refused_with_its_line(tmp_path, row, reason):
+    message = refused(tmp_path, BASE + row + "\n", 4)
+    assert reason in message
+
+
+@pytest.mark.parametrize("value", ["0.1_7", "-0", "0", "1e-1"])
+def test_number_python_reads_but_a_table_should_not_hold(tmp_path, value):
+    refused(tmp_path, BASE + f"met1,width,,all,{value},m1.1,both\n", 4)
+
+
+def test_line_number_counts_blank_lines(tmp_path):
+    refused(tmp_path, BASE + "\n" + "met9,width,,all,0.14,m9.1,both\n", 5)
+
+
+@pytest.mark.parametrize("value", ["0.170", "0.175"])
+def test_values_either_side_of_an_off_grid_value_load(tmp_path, value):
+    rules = load_rules(table(tmp_path, BASE + f"met1,width,,all,{value},m1.1,both\n"))
+    assert rules("met1", "width") == float(value)
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_missing_header_column_is_refused_on_line_1(tmp_path, column):
+    keep = [i for i, name in enumerate(COLUMNS) if name != column]
+    text = "".join(",".join(line.split(",")[i] for i in keep) + "\n" for line in BASE.splitlines())
+    assert column in refused(tmp_path, text, 1)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(RuleTableError, match="no_such.csv"):
+        load_rules(tmp_path / "no_such.csv")
+
+
+def test_second_enclosure_on_opposite_sides_is_its_own_row(tmp_path):
+    """DR7: the kit's one-direction enclosure (m1.5 beside m1.4) is a row of its own."""
+    rules = load_rules(table(tmp_path, BASE + "met1,enclosure,mcon,opposite,0.06,m1.5,both\n"))
+    assert rules("met1", "enclosure", "mcon", "all") == 0.03
+    assert rules("met1", "enclosure", "mcon", "opposite") == 0.06

@@ -1,0 +1,87 @@
+"""The generators refuse what the template can't hold, and their views say what the drawing holds."""
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from adsel.area import AreaError, macro_size
+from adsel.draw import CellDrawer, DrawError
+from adsel.lef import cell_lef, rectangles
+from adsel.rules import load_rules
+from adsel.template import load_template
+from adsel.topology import load_topology
+from adsel.verilog import model, verilog_expression
+from adsel.cells import load_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "row,net,band,u,at,u2,at2,left,right,w_um\n"
+
+
+def drawer(tmp_path, rows):
+    path = tmp_path / "topology.csv"
+    path.write_text(HEADER + rows)
+    return CellDrawer(load_topology("x", path), load_rules(), load_template())
+
+
+def test_nmos_band_too_wide_for_the_hd_tap_is_refused(tmp_path):
+    # 0.61 um fits (nsdm top 1.010 um); 0.62 um puts nsdm at 1.020 um, past the hd tap's 1.015 um.
+    drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
+    with pytest.raises(DrawError, match="nsdm above"):
+        drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.62\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
+
+
+def test_pmos_band_taller_than_its_room_is_refused(tmp_path):
+    with pytest.raises(DrawError, match="pmos band W"):
+        drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,A,p,1,,,,VPWR,Y,3.0\n")
+
+
+def test_strips_one_node_apart_are_refused(tmp_path):
+    pmos = "device,A,p,1,,,,VPWR,Y,1.0\n"
+    # strips at nodes u 0-2 and u 6-8 leave u 4 empty: drawn; at u 0-2 and u 4-6 they are too close
+    drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,B,nb,7,,,,W,VGND,0.61\n" + pmos).draw()
+    with pytest.raises(DrawError, match="difftap.3"):
+        drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,B,nb,5,,,,W,VGND,0.61\n" + pmos).draw()
+
+
+def test_node_with_two_nets_is_refused(tmp_path):
+    with pytest.raises(DrawError, match="on one side"):
+        drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,B,nb,3,,,,Q,VGND,0.61\n"
+                         "device,A,p,1,,,,VPWR,Y,1.0\n").draw()
+
+
+def test_rectangles_cover_an_l_shape_exactly():
+    shape = gdstk.Polygon([(0, 0), (2, 0), (2, 1), (1, 1), (1, 3), (0, 3)])
+    rects = rectangles(shape)
+    assert sum((r[2] - r[0]) * (r[3] - r[1]) for r in rects) == pytest.approx(shape.area())
+    assert len(rects) == 2
+
+
+@pytest.mark.parametrize("cell", sorted(load_cells()))
+def test_lef_names_every_pin_of_the_cell_table(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is not built: run `make views-built` first (make unit does)"
+    text = cell_lef(cell, gds)
+    info = load_cells()[cell]
+    for pin in (*info.inputs, info.output, "VPWR", "VGND", "VPB", "VNB"):
+        assert f"  PIN {pin}\n" in text
+    assert "SITE adsel_dh ;" in text and "DIRECTION OUTPUT TRISTATE ;" in text
+
+
+def test_macro_size_reads_and_refuses():
+    lef = "MACRO a\n  SIZE 3.680 BY 5.440 ;\nEND a\nMACRO b\n  CLASS CORE ;\nEND b\n"
+    assert macro_size(lef, "a", "t") == (3.68, 5.44)
+    with pytest.raises(AreaError, match="has no SIZE"):
+        macro_size(lef, "b", "t")
+    with pytest.raises(AreaError, match="no MACRO c"):
+        macro_size(lef, "c", "t")
+
+
+def test_verilog_expression_and_model():
+    assert verilog_expression("!A") == "!A"
+    assert verilog_expression("A B") == "A & B"
+    with pytest.raises(ValueError):
+        verilog_expression("A + B'")
+    text = model(load_cells()["adsel_sc_dh__einvp_4"])
+    assert "assign Z = (!TE) ? 1'bz : (!A);" in text
+    text = model(load_cells()["adsel_sc_dh__einvn_4"])
+    assert "assign Z = (TE_B) ? 1'bz : (!A);" in text

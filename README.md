@@ -1,0 +1,82 @@
+# adsel_sc_dh: double-height mux and tri-state cells for SKY130
+
+adsel_sc_dh is a small standard-cell library of double-height (5.44 um) multiplexer and tri-state
+cells for the SkyWater SKY130 process (sky130A). Its cells abut `sky130_fd_sc_hd` cells in the same
+rows. Its first user is the test chip's debug observation block: 16 bits, 8 sources, a registered
+16-bit output. The bit-to-bit skew of that path limits how fast the block can be sampled. The library
+exists to make that skew small and predictable, and to prove it after routing. Every cell is drawn
+in Python with gdstk from a design-rule table and a topology table, and judged by the `signoff`
+command.
+
+## General information
+
+| item | value |
+|---|---|
+| process | sky130A, under `$PDK_ROOT` |
+| devices | `sky130_fd_pr__pfet_01v8_hvt` (pull-up), `sky130_fd_pr__nfet_01v8` (pull-down); L >= 0.15 um, nfet W >= 0.36 um |
+| cell height | 5.44 um (two hd rows of 2.72 um) |
+| site | `adsel_dh`, 0.46 x 5.44 um, SYMMETRY Y, in the project's own site LEF (`lef/adsel_dh_site.lef`) |
+| rails | met1, 0.48 um wide: VGND at y = 0, VPWR at y = 2.72 um, VGND at y = 5.44 um |
+| wells | one nwell across the middle, y = 1.305 to 4.135 um; p-well below and above |
+| taps | none inside a cell; a block places `sky130_fd_sc_hd__tapvpwrvgnd_1` in every hd row, at most 13.8 um (30 sites) apart (kit rules LU.2, LU.3) |
+| bands | bottom nmos band, the pmos pair drawn as one strip under the VPWR rail, top nmos band; nsdm over the nmos bands (up to y = 1.010 um and from 4.430 um), psdm over the pmos strip, hvtp over the n-well band, areaid.standardc over the cell |
+| pins | li1, centred on the hd li1 track grid: x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um |
+| corners planned | tt_025C_1v80 and ss_100C_1v60 first; ff_n40C_1v95 and a temperature sweep at the next release. No Liberty is built yet. |
+| timing thresholds planned | as hd: delay 50 % / 50 %, slew 20 % to 80 % |
+
+## Cells
+
+| cell | function | construction | hd neighbour | state |
+|---|---|---|---|---|
+| adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn in step 1: GDS, LEF, functional Verilog |
+| adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn in step 1: GDS, LEF, functional Verilog |
+| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | transmission gates, output inverter, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | transmission-gate tree, output buffer, 4x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
+| adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux2i_4 | as mux2i_2 | 4x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux4i_2 | inverted mux4 | 2x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux4_2 | as mux4_4 | 2x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
+| adsel_sc_dh__ebufn_8 | Z = !TE_B ? A : z | tri-state buffer, 8x | sky130_fd_sc_hd__ebufn_8 | not built yet, see signoff/pending |
+| adsel_sc_dh__einvp_8 | as einvp_4 | 8x | sky130_fd_sc_hd__einvp_4 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux8_* | 8:1 mux | transmission-gate tree | sky130_fd_sc_hd__mux4_4 | next release, see signoff/pending |
+
+This README gives no delay, power or area figures. A figure must name the run that made it, and no
+such run is recorded yet. Datasheets with figures come later, in docs/datasheets/.
+
+## Quickstart
+
+    make          # the main job: builds every cell's views, then runs signoff
+    make test     # the tests: unit tests, area print, `signoff run` whole; CI runs it
+
+A fresh machine needs nothing else. `make` creates build/venv and installs the two Python packages
+the project imports, gdstk and pytest. Both targets print signoff/pending at the end.
+
+## Tools this project needs
+
+- `signoff`: a tool the project needs and does not ship. It judges what the project built: drc,
+  abutment, lvs, lef, logic, rebuilt and the other checks. Its last line is the verdict. Only
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+  SIGNOFF FAIL exits 1.
+- Magic, Netgen, KLayout, ngspice, OpenROAD (with OpenSTA) and Yosys, on PATH. The plan of record
+  names Magic 8.3, Netgen 1.5, KLayout 0.30 and ngspice 45.
+- `PDK_ROOT`, set to the folder that holds sky130A.
+- Python 3.11 or newer as `python3`, GNU make and git. `.ci/run` installs make, git, patch and
+  python3-venv with apt where one is missing.
+
+## Layout of the repository
+
+- `rules/sky130.csv`: the design-rule table, one row a rule, each cited by its kit rule name.
+- `tech/`: the layer map and the template (rails, wells, bands) as tables.
+- `cells/CELL/`: each cell's `topology.csv` (device columns, nets, tracks) and `CELL.cdl`, the
+  schematic for LVS, kept by hand. `cells/cells.csv` lists each cell's pins, function and hd neighbour.
+- `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
+  adsel.area, and the checks the project writes itself.
+- `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
+  signoff holds each equal to the one just built.
+- `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked) and
+  `pending` (every open item, one row each with its reason).
+- `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
+  from elsewhere, `tests/faults/` the planted faults.
+- `docs/`: notes and, later, datasheets.
+- `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
+- `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports). Not committed.
