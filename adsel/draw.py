@@ -80,15 +80,28 @@ class Dimensions:
         return int(math.ceil(value / self.grid)) * self.grid
 
 
-def gap_height(dim, n_side, p_side):
-    """Least distance from nmos to pmos diffusion for what a gap holds next to each band."""
-    n_part = {"pad": dim.pc_diff + dim.licon + dim.poly_encl, "bar": dim.poly_diff + dim.poly_w, None: dim.endcap}[n_side]
-    p_part = {"pad": dim.pc_pdiff + dim.licon + dim.poly_encl, "bar": dim.poly_diff + dim.poly_w, None: dim.endcap}[p_side]
-    need = [n_part + dim.poly_space + p_part]
-    if "pad" in (n_side, p_side):
-        need.append(dim.pc_diff + dim.licon + dim.pc_pdiff)
-    if n_side == "pad" and p_side == "pad":
-        need.append(dim.pc_diff + 2 * dim.licon + dim.li_space + dim.pc_pdiff)
+class GapFeature:
+    """Something in a gap next to one band: poly or li1, its x span, how far it reaches from that
+    band's diffusion edge into the gap, and its net."""
+    __slots__ = ("layer", "x0", "x1", "reach", "net")
+
+    def __init__(self, layer, x0, x1, reach, net):
+        self.layer, self.x0, self.x1, self.reach, self.net = layer, x0, x1, reach, net
+
+
+def gap_height(dim, n_side, p_side, has_pad):
+    """Least distance from nmos to pmos diffusion for the features next to each band. Two features of
+    different nets that come closer in x than their layer's spacing are stacked in y with that
+    spacing between them; a poly contact alone needs licon.14 to the nmos and licon.9 to the pmos."""
+    need = [dim.pc_diff + dim.licon + dim.pc_pdiff] if has_pad else [0]
+    space = {"poly": dim.poly_space, "li1": dim.li_space}
+    for a in n_side:
+        for b in p_side:
+            if a.layer != b.layer or a.net == b.net:
+                continue
+            dx = max(a.x0 - b.x1, b.x0 - a.x1)
+            if dx < space[a.layer]:
+                need.append(a.reach + space[a.layer] + b.reach)
     return max(need)
 
 
@@ -129,14 +142,56 @@ class CellDrawer:
     def x(self, u):
         return self.x0 + u * self.dim.half_pitch
 
-    def _gap_sides(self, gap):
-        sides = {"n": None, "p": None}
-        for item in self.topo.items:
-            if item.kind in ("bar", "pad") and item.at.startswith(gap + "."):
-                side = item.at[-1]
-                if item.kind == "pad" or sides[side] is None:
-                    sides[side] = item.kind
-        return sides["n"], sides["p"]
+    def _segments(self, u):
+        """The poly segments of gate column u: runs of bands with one gate net, bottom to top."""
+        stack = [(b, dev.gate) for b in BANDS for dev in self.topo.devices if dev.band == b and dev.u == u]
+        segments = []
+        for band, net in stack:
+            if segments and segments[-1][1] == net and BANDS.index(band) == BANDS.index(segments[-1][0][-1]) + 1:
+                segments[-1][0].append(band)
+            else:
+                segments.append(([band], net))
+        return segments
+
+    def _gap_features(self, gap):
+        """(features next to the nmos band, features next to the pmos band, whether a pad is there)."""
+        d = self.dim
+        n_band = "nb" if gap == "gb" else "nt"
+        reach = {"n": {"pad": d.pc_diff + d.licon + d.poly_encl, "bar": d.poly_diff + d.poly_w},
+                 "p": {"pad": d.pc_pdiff + d.licon + d.poly_encl, "bar": d.poly_diff + d.poly_w}}
+        li_reach = {"n": d.pc_diff + d.licon, "p": d.pc_pdiff + d.licon}
+        sides = {"n": [], "p": []}
+        items = [i for i in self.topo.items if i.at.startswith(gap + ".")]
+        for item in items:
+            side = item.at[-1]
+            if item.kind == "bar":
+                x0, x1 = sorted((self.x(item.u), self.x(item.u2)))
+                sides[side].append(GapFeature("poly", x0 - d.gate_l // 2, x1 + d.gate_l // 2, reach[side]["bar"], item.net))
+            elif item.kind == "pad":
+                x, half = self.x(item.u), d.licon // 2
+                sides[side].append(GapFeature("poly", x - half - d.poly_encl_opp, x + half + d.poly_encl_opp,
+                                              reach[side]["pad"], item.net))
+                sides[side].append(GapFeature("li1", x - half - d.li_encl_opp, x + half + d.li_encl_opp,
+                                              li_reach[side], item.net))
+            elif item.kind == "li1" and item.at == item.at2:
+                x0, x1 = sorted((self.x(item.u), self.x(item.u2)))
+                sides[side].append(GapFeature("li1", x0 - d.li_w // 2, x1 + d.li_w // 2, li_reach[side], item.net))
+        for u in sorted({dev.u for dev in self.topo.devices}):
+            for bands, net in self._segments(u):
+                near = [b for b in bands if b in (n_band, "p")]
+                if len(near) != 1:
+                    continue
+                side = "n" if near[0] == n_band else "p"
+                levels = {i.at[-1] for i in items if i.net == net and i.kind in ("bar", "pad")
+                          and min(i.u, i.u2) <= u <= max(i.u, i.u2)}
+                if levels - {side}:
+                    continue
+                ext = max([reach[side][i.kind] for i in items if i.net == net and i.kind in ("bar", "pad")
+                           and min(i.u, i.u2) <= u <= max(i.u, i.u2)] + [d.endcap])
+                x = self.x(u)
+                sides[side].append(GapFeature("poly", x - d.gate_l // 2, x + d.gate_l // 2, ext, net))
+        has_pad = any(i.kind == "pad" for i in items)
+        return sides["n"], sides["p"], has_pad
 
     def _place_bands(self):
         d = self.dim
@@ -154,8 +209,9 @@ class CellDrawer:
             if hi + d.sdm_encl > d.nsdm_top:
                 raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm puts nsdm above "
                                 f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
-        gb = gap_height(d, *self._gap_sides("gb"))
-        gt = gap_height(d, *self._gap_sides("gt"))
+        gb = gap_height(d, *self._gap_features("gb"))
+        gt = gap_height(d, *self._gap_features("gt"))
+        self.gap = {"gb": gb, "gt": gt}
         p_lo = d.snap_up(max(d.nwell_lo + d.nwell_encl_diff, nb_hi + gb))
         p_hi = p_lo + self.band_w["p"]
         if p_hi > min(d.nwell_hi - d.nwell_encl_diff, nt_lo - gt):
@@ -302,13 +358,7 @@ class CellDrawer:
         d = self.dim
         columns = sorted({dev.u for dev in self.topo.devices})
         for u in columns:
-            stack = [(b, dev.gate) for b in BANDS for dev in self.topo.devices if dev.band == b and dev.u == u]
-            segments = []
-            for band, net in stack:
-                if segments and segments[-1][1] == net and BANDS.index(band) == BANDS.index(segments[-1][0][-1]) + 1:
-                    segments[-1][0].append(band)
-                else:
-                    segments.append(([band], net))
+            segments = self._segments(u)
             for bands, net in segments:
                 lo = self._band_bottom(bands[0], u) - d.endcap
                 hi = self._band_top(bands[-1], u) + d.endcap

@@ -85,3 +85,41 @@ def test_verilog_expression_and_model():
     assert "assign Z = (!TE) ? 1'bz : (!A);" in text
     text = model(load_cells()["adsel_sc_dh__einvn_4"])
     assert "assign Z = (TE_B) ? 1'bz : (!A);" in text
+
+
+def dims():
+    from adsel.draw import Dimensions
+    return Dimensions(load_rules(), load_template())
+
+
+def test_gap_stacks_only_features_of_other_nets_that_come_close():
+    from adsel.draw import GapFeature, gap_height
+    d = dims()
+    pad_n = GapFeature("poly", 0, 330, 410, "TE")
+    pad_p = lambda x, net: GapFeature("poly", x, x + 330, 455, net)
+    # one pad alone: licon.14 + licon + licon.9 with psd.5a = 0.19 + 0.17 + 0.235 um
+    assert gap_height(d, [pad_n], [], True) == 595
+    # another net straight above: 0.41 + poly.2 + 0.455 um
+    assert gap_height(d, [pad_n], [pad_p(0, "teb")], True) == 1075
+    # the same net straight above merges and adds nothing
+    assert gap_height(d, [pad_n], [pad_p(0, "TE")], True) == 595
+    # 0.205 um apart in x (inside poly.2) still stacks; 0.21 um apart does not
+    assert gap_height(d, [pad_n], [pad_p(330 + 205, "teb")], True) == 1075
+    assert gap_height(d, [pad_n], [pad_p(330 + 210, "teb")], True) == 595
+
+
+def test_gap_takes_the_largest_pair_in_either_order():
+    from adsel.draw import GapFeature, gap_height
+    d = dims()
+    bar = GapFeature("poly", 0, 300, 225, "TE")
+    pad = GapFeature("poly", 0, 300, 410, "TE")
+    end = GapFeature("poly", 0, 150, 130, "teb")
+    assert gap_height(d, [bar, pad], [end], False) == gap_height(d, [pad, bar], [end], False) == 750
+
+
+def test_li1_rows_stack_with_li1_spacing():
+    from adsel.draw import GapFeature, gap_height
+    d = dims()
+    row_n = GapFeature("li1", 0, 2000, 360, "TE")
+    row_p = GapFeature("li1", 500, 900, 405, "A")
+    assert gap_height(d, [row_n], [row_p], True) == 360 + 170 + 405

@@ -1,11 +1,9 @@
 * adsel_sc_dh__einvp_4: Z = TE ? !A : z. Hand-kept schematic for LVS, written from
 * cells/adsel_sc_dh__einvp_4/topology.csv. W and L in um. One line a finger.
 .SUBCKT adsel_sc_dh__einvp_4 A TE VGND VNB VPB VPWR Z
-* TE -> teb_l and TE -> teb_r: one inverter at each end of the cell
-MNIL teb_l TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MPIL teb_l TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
-MNIR teb_r TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MPIR teb_r TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
+* TE -> teb
+MNI teb TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
+MPI teb TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
 * pull-down: A over TE, four stacks (bottom band snb0 snb1, top band snt0 snt1)
 MNA0 Z A snb0 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
 MNE0 snb0 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
@@ -16,8 +14,8 @@ MNE2 snt0 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
 MNA3 Z A snt1 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
 MNE3 snt1 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
 * pull-up: A over teb, two stacks
-MPA0 Z A sp0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
-MPE0 sp0 teb_l VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
-MPA1 Z A sp1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
-MPE1 sp1 teb_r VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.85 L=0.15
+MPA0 Z A sp0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
+MPE0 sp0 teb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
+MPA1 Z A sp1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
+MPE1 sp1 teb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
 .ENDS adsel_sc_dh__einvp_4

@@ -42,8 +42,12 @@ part's row of signoff/pending, to be simulated when the part is built.
 
 - The pmos pair of architecture section 6 is drawn as one diffusion strip that runs under the VPWR
   rail, not as two rows split by it. The VPWR contact columns carry the rail's mcon; the strip gives
-  each gate column one pfet of up to 1.89 um (einvp_4: 1.85 um, einvn_4: 1.84 um) where two split rows
-  would give two of about 1.0 um less their own gap.
+  each gate column one pfet (1.66 um in einvp_4 and einvn_4), and no poly contact or li1 row has to
+  fit between two split rows.
+- Each gap's height is the least that its contents need: adsel.draw stacks two features of other
+  nets only where they come closer in x than poly.2 (poly) or li.3 (li1). In einvp_4 and einvn_4 the
+  bottom gap holds two poly contacts one above the other (1.075 um) and the top gap two li1 rows
+  (0.935 um).
 - nsdm stops at y = 1.010 um (and 4.430 um above), inside the 1.015 um that hd cells use, so the hd
   tap's n+ tap implant keeps its nsdm.1 spacing from ours (signoff `drc` and `abutment`).
 - npc is drawn around each poly licon1 only, at least 0.27 um from the cell's sides, so that it
