@@ -107,7 +107,7 @@ def shape_lines(kind_polygons, indent="        "):
 
 
 def cell_lef(cell_name, gds_path):
-    template, layers = load_template(), load_layers()
+    layers = load_layers()
     info = load_cells()[cell_name]
     cell = read_cell(gds_path, cell_name)
     (x0, y0), (x1, y1) = layer_polygons(cell, layers["prboundary"])[0].bounding_box()

@@ -10,25 +10,22 @@ class TableError(ValueError):
     """A tech table that cannot be used; the message names the file and line."""
 
 
-def load_template(path=ROOT / "tech" / "template.csv"):
+def _read(path, key_column, parse):
+    """{row[key_column]: parse(row)} for every row; a row parse can't read fails with its line."""
     values = {}
     with Path(path).open(newline="") as handle:
         reader = csv.DictReader(handle)
         for row in reader:
             try:
-                values[row["key"].strip()] = float(Decimal(row["value_um"].strip()))
-            except (InvalidOperation, AttributeError, KeyError):
+                values[row[key_column].strip()] = parse(row)
+            except (InvalidOperation, ValueError, TypeError, AttributeError, KeyError):
                 raise TableError(f"{path}:{reader.line_num}: garbled row") from None
     return values
 
 
+def load_template(path=ROOT / "tech" / "template.csv"):
+    return _read(path, "key", lambda row: float(Decimal(row["value_um"].strip())))
+
+
 def load_layers(path=ROOT / "tech" / "layers.csv"):
-    layers = {}
-    with Path(path).open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        for row in reader:
-            try:
-                layers[row["name"].strip()] = (int(row["gds_layer"]), int(row["gds_datatype"]))
-            except (ValueError, TypeError, KeyError):
-                raise TableError(f"{path}:{reader.line_num}: garbled row") from None
-    return layers
+    return _read(path, "name", lambda row: (int(row["gds_layer"]), int(row["gds_datatype"])))
