@@ -204,6 +204,21 @@ def check_pins(shapes, limits):
     return findings
 
 
+def channel_direction(diff, gate_box, tol):
+    """'x' when source and drain diffusion lie left and right of the gate, 'y' when below and above."""
+    x0, y0, x1, y1 = gate_box
+    inset = min(x1 - x0, y1 - y0) / 4
+
+    def diff_at(a0, b0, a1, b1):
+        return bool(both(diff, [gdstk.rectangle((a0, b0), (a1, b1))]))
+
+    if diff_at(x0 - 2 * tol, y0 + inset, x0 - tol, y1 - inset) and diff_at(x1 + tol, y0 + inset, x1 + 2 * tol, y1 - inset):
+        return "x"
+    if diff_at(x0 + inset, y0 - 2 * tol, x1 - inset, y0 - tol) and diff_at(x0 + inset, y1 + tol, x1 - inset, y1 + 2 * tol):
+        return "y"
+    return None
+
+
 def check_devices(shapes, limits):
     diff = merged(shapes.polygons("diff"))
     tap_layer = merged(shapes.polygons("tap"))
@@ -213,7 +228,11 @@ def check_devices(shapes, limits):
     findings = []
     for gate in both(merged(shapes.polygons("poly")), diff):
         x0, y0, x1, y1 = box(gate)
-        length, width = x1 - x0, y1 - y0
+        along = channel_direction(diff, (x0, y0, x1, y1), limits.tol)
+        if along is None:
+            findings.append(f"gate at {where(gate)}: no source and drain diffusion on two opposite sides")
+            continue
+        length, width = (x1 - x0, y1 - y0) if along == "x" else (y1 - y0, x1 - x0)
         if covers(nsdm, gate) and not both([gate], psdm + nwell):
             kind = "nfet"
         elif covers(psdm, gate) and covers(nwell, gate) and not both([gate], nsdm):

@@ -305,3 +305,30 @@ def test_built_cell_keeps_the_template(cell):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     assert gds.is_file(), f"{gds} is not built: run `make views-built` first (make unit does)"
     assert check_cell(gds) == []
+
+
+def horizontal_fet(x, y, width, length, prefix):
+    """Diff and poly for one horizontal gate (W along x, L along y), lower-left gate corner at (x, y)."""
+    return {
+        f"{prefix}_diff": ("diff", (x, y - 0.42, x + width, y + length + 0.42)),
+        f"{prefix}_poly": ("poly", (x - 0.13, y, x + width + 0.13, y + length)),
+    }
+
+
+@pytest.mark.parametrize("length, bad", [(0.15, False), (0.145, True)])
+def test_horizontal_gate_has_its_length_along_y(tmp_path, length, bad):
+    shapes, labels = good_cell()
+    shapes.update(horizontal_fet(1.6, 0.55, 0.5, length, "hfet"))
+    findings = findings_for(tmp_path, shapes, labels)
+    if bad:
+        only(findings, "nfet gate", "L = 0.145 um")
+    else:
+        assert findings == []
+
+
+def test_gate_without_source_and_drain_is_reported(tmp_path):
+    shapes, labels = good_cell()
+    # poly that covers the whole diffusion: no source or drain beside it
+    shapes["blob_diff"] = ("diff", (1.6, 0.4, 2.0, 0.8))
+    shapes["blob_poly"] = ("poly", (1.55, 0.35, 2.05, 0.85))
+    only(findings_for(tmp_path, shapes, labels), "gate at", "no source and drain")
