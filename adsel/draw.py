@@ -182,12 +182,11 @@ class CellDrawer:
                 if len(near) != 1:
                     continue
                 side = "n" if near[0] == n_band else "p"
-                levels = {i.at[-1] for i in items if i.net == net and i.kind in ("bar", "pad")
-                          and min(i.u, i.u2) <= u <= max(i.u, i.u2)}
-                if levels - {side}:
-                    continue
-                ext = max([reach[side][i.kind] for i in items if i.net == net and i.kind in ("bar", "pad")
-                           and min(i.u, i.u2) <= u <= max(i.u, i.u2)] + [d.endcap])
+                touching = [i for i in items if i.net == net and i.kind in ("bar", "pad")
+                            and min(i.u, i.u2) <= u <= max(i.u, i.u2)]
+                if any(i.at[-1] != side for i in touching):
+                    continue  # it reaches the other band's level: poly across the gap, nothing to stack
+                ext = max([reach[side][i.kind] for i in touching] + [d.endcap])
                 x = self.x(u)
                 sides[side].append(GapFeature("poly", x - d.gate_l // 2, x + d.gate_l // 2, ext, net))
         has_pad = any(i.kind == "pad" for i in items)

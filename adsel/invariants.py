@@ -7,8 +7,10 @@ list means the cell keeps the template:
     width, each exactly rail_width tall, each carrying its own met1 label and not the other;
   - li1 pins: centred on the hd li1 track grid, inside li1 drawing; every li1 label on a pin;
   - gates (poly AND diff): nfet under nsdm outside nwell, pfet under psdm inside nwell;
-    L (extent along x) >= gate_length, nfet W (extent along y) >= nfet_min_width;
-  - no well tap: no diff under nsdm inside nwell, no diff under psdm outside nwell.
+    L (extent across source and drain, found on either axis) >= gate_length,
+    nfet W (the other extent) >= nfet_min_width;
+  - no well tap: no diff under nsdm inside nwell, no diff under psdm outside nwell, nothing on the
+    kit's tap layer.
 Every number comes from tech/template.csv, tech/layers.csv and rules/sky130.csv. Tolerance: half
 the 0.005 um grid.
 
