@@ -8,6 +8,7 @@ section 6: VGND rail, bottom nmos band (nb), bottom gap, the pmos pair drawn as 
 VPWR rail, top gap, top nmos band (nt), VGND rail.
 """
 import argparse
+import datetime
 import math
 import sys
 from collections import Counter, defaultdict
@@ -20,6 +21,8 @@ from adsel.template import ROOT, load_layers, load_template
 from adsel.topology import BANDS, load_topology
 
 RAILS = {"VGND", "VPWR"}
+# A fixed GDS timestamp keeps a rebuild byte-equal to the last one
+STAMP = datetime.datetime(2026, 1, 1)
 
 
 def nm(value_um):
@@ -507,7 +510,7 @@ def write_gds(name, layout, path, layers):
         gds_layer, datatype = layers[layer]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=gds_layer, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    lib.write_gds(str(path), timestamp=STAMP)
 
 
 def build(cell, out_dir=ROOT / "build" / "gds"):
