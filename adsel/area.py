@@ -1,9 +1,3 @@
-"""Print each cell's area beside its hd neighbour's, both read from LEF SIZE lines.
-
-    python -m adsel.area        (make area)
-
-Ours come from build/lef/CELL.lef, the kit's from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef.
-"""
 import os
 import re
 import sys
@@ -16,7 +10,7 @@ SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
 class AreaError(ValueError):
-    """A LEF with no readable SIZE for the macro."""
+    pass
 
 
 def macro_size(lef_text, macro, source):

@@ -1,8 +1,3 @@
-"""The library's cell list, cells/cells.csv: pins, logic function and hd neighbour of each cell.
-
-function and three_state are Liberty expressions: the output drives function unless three_state is
-true, when it floats (high impedance).
-"""
 import csv
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +8,7 @@ COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour"
 
 
 class CellTableError(ValueError):
-    """cells/cells.csv cannot be used; the message names the line."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -21,8 +16,8 @@ class CellInfo:
     name: str
     output: str
     inputs: tuple
-    function: str
-    three_state: str
+    function: str  # Liberty expression
+    three_state: str  # Liberty expression, output high impedance when true
     hd_neighbour: str
     phase: str
 

@@ -1,12 +1,3 @@
-"""Draw a cell's layout from its topology table and the rule table: build/gds/CELL.gds.
-
-    python -m adsel.draw CELL [--out build/gds]
-
-All lengths are integers in nm while drawing; every one comes from rules/sky130.csv, tech/template.csv
-or the cell's topology (device widths). The floor plan is the double-height template of architecture
-section 6: VGND rail, bottom nmos band (nb), bottom gap, the pmos pair drawn as one band (p) under the
-VPWR rail, top gap, top nmos band (nt), VGND rail.
-"""
 import argparse
 import datetime
 import math
@@ -21,10 +12,11 @@ from adsel.template import ROOT, load_layers, load_template
 from adsel.topology import BANDS, load_topology
 
 RAILS = {"VGND", "VPWR"}
-# A fixed GDS timestamp keeps a rebuild byte-equal to the last one
+# A fixed GDS timestamp keeps a rebuild byte-equal to the last one.
 STAMP = datetime.datetime(2026, 1, 1)
 
 
+# drawing lengths in integer nm
 def nm(value_um):
     return int(round(value_um * 1000))
 
@@ -44,11 +36,11 @@ class Box:
 
 
 class DrawError(ValueError):
-    """A topology that the template can't hold; the message names the cell and the row."""
+    """A topology the template can't hold."""
 
 
 class Dimensions:
-    """The rule and template numbers the drawing uses, in nm, with names that say what they are."""
+    """Rule and template numbers in nm."""
 
     def __init__(self, rules, template):
         r = lambda *key: nm(rules(*key))
@@ -84,8 +76,7 @@ class Dimensions:
 
 
 class GapFeature:
-    """Something in a gap next to one band: poly or li1, its x span, how far it reaches from that
-    band's diffusion edge into the gap, and its net."""
+    """Poly or li1 in a gap, its reach measured from the near band's diffusion edge."""
     __slots__ = ("layer", "x0", "x1", "reach", "net")
 
     def __init__(self, layer, x0, x1, reach, net):
@@ -93,11 +84,11 @@ class GapFeature:
 
 
 def gap_height(dim, n_side, p_side, has_pad):
-    """Least distance from nmos to pmos diffusion for the features next to each band. Two features of
-    different nets that come closer in x than their layer's spacing are stacked in y with that
-    spacing between them; a poly contact alone needs licon.14 to the nmos and licon.9 to the pmos."""
+    """Least distance from nmos to pmos diffusion across a gap."""
+    # a poly contact alone: licon.14 to the nmos, licon.9 to the pmos
     need = [dim.pc_diff + dim.licon + dim.pc_pdiff] if has_pad else [0]
     space = {"poly": dim.poly_space, "li1": dim.li_space}
+    # other nets closer in x than their spacing stack in y
     for a in n_side:
         for b in p_side:
             if a.layer != b.layer or a.net == b.net:
@@ -109,8 +100,6 @@ def gap_height(dim, n_side, p_side, has_pad):
 
 
 class Layout:
-    """Shapes by layer name, plus labels; knows nothing of the topology."""
-
     def __init__(self):
         self.shapes = defaultdict(list)
         self.labels = []
@@ -130,7 +119,9 @@ class CellDrawer:
         self._place_columns()
         self._place_bands()
 
-    # ---------------------------------------------------------------- floor plan
+    # FLOOR PLAN
+    # Bottom to top: VGND rail, nmos band nb, gap gb, band p, gap gt, nmos band nt, VGND rail.
+    # The two pmos rows are drawn as one band, p, under the middle VPWR rail.
     def _place_columns(self):
         d = self.dim
         us = [dev.u for dev in self.topo.devices]
@@ -146,7 +137,7 @@ class CellDrawer:
         return self.x0 + u * self.dim.half_pitch
 
     def _segments(self, u):
-        """The poly segments of gate column u: runs of bands with one gate net, bottom to top."""
+        """Runs of adjacent bands with one gate net in gate column u, bottom to top."""
         stack = [(b, dev.gate) for b in BANDS for dev in self.topo.devices if dev.band == b and dev.u == u]
         segments = []
         for band, net in stack:
@@ -157,7 +148,7 @@ class CellDrawer:
         return segments
 
     def _gap_features(self, gap):
-        """(features next to the nmos band, features next to the pmos band, whether a pad is there)."""
+        """(nmos side features, pmos side features, whether the gap holds a pad)."""
         d = self.dim
         n_band = "nb" if gap == "gb" else "nt"
         reach = {"n": {"pad": d.pc_diff + d.licon + d.poly_encl, "bar": d.poly_diff + d.poly_w},
@@ -188,7 +179,7 @@ class CellDrawer:
                 touching = [i for i in items if i.net == net and i.kind in ("bar", "pad")
                             and min(i.u, i.u2) <= u <= max(i.u, i.u2)]
                 if any(i.at[-1] != side for i in touching):
-                    continue  # it reaches the other band's level: poly across the gap, nothing to stack
+                    continue  # poly crosses the gap, nothing to stack
                 ext = max([reach[side][i.kind] for i in touching] + [d.endcap])
                 x = self.x(u)
                 sides[side].append(GapFeature("poly", x - d.gate_l // 2, x + d.gate_l // 2, ext, net))
@@ -199,10 +190,12 @@ class CellDrawer:
         d = self.dim
         width = {b: max((dev.w_um for dev in self.topo.devices if dev.band == b), default=0) for b in BANDS}
         self.band_w = {b: nm(w) for b, w in width.items()}
+        # nmos bands clear of the rail li1
         nb_lo = d.li_w // 2 + d.li_space + d.li_encl_opp - d.diff_encl_opp
         nb_hi = nb_lo + self.band_w["nb"]
         nt_hi = d.height - nb_lo
         nt_lo = nt_hi - self.band_w["nt"]
+        # n-well and hd tap clearance
         for band, hi in (("nb", nb_hi), ("nt", d.height - nt_lo)):
             if hi > d.nwell_lo - d.diff_nwell:
                 raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm comes within "
@@ -211,6 +204,7 @@ class CellDrawer:
             if hi + d.sdm_encl > d.nsdm_top:
                 raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm puts nsdm above "
                                 f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
+        # gaps and pmos band
         gb = gap_height(d, *self._gap_features("gb"))
         gt = gap_height(d, *self._gap_features("gt"))
         self.gap = {"gb": gb, "gt": gt}
@@ -221,9 +215,9 @@ class CellDrawer:
             raise DrawError(f"{self.topo.cell}: pmos band W {self.band_w['p']} nm does not fit; room is {room} nm")
         self.band_y = {"nb": (nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, nt_hi)}
 
-    # ---------------------------------------------------------------- levels
+    # LEVELS
     def level(self, at, u=None):
-        """The y interval (lo, hi) of a named level; for a band, its contact column at u."""
+        """(lo, hi) in y of a named level, for a band its contact column at u."""
         d = self.dim
         nb_lo, nb_hi = self.band_y["nb"]
         p_lo, p_hi = self.band_y["p"]
@@ -257,7 +251,7 @@ class CellDrawer:
             "gt.n": (self.band_y["nt"][0] - d.poly_diff - d.poly_w, self.band_y["nt"][0] - d.poly_diff),
         }[at]
 
-    # ---------------------------------------------------------------- drawing
+    # DRAWING
     def draw(self):
         self._check_strips()
         self._draw_diffusion_and_contacts()
@@ -273,7 +267,7 @@ class CellDrawer:
         return sorted((dev for dev in self.topo.devices if dev.band == band), key=lambda dev: dev.u)
 
     def _check_strips(self):
-        """Devices side by side share their node; a break between strips leaves a node column empty."""
+        """Adjacent devices share their node. Separate strips leave a node column empty between them."""
         self.nodes = {}
         for band in BANDS:
             for dev in self._band_devices(band):
@@ -343,7 +337,7 @@ class CellDrawer:
         self.out.add("li1", li)
 
     def _poly_reach(self, u, net, gap):
-        """The y span of bars and pads of this net that touch gate column u in a gap."""
+        """y spans of this net's bars and pads that touch gate column u in a gap."""
         d = self.dim
         spans = []
         for item in self.topo.items:
@@ -522,7 +516,7 @@ def build(cell, out_dir=ROOT / "build" / "gds"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Draw each cell's layout into build/gds")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args(argv)

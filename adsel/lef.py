@@ -1,11 +1,3 @@
-"""Write a cell's LEF abstract from its drawn GDS, and the site LEF.
-
-    python -m adsel.lef CELL [CELL ...]     build/gds/CELL.gds -> build/lef/CELL.lef
-    python -m adsel.lef --site              build/lef/adsel_dh_site.lef
-
-Nets are found on the drawn shapes: li1 and met1 pieces joined by mcon, named by the li1 and met1
-labels. A labelled piece is a PIN with all its metal; every other piece of metal is OBS.
-"""
 import argparse
 import sys
 from pathlib import Path
@@ -26,7 +18,7 @@ def um(value):
 
 
 def rectangles(polygon):
-    """Cut a rectilinear polygon into rectangles, slab by slab in y, merging equal slabs."""
+    """Cut a rectilinear polygon into y slabs, merging stacked slabs of equal x span."""
     ys = sorted({round(y, 4) for _, y in polygon.points})
     rects = []
     for y0, y1 in zip(ys, ys[1:]):
@@ -74,7 +66,8 @@ def layer_polygons(cell, layer):
 
 
 def find_nets(cell, layers):
-    """Metal pieces [(layer name, polygon)] and the net name of each (None for unnamed pieces)."""
+    """[(layer, polygon, net)] for each li1 and met1 piece, net None where no label names it."""
+    # pieces joined by mcon
     pieces = [("li1", p) for p in layer_polygons(cell, layers["li1"])]
     pieces += [("met1", p) for p in layer_polygons(cell, layers["met1"])]
     nets = Nets(len(pieces))
@@ -82,6 +75,7 @@ def find_nets(cell, layers):
         touching = [i for i, (_, p) in enumerate(pieces) if gdstk.boolean(p, mcon, "and", precision=1e-4)]
         for a, b in zip(touching, touching[1:]):
             nets.join(a, b)
+    # net names from li1 and met1 labels
     names = {}
     for label in cell.labels:
         kind = {layers["li1.label"]: "li1", layers["met1.label"]: "met1"}.get((label.layer, label.texttype))
@@ -113,6 +107,7 @@ def cell_lef(cell_name, gds_path):
     cell = read_cell(gds_path, cell_name)
     (x0, y0), (x1, y1) = layer_polygons(cell, layers["prboundary"])[0].bounding_box()
     pieces = find_nets(cell, layers)
+    # A labelled net is a PIN with all its metal. Every unnamed piece is OBS.
     pins = {}
     for kind, polygon, net in pieces:
         if net is not None:
@@ -149,7 +144,7 @@ def site_lef():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write each cell's LEF abstract, and the site LEF, into build/lef")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--site", action="store_true")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))

@@ -1,10 +1,3 @@
-"""Load the design-rule table rules/sky130.csv.
-
-One row a rule: layer, kind, other_layer, sides, value_um, kit_rule, decks.
-Every drawing step reads its numbers from here. The loader refuses a table it cannot trust and
-names the line: an unknown layer, kind, sides or deck, a duplicate key, a value off the 0.005 um
-grid, a missing column and a garbled number.
-"""
 import csv
 import re
 from dataclasses import dataclass
@@ -23,7 +16,7 @@ DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "rules" / "sky130.csv"
 
 
 class RuleTableError(ValueError):
-    """A rule table that cannot be used; the message names the file and line."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -43,7 +36,7 @@ class Rule:
 
 
 class Rules:
-    """The rule table, looked up by (layer, kind, other_layer, sides)."""
+    """Rules keyed by (layer, kind, other_layer, sides)."""
 
     def __init__(self, rules, source="rules"):
         self.source = source

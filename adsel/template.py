@@ -1,4 +1,3 @@
-"""Load the double-height template facts (tech/template.csv) and the kit's GDS layer map (tech/layers.csv)."""
 import csv
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -7,11 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 class TableError(ValueError):
-    """A tech table that cannot be used; the message names the file and line."""
+    pass
 
 
 def _read(path, key_column, parse):
-    """{row[key_column]: parse(row)} for every row; a row parse can't read fails with its line."""
     values = {}
     with Path(path).open(newline="") as handle:
         reader = csv.DictReader(handle)

@@ -1,21 +1,3 @@
-"""Load a cell's topology table, cells/CELL/topology.csv.
-
-The table is the cell's stick diagram: which transistor sits in which column of which band, and
-which poly bar, poly pad, li1 or met1 track carries each net. Positions are in half-pitch units u:
-node (diffusion contact) columns at even u, gate columns at odd u; the generator turns u and the
-named levels into coordinates with the rule table.
-
-Rows (column `row`):
-  device  net=gate band=nb|p|nt u=gate column left=net right=net w_um=W   (one row a finger)
-  bar     net at=gap level u..u2                                          (horizontal poly)
-  pad     net at=gap level u                                              (poly, licon1, li1)
-  li1     net u at u2 at2                                                 (li1 from point to point)
-  met1    net u at u2 at2                                                 (met1 from point to point)
-  mcon    net u at                                                        (mcon at a point)
-  pin     net u at                                                        (li1 pin square, on the track grid)
-Levels: nb, p, nt (that band's contact column at u), gb.n, gb.p, gt.n, gt.p (poly contact rows in the
-bottom and top gap, next to the nmos or the pmos band), y:K (hd li1 track K), rail.b, rail.m, rail.t.
-"""
 import csv
 import re
 from dataclasses import dataclass
@@ -25,14 +7,29 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = ("nb", "p", "nt")
 GAP_LEVELS = ("gb.n", "gb.p", "gt.n", "gt.p")
+# ROWS
+# u counts half site pitches: node columns at even u, gate columns at odd u.
+#   device  net=gate band u left right w_um, one finger
+#   bar     net u u2 at=gap level, horizontal poly
+#   pad     net u at=gap level, poly licon1 li1
+#   li1     net u at u2 at2
+#   met1    net u at u2 at2
+#   mcon    net u at
+#   pin     net u at, li1 pin square
+# A pin's u counts hd li1 tracks in x, not half pitches.
 ROW_KINDS = ("device", "bar", "pad", "li1", "met1", "mcon", "pin")
 COLUMNS = ["row", "net", "band", "u", "at", "u2", "at2", "left", "right", "w_um"]
+# LEVELS
+#   nb p nt                band contact column at u
+#   gb.n gb.p gt.n gt.p    poly contact row, bottom or top gap, nmos or pmos side
+#   y:K                    hd li1 track K
+#   rail.b rail.m rail.t   rails
 LEVEL = re.compile(r"^(nb|p|nt|gb\.n|gb\.p|gt\.n|gt\.p|rail\.b|rail\.m|rail\.t|y:\d+)$")
 NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class TopologyError(ValueError):
-    """A topology table that cannot be used; the message names the file and line."""
+    pass
 
 
 @dataclass(frozen=True)

@@ -1,10 +1,3 @@
-"""Write a cell's functional Verilog model from cells/cells.csv: build/verilog/CELL.v.
-
-    python -m adsel.verilog CELL [CELL ...]
-
-The model drives the output with the cell's function, or high impedance where three_state is true.
-Specify delays come from the tt Liberty once it exists (architecture step 4; on signoff/pending).
-"""
 import argparse
 import re
 import sys
@@ -17,7 +10,7 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def verilog_expression(liberty):
-    """Liberty boolean expression to Verilog: ! stays, & | ^ stay, a space-separated AND becomes &."""
+    """Liberty to Verilog: ! & | ^ stay, a space between operands is AND and becomes &."""
     if not re.fullmatch(r"[A-Za-z0-9_!&|^() ]+", liberty):
         raise ValueError(f"cannot translate Liberty expression '{liberty}'")
     return re.sub(r"(?<=[A-Za-z0-9_)])\s+(?=[A-Za-z0-9_!(])", " & ", liberty.strip())
@@ -39,12 +32,13 @@ def model(info):
         lines.append(f"  assign {info.output} = ({verilog_expression(info.three_state)}) ? 1'bz : ({value});")
     else:
         lines.append(f"  assign {info.output} = {value};")
+    # no specify block until the tt Liberty exists
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write each cell's Verilog model into build/verilog")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build" / "verilog"))
     args = parser.parse_args(argv)

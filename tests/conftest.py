@@ -1,7 +1,7 @@
-"""Put the project root on sys.path, so that the tests import adsel from this checkout."""
 import sys
 from pathlib import Path
 
+# import adsel from this checkout
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))

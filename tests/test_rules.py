@@ -1,13 +1,8 @@
-"""The rule loader (adsel.rules) on the real table and on small tables written to tmp_path.
-
-Each refused table must raise RuleTableError naming the file's line, as "path:LINE: reason".
-Base table: header on line 1, li1 width on line 2, met1-over-mcon enclosure on line 3; a bad row
-appended is line 4.
-"""
 import pytest
 
 from adsel.rules import COLUMNS, RuleTableError, load_rules
 
+# header on line 1, rules on lines 2 and 3, an appended row on line 4
 BASE = """layer,kind,other_layer,sides,value_um,kit_rule,decks
 li1,width,,all,0.17,li.1,both
 met1,enclosure,mcon,all,0.03,m1.4,both
@@ -89,7 +84,6 @@ def test_missing_file_is_refused(tmp_path):
 
 
 def test_second_enclosure_on_opposite_sides_is_its_own_row(tmp_path):
-    """DR7: the kit's one-direction enclosure (m1.5 beside m1.4) is a row of its own."""
     rules = load_rules(table(tmp_path, BASE + "met1,enclosure,mcon,opposite,0.06,m1.5,both\n"))
     assert rules("met1", "enclosure", "mcon", "all") == 0.03
     assert rules("met1", "enclosure", "mcon", "opposite") == 0.06

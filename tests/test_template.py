@@ -1,4 +1,3 @@
-"""The template and layer tables load, and a garbled row fails with its line."""
 import pytest
 
 from adsel.template import TableError, load_layers, load_template

@@ -1,4 +1,3 @@
-"""The topology loader refuses a table it cannot trust, naming the line; the real tables load."""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,3 @@
-"""The generators refuse what the template can't hold, and their views say what the drawing holds."""
 from pathlib import Path
 
 import gdstk
@@ -24,7 +23,8 @@ def drawer(tmp_path, rows):
 
 
 def test_nmos_band_too_wide_for_the_hd_tap_is_refused(tmp_path):
-    # 0.61 um fits (nsdm top 1.010 um); 0.62 um puts nsdm at 1.020 um, past the hd tap's 1.015 um.
+    # At W 0.61 um nsdm stops at 1.010 um, inside the 1.015 um hd uses, so the hd tap's n+ implant
+    # keeps nsdm.1. At W 0.62 um nsdm reaches 1.020 um.
     drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
     with pytest.raises(DrawError, match="nsdm above"):
         drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.62\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
@@ -37,8 +37,9 @@ def test_pmos_band_taller_than_its_room_is_refused(tmp_path):
 
 def test_strips_one_node_apart_are_refused(tmp_path):
     pmos = "device,A,p,1,,,,VPWR,Y,1.0\n"
-    # strips at nodes u 0-2 and u 6-8 leave u 4 empty: drawn; at u 0-2 and u 4-6 they are too close
+    # strips at u 0-2 and 6-8, node u 4 empty
     drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,B,nb,7,,,,W,VGND,0.61\n" + pmos).draw()
+    # strips at u 0-2 and 4-6, too close
     with pytest.raises(DrawError, match="difftap.3"):
         drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,B,nb,5,,,,W,VGND,0.61\n" + pmos).draw()
 
@@ -101,10 +102,11 @@ def test_gap_stacks_only_features_of_other_nets_that_come_close():
     assert gap_height(d, [pad_n], [], True) == 595
     # another net straight above: 0.41 + poly.2 + 0.455 um
     assert gap_height(d, [pad_n], [pad_p(0, "teb")], True) == 1075
-    # the same net straight above merges and adds nothing
+    # same net straight above
     assert gap_height(d, [pad_n], [pad_p(0, "TE")], True) == 595
-    # 0.205 um apart in x (inside poly.2) still stacks; 0.21 um apart does not
+    # 0.205 um apart in x, inside poly.2
     assert gap_height(d, [pad_n], [pad_p(330 + 205, "teb")], True) == 1075
+    # 0.21 um apart in x
     assert gap_height(d, [pad_n], [pad_p(330 + 210, "teb")], True) == 595
 
 
