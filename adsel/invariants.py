@@ -1,31 +1,15 @@
-"""Check that a built cell GDS keeps the double-height template (architecture, sections 2 and 6).
-
-check_cell(gds_path) reads the top cell, flattened, and returns findings, one string each; an empty
-list means the cell keeps the template:
-  - prBoundary: one rectangle, y 0 to cell_height, x 0 to a whole number of sites;
-  - met1 rails: VGND at y = 0 and y = cell_height, VPWR at y = cell_height / 2, each spanning the cell
-    width, each exactly rail_width tall, each carrying its own met1 label and not the other;
-  - li1 pins: centred on the hd li1 track grid, inside li1 drawing; every li1 label on a pin;
-  - gates (poly AND diff): nfet under nsdm outside nwell, pfet under psdm inside nwell;
-    L (extent across source and drain, found on either axis) >= gate_length,
-    nfet W (the other extent) >= nfet_min_width;
-  - no well tap: no diff under nsdm inside nwell, no diff under psdm outside nwell, nothing on the
-    kit's tap layer.
-Every number comes from tech/template.csv, tech/layers.csv and rules/sky130.csv. Tolerance: half
-the 0.005 um grid.
-
-    python -m adsel.invariants build/gds/*.gds   # prints findings, exits 1 when there are any
-"""
 import sys
 from pathlib import Path
 
 import gdstk
 
+from adsel.lef import Nets
 from adsel.rules import load_rules
 from adsel.template import load_layers, load_template
 
 RAIL_NETS = ("VGND", "VPWR", "VGND")  # bottom, middle, top rail
-PRECISION = 1e-4  # um: gdstk.boolean rounds to this; far below the grid, so no measured edge moves
+# gdstk.boolean rounds to this (um): far below the grid, so no measured edge moves
+PRECISION = 1e-4
 
 
 class UnreadableCell(ValueError):
@@ -45,7 +29,7 @@ def read_top_cell(gds_path):
 
 
 class Shapes:
-    """The top cell's flattened polygons and labels, fetched by the kit's layer names."""
+    """The top cell's flattened polygons and labels, by the kit's layer names."""
 
     def __init__(self, cell, layers):
         self.cell = cell
@@ -62,6 +46,8 @@ class Shapes:
             found += self.cell.get_labels(layer=layer, texttype=texttype)
         return found
 
+
+# GEOMETRY
 
 def merged(polygons):
     return gdstk.boolean(polygons, [], "or", precision=PRECISION)
@@ -97,6 +83,11 @@ def where(polygon):
     return f"({x:.3f}, {y:.3f}) um"
 
 
+def span(polygon):
+    x0, y0, x1, y1 = box(polygon)
+    return f"x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f} um"
+
+
 def near(a, b, tol):
     return abs(a - b) <= tol
 
@@ -107,12 +98,12 @@ def on_grid(value, origin, pitch, tol):
 
 
 def covers(region, polygon):
-    """True when polygon lies wholly inside region (nothing of it is left outside)."""
+    """True when nothing of polygon lies outside region."""
     return not less([polygon], region)
 
 
 class Limits:
-    """The figures the checker judges by, read from the project's tables."""
+    """The figures the checker judges by, from the project's tables."""
 
     def __init__(self, template, rules):
         self.site = template["site_width"]
@@ -122,7 +113,11 @@ class Limits:
         self.tol = template["grid"] / 2
         self.length = max(template["gate_length"], rules("poly", "width"))  # poly.1a
         self.nfet_width = max(template["nfet_min_width"], rules("diff", "width"))  # difftap.1
+        self.nwell = (template["nwell_lo"], template["nwell_hi"], template["nwell_overhang"])
+        self.pin = template["pin_size"]
 
+
+# BOUNDARY
 
 def check_boundary(shapes, limits):
     """Return (findings, cell width in um or None)."""
@@ -145,10 +140,10 @@ def check_boundary(shapes, limits):
     return findings, x1
 
 
-def rail_extent(met1, width, y, reach, tol):
-    """The y extent of the met1 that crosses y on both cell sides (straps stay off the sides), or None.
+# RAILS
 
-    The rail is measured in a strip tol wide just inside each side; the narrower side counts."""
+def rail_extent(met1, width, y, reach, tol):
+    """The y extent of the met1 that crosses y at both cell sides, or None; the narrower side counts."""
     extents = []
     for x0, x1 in ((0.0, tol), (width - tol, width)):
         strip = gdstk.rectangle((x0, y - reach), (x1, y + reach))
@@ -176,8 +171,14 @@ def check_rails(shapes, limits, width):
                 and near(high, y + limits.rail / 2, limits.tol)):
             findings.append(f"{name}: met1 {high - low:.3f} um tall from y {low:.3f} to {high:.3f} um "
                             f"at the cell sides, expected {limits.rail:.3f} um centred on the rail")
-        elif not covers(met1, band):
-            findings.append(f"{name}: met1 does not cover the full cell width 0 to {width:.3f} um")
+        else:
+            # A rail is its band along the whole width: a notch leaves band uncovered, and a bulge,
+            # a strap joined to the rail or a rail past a cell side leaves met1 outside it.
+            for notch in less([band], met1):
+                findings.append(f"{name}: notch, no met1 over {span(notch)}")
+            joined = [piece for piece in met1 if both([piece], [band])]
+            for bulge in less(joined, [band]):
+                findings.append(f"{name}: met1 joined to the rail outside its band, {span(bulge)}")
         texts = {label.text for label in labels if band.contain(label.origin)}
         other = "VGND" if net == "VPWR" else "VPWR"
         if net not in texts:
@@ -187,24 +188,97 @@ def check_rails(shapes, limits, width):
     return findings
 
 
+# WELLS AND COVER LAYERS
+
+def check_wells(shapes, limits, width):
+    low, high, overhang = limits.nwell
+    expected = (-overhang, low, width + overhang, high)
+    nwell = merged(shapes.polygons("nwell"))
+    if len(nwell) != 1 or not is_rectangle(nwell[0], limits.tol):
+        return [f"nwell: {len(nwell)} pieces, expected one rectangle "
+                f"x {expected[0]:.3f} to {expected[2]:.3f}, y {low:.3f} to {high:.3f} um"]
+    if not all(near(a, b, limits.tol) for a, b in zip(box(nwell[0]), expected)):
+        return [f"nwell spans {span(nwell[0])}, expected x {expected[0]:.3f} to {expected[2]:.3f}, "
+                f"y {low:.3f} to {high:.3f} um"]
+    return []
+
+
+def check_standardc(shapes, limits, width):
+    cell = gdstk.rectangle((0, 0), (width, limits.height))
+    return [f"areaid.standardc leaves {span(gap)} of the cell uncovered"
+            for gap in less([cell], merged(shapes.polygons("areaid.standardc")))]
+
+
+# PINS
+
+def metal_nets(shapes):
+    """li1 and met1 pieces joined by mcon: (pieces, Nets), pieces as (layer name, polygon)."""
+    pieces = [("li1", p) for p in merged(shapes.polygons("li1"))]
+    pieces += [("met1", p) for p in merged(shapes.polygons("met1"))]
+    nets = Nets(len(pieces))
+    for mcon in merged(shapes.polygons("mcon")):
+        touching = [i for i, (_, p) in enumerate(pieces) if both([p], [mcon])]
+        for a, b in zip(touching, touching[1:]):
+            nets.join(a, b)
+    return pieces, nets
+
+
+def net_labels(shapes, pieces, nets):
+    """{net root: set of label texts} from every li1 and met1 label on a piece."""
+    texts = {}
+    for layer, label_layers in (("li1", ("li1.label",)), ("met1", ("met1.label", "met1.pin"))):
+        for label in shapes.labels(*label_layers):
+            for i, (kind, polygon) in enumerate(pieces):
+                if kind == layer and polygon.contain(label.origin):
+                    texts.setdefault(nets.find(i), set()).add(label.text)
+    return texts
+
+
 def check_pins(shapes, limits):
     x0, dx, y0, dy = limits.track
     li1 = merged(shapes.polygons("li1"))
     pins = shapes.polygons("li1.pin")
+    labels = shapes.labels("li1.label")
+    pieces, nets = metal_nets(shapes)
+    texts = net_labels(shapes, pieces, nets)
     findings = []
+    net_of_name = {}
     for pin in pins:
         x, y = centre(pin)
+        px0, py0, px1, py1 = box(pin)
         if not (on_grid(x, x0, dx, limits.tol) and on_grid(y, y0, dy, limits.tol)):
             findings.append(f"li1 pin at {where(pin)}: centre off the track grid "
                             f"x = {x0} + {dx} k, y = {y0} + {dy} k")
+        if px1 - px0 < limits.pin - limits.tol or py1 - py0 < limits.pin - limits.tol:
+            findings.append(f"li1 pin at {where(pin)}: {px1 - px0:.3f} x {py1 - py0:.3f} um, smaller than "
+                            f"the hd pins' {limits.pin:.3f} x {limits.pin:.3f} um")
         if not covers(li1, pin):
             findings.append(f"li1 pin at {where(pin)}: not inside li1 drawing")
-    for label in shapes.labels("li1.label"):
+            continue
+        names = sorted({label.text for label in labels if pin.contain(label.origin)})
+        if len(names) != 1:
+            findings.append(f"li1 pin at {where(pin)}: {len(names)} label names ({', '.join(names) or 'none'}), "
+                            f"expected one")
+            continue
+        name = names[0]
+        piece = next((i for i, (kind, p) in enumerate(pieces) if kind == "li1" and covers([p], pin)), None)
+        if piece is None:
+            findings.append(f"li1 pin {name} at {where(pin)}: on more than one li1 piece")
+            continue
+        root = nets.find(piece)
+        others = sorted(texts.get(root, set()) - {name})
+        if others:
+            findings.append(f"li1 pin {name} at {where(pin)}: on the net of {', '.join(others)}")
+        if net_of_name.setdefault(name, root) != root:
+            findings.append(f"li1 pin {name} at {where(pin)}: on another net than the first pin {name}")
+    for label in labels:
         if not any(pin.contain(label.origin) for pin in pins):
             x, y = label.origin
             findings.append(f"li1 label {label.text} at ({x:.3f}, {y:.3f}) um: not on a li1 pin shape")
     return findings
 
+
+# DEVICES
 
 def channel_direction(diff, gate_box, tol):
     """'x' when source and drain diffusion lie left and right of the gate, 'y' when below and above."""
@@ -227,6 +301,7 @@ def check_devices(shapes, limits):
     nwell = merged(shapes.polygons("nwell"))
     nsdm = merged(shapes.polygons("nsdm"))
     psdm = merged(shapes.polygons("psdm"))
+    hvtp = merged(shapes.polygons("hvtp"))
     findings = []
     for gate in both(merged(shapes.polygons("poly")), diff):
         x0, y0, x1, y1 = box(gate)
@@ -249,6 +324,8 @@ def check_devices(shapes, limits):
             findings.append(f"{kind} gate at {where(gate)}: L = {length:.3f} um < {limits.length:.3f} um")
         if kind == "nfet" and width < limits.nfet_width - limits.tol:
             findings.append(f"nfet gate at {where(gate)}: W = {width:.3f} um < {limits.nfet_width:.3f} um")
+        if kind == "pfet" and not covers(hvtp, gate):
+            findings.append(f"pfet gate at {where(gate)}: not wholly under hvtp")
     for tap in both(both(diff, nsdm), nwell):
         findings.append(f"tap: diff under nsdm inside nwell at {where(tap)}")
     for tap in less(both(diff, psdm), nwell):
@@ -258,8 +335,10 @@ def check_devices(shapes, limits):
     return findings
 
 
+# CELL
+
 def check_cell(gds_path, template=None, layers=None, rules=None):
-    """Findings for one built cell GDS; [] when it keeps the template. Raises on a missing or garbled file."""
+    """Findings for one built cell GDS, [] when it keeps the template; raises on a missing or garbled file."""
     template = template or load_template()
     layers = layers or load_layers()
     rules = rules or load_rules()
@@ -268,8 +347,10 @@ def check_cell(gds_path, template=None, layers=None, rules=None):
     findings, width = check_boundary(shapes, limits)
     if width is not None and width > 0:
         findings += check_rails(shapes, limits, width)
+        findings += check_wells(shapes, limits, width)
+        findings += check_standardc(shapes, limits, width)
     else:
-        findings.append("met1 rails: not checked, no prBoundary to give the cell width")
+        findings.append("met1 rails, nwell and areaid.standardc: not checked, no prBoundary gives the cell width")
     findings += check_pins(shapes, limits)
     findings += check_devices(shapes, limits)
     return findings

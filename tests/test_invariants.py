@@ -1,10 +1,3 @@
-"""adsel.invariants.check_cell on small GDS cases drawn here with gdstk, and on every built cell.
-
-The good case is a 6-site (2.76 um) double-height cell: prBoundary, the three met1 rails with their
-labels, one li1 pin A on the track grid, one nfet (W 0.36 um, L 0.15 um) under nsdm in the bottom
-p-well, one pfet (W 0.65 um, L 0.15 um) under psdm in the n-well. Each bad case changes one thing
-just past its limit (one 0.005 um grid step) and must be reported, and nothing else may be.
-"""
 from pathlib import Path
 
 import gdstk
@@ -25,10 +18,10 @@ NFET_Y, PFET_Y = 0.78, 2.075  # gate centres, um
 
 
 def fet(x, y, width, length, prefix):
-    """Diff and poly for one vertical gate (W along y, L along x) near (x, y).
+    """Diff and poly of one vertical gate, W along y and L along x, near (x, y).
 
-    The gate's lower-left corner stays at (x - 0.075, y - 0.18) um, so that a W or L one grid step
-    short still has every edge on the 0.005 um grid (the GDS database unit is 1 nm)."""
+    The gate's lower left corner stays put, so that a W or L one grid step short keeps every edge on
+    the 0.005 um grid."""
     x0, y0 = x - 0.075, y - 0.18
     return {
         f"{prefix}_diff": ("diff", (x - 0.42, y0, x + 0.42, y0 + width)),
@@ -36,8 +29,11 @@ def fet(x, y, width, length, prefix):
     }
 
 
+# GOOD CELL
+
+# Each bad case below changes one thing of this cell one 0.005 um grid step past its limit
 def good_cell():
-    """(shapes, labels): shapes name -> (layer, (x0, y0, x1, y1)); labels name -> (layer, text, (x, y))."""
+    """(shapes, labels): name -> (layer, (x0, y0, x1, y1)) and name -> (layer, text, (x, y))."""
     shapes = {
         "boundary": ("prboundary", (0, 0, W, H)),
         "rail_bottom": ("met1", (0, -RAIL / 2, W, RAIL / 2)),
@@ -47,6 +43,8 @@ def good_cell():
         "nsdm_bottom": ("nsdm", (0, -0.19, W, T["nwell_lo"])),
         "psdm": ("psdm", (0, T["nwell_lo"], W, T["nwell_hi"])),
         "nsdm_top": ("nsdm", (0, T["nwell_hi"], W, H + 0.19)),
+        "hvtp": ("hvtp", (0, T["hvtp_lo"], W, H - T["hvtp_lo"])),
+        "standardc": ("areaid.standardc", (0, 0, W, H)),
         "li1_A": ("li1", (PIN_X - 0.085, PIN_Y - 0.3, PIN_X + 0.085, PIN_Y + 0.3)),
         "pin_A": ("li1.pin", (PIN_X - 0.085, PIN_Y - 0.085, PIN_X + 0.085, PIN_Y + 0.085)),
         **fet(0.92, NFET_Y, 0.36, 0.15, "nfet"),
@@ -93,7 +91,6 @@ def test_good_cell_keeps_the_template(tmp_path):
 
 
 def test_good_cell_under_a_reference_keeps_the_template(tmp_path):
-    """check_cell flattens: the same shapes one level down, placed by a reference, pass too."""
     inner = gdstk.read_gds(str(write(tmp_path, *good_cell(), name="inner"))).cells[0]
     top = gdstk.Cell("adsel_sc_dh__top")
     top.add(gdstk.Reference(inner))
@@ -125,11 +122,44 @@ def test_rail_short_of_the_cell_side(tmp_path):
     only(findings_for(tmp_path, shapes, labels), "VPWR rail", "missing")
 
 
-def test_rail_with_a_strap_inside_the_cell_keeps_its_width(tmp_path):
-    """A met1 strap joined to a rail away from the cell sides does not widen the rail."""
+@pytest.mark.parametrize("rail, y", [("rail_bottom", 0), ("rail_middle", H / 2), ("rail_top", H)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_rail_bulge_in_the_middle(tmp_path, rail, y, side):
+    shapes, labels = good_cell()
+    edge = y + side * RAIL / 2
+    shapes["bulge"] = ("met1", (1.2, edge, 1.5, edge + side * 0.005))
+    only(findings_for(tmp_path, shapes, labels), f"y = {y:.3f}", "outside its band", "x 1.200 to 1.500")
+
+
+@pytest.mark.parametrize("rail, y", [("rail_bottom", 0), ("rail_middle", H / 2), ("rail_top", H)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_rail_notch_in_the_middle(tmp_path, rail, y, side):
+    shapes, labels = good_cell()
+    edge = y + side * RAIL / 2
+    inner = edge - side * 0.005
+    del shapes[rail]
+    shapes[rail + "_core"] = ("met1", (0, y - side * RAIL / 2, W, inner))
+    shapes[rail + "_left"] = ("met1", (0, inner, 1.2, edge))
+    shapes[rail + "_right"] = ("met1", (1.5, inner, W, edge))
+    only(findings_for(tmp_path, shapes, labels), f"y = {y:.3f}", "notch", "x 1.200 to 1.500")
+
+
+def test_strap_joined_to_a_rail_is_reported(tmp_path):
     shapes, labels = good_cell()
     shapes["strap"] = ("met1", (1.2, H / 2, 1.5, H / 2 + 1.0))
+    only(findings_for(tmp_path, shapes, labels), "VPWR rail", "outside its band")
+
+
+def test_strap_one_spacing_off_a_rail_passes(tmp_path):
+    shapes, labels = good_cell()
+    shapes["strap"] = ("met1", (1.2, H / 2 + RAIL / 2 + 0.14, 1.5, H / 2 + 1.0))
     assert findings_for(tmp_path, shapes, labels) == []
+
+
+def test_rail_past_the_cell_side_is_reported(tmp_path):
+    shapes, labels = good_cell()
+    shapes["rail_middle"] = ("met1", (0, H / 2 - RAIL / 2, W + 0.005, H / 2 + RAIL / 2))
+    only(findings_for(tmp_path, shapes, labels), "VPWR rail", "outside its band", f"x {W:.3f} to {W + 0.005:.3f}")
 
 
 def test_middle_rail_labelled_vgnd(tmp_path):
@@ -173,7 +203,10 @@ def test_pin_outside_li1_drawing(tmp_path):
 def test_label_off_its_pin(tmp_path):
     shapes, labels = good_cell()
     labels["pin_A"] = ("li1.label", "A", (PIN_X, PIN_Y + 0.2))
-    only(findings_for(tmp_path, shapes, labels), "li1 label A", "not on a li1 pin")
+    findings = findings_for(tmp_path, shapes, labels)
+    assert len(findings) == 2, findings
+    assert "li1 pin at" in findings[0] and "0 label names (none)" in findings[0], findings
+    assert "li1 label A" in findings[1] and "not on a li1 pin" in findings[1], findings
 
 
 def two_nfets(first, second, length=(0.15, 0.15)):
@@ -196,7 +229,7 @@ def test_shortest_nfet_found_in_either_order(tmp_path, lengths, bad_x):
 
 
 def test_gate_that_is_no_rectangle(tmp_path):
-    """A diff notch beside the gate makes poly AND diff an L: W and L are then not defined."""
+    # a diff nub beside the gate makes poly AND diff an L, with no W or L
     shapes, labels = good_cell()
     shapes["diff_nub"] = ("diff", (0.845, 0.96, 0.92, 1.0))
     only(findings_for(tmp_path, shapes, labels), "nfet gate", "not a rectangle")
@@ -209,21 +242,20 @@ def test_short_pfet(tmp_path):
 
 
 def test_narrow_pfet_is_allowed(tmp_path):
-    """The 0.36 um minimum is the nfet's (architecture, section 2); a 0.355 um pfet passes."""
+    # the 0.36 um minimum width is the nfet's only
     shapes, labels = good_cell()
     shapes.update(fet(0.92, PFET_Y, 0.355, 0.15, "pfet"))
     assert findings_for(tmp_path, shapes, labels) == []
 
 
 def test_gate_across_the_nwell_edge(tmp_path):
-    """Half under nsdm in the p-well, half under psdm in the n-well: neither device."""
     shapes, labels = good_cell()
     shapes.update(fet(1.84, T["nwell_lo"], 0.36, 0.15, "split"))
     only(findings_for(tmp_path, shapes, labels), f"gate at (1.840, {T['nwell_lo']:.3f})", "neither")
 
 
 def test_gate_under_both_implants(tmp_path):
-    """psdm over the nfet gate: not a device, and its diff under psdm in the p-well is a tap."""
+    # psdm over the nfet also makes its diff in the p-well a tap
     shapes, labels = good_cell()
     shapes["psdm_over_nfet"] = ("psdm", (0.8, 0.7, 1.0, 0.85))
     findings = findings_for(tmp_path, shapes, labels)
@@ -252,9 +284,11 @@ def test_boundary_one_row_high(tmp_path):
 
 def test_boundary_not_a_whole_number_of_sites(tmp_path):
     shapes, labels = good_cell()
-    shapes["boundary"] = ("prboundary", (0, 0, W + 0.005, H))
-    shapes.update({rail: ("met1", (0, y0, W + 0.005, y1)) for rail, (_, (_, y0, _, y1)) in
-                   ((r, shapes[r]) for r in ("rail_bottom", "rail_middle", "rail_top"))})
+    wider = W + 0.005
+    shapes["boundary"] = ("prboundary", (0, 0, wider, H))
+    for name in ("rail_bottom", "rail_middle", "rail_top", "nwell", "standardc"):
+        layer, (x0, y0, x1, y1) = shapes[name]
+        shapes[name] = (layer, (x0, y0, x1 + 0.005, y1))
     only(findings_for(tmp_path, shapes, labels), "prBoundary", "whole number")
 
 
@@ -308,7 +342,7 @@ def test_built_cell_keeps_the_template(cell):
 
 
 def horizontal_fet(x, y, width, length, prefix):
-    """Diff and poly for one horizontal gate (W along x, L along y), lower-left gate corner at (x, y)."""
+    """Diff and poly of one horizontal gate, W along x and L along y, lower left corner at (x, y)."""
     return {
         f"{prefix}_diff": ("diff", (x, y - 0.42, x + width, y + length + 0.42)),
         f"{prefix}_poly": ("poly", (x - 0.13, y, x + width + 0.13, y + length)),
@@ -328,7 +362,234 @@ def test_horizontal_gate_has_its_length_along_y(tmp_path, length, bad):
 
 def test_gate_without_source_and_drain_is_reported(tmp_path):
     shapes, labels = good_cell()
-    # poly that covers the whole diffusion: no source or drain beside it
+    # poly over the whole diffusion
     shapes["blob_diff"] = ("diff", (1.6, 0.4, 2.0, 0.8))
     shapes["blob_poly"] = ("poly", (1.55, 0.35, 2.05, 0.85))
     only(findings_for(tmp_path, shapes, labels), "gate at", "no source and drain")
+
+
+# WELLS AND COVER LAYERS
+
+NWELL = (-T["nwell_overhang"], T["nwell_lo"], W + T["nwell_overhang"], T["nwell_hi"])
+
+
+@pytest.mark.parametrize("edge", range(4))
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_nwell_edge_one_step_off(tmp_path, edge, step):
+    shapes, labels = good_cell()
+    moved = list(NWELL)
+    moved[edge] += step
+    shapes["nwell"] = ("nwell", tuple(moved))
+    only(findings_for(tmp_path, shapes, labels), "nwell spans", f"{moved[edge]:.3f}")
+
+
+def test_nwell_in_two_pieces(tmp_path):
+    shapes, labels = good_cell()
+    x0, y0, x1, y1 = NWELL
+    shapes["nwell"] = ("nwell", (x0, y0, 1.5, y1))
+    shapes["nwell_right"] = ("nwell", (1.7, y0, x1, y1))
+    only(findings_for(tmp_path, shapes, labels), "nwell: 2 pieces")
+
+
+def test_missing_nwell(tmp_path):
+    shapes, labels = good_cell()
+    del shapes["nwell"]
+    findings = findings_for(tmp_path, shapes, labels)
+    assert any("nwell: 0 pieces" in f for f in findings), findings
+
+
+@pytest.mark.parametrize("edge", range(4))
+def test_standardc_one_step_short(tmp_path, edge):
+    shapes, labels = good_cell()
+    cover = [0, 0, W, H]
+    cover[edge] += 0.005 if edge < 2 else -0.005
+    shapes["standardc"] = ("areaid.standardc", tuple(cover))
+    only(findings_for(tmp_path, shapes, labels), "areaid.standardc leaves")
+
+
+def test_missing_standardc(tmp_path):
+    shapes, labels = good_cell()
+    del shapes["standardc"]
+    only(findings_for(tmp_path, shapes, labels), "areaid.standardc leaves", f"x 0.000 to {W:.3f}")
+
+
+PFET_LO, PFET_HI = PFET_Y - 0.18, PFET_Y - 0.18 + 0.65  # the good cell's pfet gate, um
+
+
+@pytest.mark.parametrize("cover, short", [
+    ((T["hvtp_lo"], PFET_HI), False),
+    ((T["hvtp_lo"], PFET_HI - 0.005), True),
+    ((PFET_LO, H - T["hvtp_lo"]), False),
+    ((PFET_LO + 0.005, H - T["hvtp_lo"]), True),
+])
+def test_hvtp_over_the_pfet(tmp_path, cover, short):
+    shapes, labels = good_cell()
+    shapes["hvtp"] = ("hvtp", (0, cover[0], W, cover[1]))
+    findings = findings_for(tmp_path, shapes, labels)
+    if short:
+        only(findings, "pfet gate", "not wholly under hvtp")
+    else:
+        assert findings == []
+
+
+# PIN SIZE AND NET
+
+@pytest.mark.parametrize("shrink", [(0, 0.005), (1, 0.005), (0, 0), (1, 0)])
+def test_pin_smaller_than_the_hd_pins(tmp_path, shrink):
+    axis, step = shrink
+    shapes, labels = good_cell()
+    x0, y0, x1, y1 = shapes["pin_A"][1]
+    shapes["pin_A"] = ("li1.pin", (x0, y0, x1 - step, y1) if axis == 0 else (x0, y0, x1, y1 - step))
+    findings = findings_for(tmp_path, shapes, labels)
+    if step:
+        assert any("smaller than the hd pins' 0.170 x 0.170 um" in f for f in findings), findings
+        assert all("li1 pin at" in f for f in findings), findings
+    else:
+        assert findings == []
+
+
+def test_pin_on_a_net_named_otherwise_through_met1(tmp_path):
+    shapes, labels = good_cell()
+    shapes["mcon_A"] = ("mcon", (PIN_X - 0.085, PIN_Y + 0.12, PIN_X + 0.085, PIN_Y + 0.29))
+    shapes["met1_Z"] = ("met1", (PIN_X - 0.115, PIN_Y + 0.09, PIN_X + 0.6, PIN_Y + 0.32))
+    labels["met1_Z"] = ("met1.label", "Z", (PIN_X + 0.4, PIN_Y + 0.2))
+    only(findings_for(tmp_path, shapes, labels), "li1 pin A", "on the net of Z")
+
+
+def test_pin_on_the_li1_of_another_pin(tmp_path):
+    shapes, labels = good_cell()
+    x = PIN_X + T["track_dx"]
+    shapes["li1_A"] = ("li1", (PIN_X - 0.085, PIN_Y - 0.3, x + 0.085, PIN_Y + 0.3))
+    shapes["pin_B"] = ("li1.pin", (x - 0.085, PIN_Y - 0.085, x + 0.085, PIN_Y + 0.085))
+    labels["pin_B"] = ("li1.label", "B", (x, PIN_Y))
+    findings = findings_for(tmp_path, shapes, labels)
+    assert len(findings) == 2, findings
+    assert "li1 pin A" in findings[0] and "on the net of B" in findings[0], findings
+    assert "li1 pin B" in findings[1] and "on the net of A" in findings[1], findings
+
+
+def test_pins_of_one_name_on_two_nets(tmp_path):
+    shapes, labels = good_cell()
+    x = PIN_X + 2 * T["track_dx"]
+    shapes["li1_A2"] = ("li1", (x - 0.085, PIN_Y - 0.3, x + 0.085, PIN_Y + 0.3))
+    shapes["pin_A2"] = ("li1.pin", (x - 0.085, PIN_Y - 0.085, x + 0.085, PIN_Y + 0.085))
+    labels["pin_A2"] = ("li1.label", "A", (x, PIN_Y))
+    only(findings_for(tmp_path, shapes, labels), "li1 pin A", "another net than the first pin A")
+
+
+def test_pin_with_two_names(tmp_path):
+    shapes, labels = good_cell()
+    labels["pin_A_again"] = ("li1.label", "B", (PIN_X + 0.05, PIN_Y))
+    only(findings_for(tmp_path, shapes, labels), "li1 pin at", "2 label names (A, B)")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a pin name on a net that carries no other label is "
+                                       "taken as that net's name; the check reads no schematic")
+def test_pin_moved_onto_an_unlabelled_net(tmp_path):
+    shapes, labels = good_cell()
+    x = PIN_X + 2 * T["track_dx"]
+    shapes["li1_internal"] = ("li1", (x - 0.085, PIN_Y - 0.3, x + 0.085, PIN_Y + 0.3))
+    shapes["pin_A"] = ("li1.pin", (x - 0.085, PIN_Y - 0.085, x + 0.085, PIN_Y + 0.085))
+    labels["pin_A"] = ("li1.label", "A", (x, PIN_Y))
+    assert findings_for(tmp_path, shapes, labels) != []
+
+
+# BUILT CELLS ONE STEP PAST EACH LIMIT
+
+def built(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is not built: run `make views-built` first (make unit does)"
+    top = gdstk.read_gds(str(gds)).top_level()[0].flatten()
+    (_, _), (width, _) = [p for p in top.polygons if (p.layer, p.datatype) == LAYERS["prboundary"]][0].bounding_box()
+    return top, width
+
+
+def layer_of(top, name):
+    return [p for p in top.polygons if (p.layer, p.datatype) == LAYERS[name]]
+
+
+def replace(top, name, polygons):
+    for polygon in layer_of(top, name):
+        top.remove(polygon)
+    layer, datatype = LAYERS[name]
+    for polygon in polygons:
+        polygon.layer, polygon.datatype = layer, datatype
+        top.add(polygon)
+
+
+def rectangle(x0, y0, x1, y1):
+    return gdstk.rectangle((x0, y0), (x1, y1))
+
+
+def rectangle_on(name, x0, y0, x1, y1):
+    layer, datatype = LAYERS[name]
+    return gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype)
+
+
+def rail_bulge(top, width):
+    top.add(rectangle_on("met1", width / 2 - 0.2, H / 2 + RAIL / 2, width / 2 + 0.2, H / 2 + RAIL / 2 + 0.005))
+
+
+def rail_notch(top, width):
+    bite = rectangle(width / 2 - 0.2, H / 2 + RAIL / 2 - 0.005, width / 2 + 0.2, H / 2 + RAIL / 2)
+    replace(top, "met1", gdstk.boolean(layer_of(top, "met1"), bite, "not"))
+
+
+def nwell_edge(edge):
+    def mutate(top, width):
+        moved = [-T["nwell_overhang"], T["nwell_lo"], width + T["nwell_overhang"], T["nwell_hi"]]
+        moved[edge] += 0.005 if edge < 2 else -0.005
+        replace(top, "nwell", [rectangle(*moved)])
+    return mutate
+
+
+def standardc_short(top, width):
+    replace(top, "areaid.standardc", [rectangle(0, 0, width - 0.005, H)])
+
+
+def hvtp_short(top, width):
+    pfets = gdstk.boolean(gdstk.boolean(layer_of(top, "poly"), layer_of(top, "diff"), "and"),
+                          layer_of(top, "nwell"), "and")
+    top_edge = max(p.bounding_box()[1][1] for p in pfets)
+    cut = rectangle(-1, top_edge - 0.005, width + 1, H + 1)
+    replace(top, "hvtp", gdstk.boolean(layer_of(top, "hvtp"), cut, "not"))
+
+
+def pin_narrow(top, width):
+    pin = sorted(layer_of(top, "li1.pin"), key=lambda p: p.bounding_box()[0])[0]
+    (x0, y0), (x1, y1) = pin.bounding_box()
+    top.remove(pin)
+    top.add(rectangle_on("li1.pin", x0, y0, x1 - 0.005, y1))
+
+
+def pin_renamed(top, width):
+    first, second = sorted({label.text for label in top.labels
+                            if (label.layer, label.texttype) == LAYERS["li1.label"]})[:2]
+    for label in top.labels:
+        if (label.layer, label.texttype) == LAYERS["li1.label"] and label.text == first:
+            label.text = second
+
+
+MUTATIONS = {
+    "rail_bulge": (rail_bulge, "outside its band"),
+    "rail_notch": (rail_notch, "notch"),
+    **{f"nwell_edge_{edge}": (nwell_edge(edge), "nwell spans") for edge in range(4)},
+    "standardc_short": (standardc_short, "areaid.standardc leaves"),
+    "hvtp_short": (hvtp_short, "not wholly under hvtp"),
+    "pin_narrow": (pin_narrow, "smaller than the hd pins"),
+    "pin_renamed": (pin_renamed, "another net than the first pin"),
+}
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_cell_one_step_past_a_limit(tmp_path, cell, mutation):
+    top, width = built(cell)
+    mutate, words = MUTATIONS[mutation]
+    mutate(top, width)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    path = tmp_path / f"{cell}.gds"
+    library.write_gds(str(path))
+    findings = check_cell(path)
+    assert any(words in finding for finding in findings), findings
