@@ -1,35 +1,11 @@
-# adsel_sc_dh: build and sign-off targets. GNU make, run from the project's root.
-# Data flows one way: rules, topology and cell tables -> build/ views -> `signoff run` judges them.
-# Plan of record: architecture, sections 4, 8, 10 and 14.
-#
-# The lines that start with '## ' are what `make list` prints.
-## make                 the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
-## make venv            build/venv: Python venv with the adsel package (editable), gdstk and pytest
-## make cells           build/gds/CELL.gds for every cell under cells/ (adsel.draw)
-## make views-built     GDS, LEF, the adsel_dh site LEF and Verilog of every cell, under build/
-## make views           views-built, then copies build/lef/*.lef to lef/ and build/verilog/*.v to verilog/
-##                      (the committed copies; a developer runs it and commits; CI never runs it)
-## make area            each cell's area beside its hd neighbour's (adsel.area)
-## make unit            unit tests: pytest over tests/ (after the views, which some tests read back)
-## make signoff         `signoff run signoff/adsel_sc_dh.toml` on the built views; fails when it fails
-## make test            unit, area, signoff, then prints signoff/pending; .ci/run calls it
-## make list            this list
-## make clean           removes build/, the venv with it
-## make build/gds/CELL.gds, build/lef/CELL.lef, build/verilog/CELL.v   one view of one cell
-## make lib             (not built yet: see signoff/pending) Liberty at tt_025C_1v80 and ss_100C_1v60
-## make block           (not built yet: see signoff/pending) the observation block, placed and routed
-## make proof           (not built yet: see signoff/pending) the rule proof over rules/sky130.csv
-## make imbalance       (not built yet: see signoff/pending) the rise/fall imbalance study
-## make skew            (not built yet: see signoff/pending) the skew study of the routed block
-## make datasheets      (not built yet: see signoff/pending) docs/datasheets/CELL.md
-
+# SETTINGS
 PYTHON3 ?= python3
 PY      := build/venv/bin/python
 VENV    := build/venv/.done
 PIP_ENV := PIP_CACHE_DIR=$(CURDIR)/build/pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1
 CONFIG  := signoff/adsel_sc_dh.toml
 
-# A cell is a folder under cells/ that holds a topology table.
+# cells: folders with a topology table
 CELLS   := $(patsubst cells/%/topology.csv,%,$(wildcard cells/*/topology.csv))
 
 PACKAGE := $(wildcard adsel/*.py)
@@ -39,51 +15,52 @@ CELL_LEF := $(CELLS:%=build/lef/%.lef)
 SITE_LEF := build/lef/adsel_dh_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-# Unit tests passed for these inputs; `make test` reruns them only when one is newer.
+# unit tests rerun only when an input is newer
 UNIT_STAMP  := build/unit.passed
 UNIT_INPUTS := $(PACKAGE) $(TABLES) $(wildcard cells/*/*) pyproject.toml \
                $(wildcard tests/*.py tests/*/* tests/*/*/*)
 PYTEST      := $(PY) -m pytest -q tests
 
+# TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area unit signoff test list clean
+.PHONY: all venv cells views-built views area unit signoff test list clean lib block proof imbalance skew datasheets
 .NOTPARALLEL: all test
 
-all: signoff
+all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-venv: $(VENV)
+venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk and pytest
 
 $(VENV): pyproject.toml
 	$(PYTHON3) -m venv build/venv
 	$(PIP_ENV) build/venv/bin/pip install -q -e .
 	touch $@
 
-cells: $(GDS)
+cells: $(GDS)  ## build/gds/CELL.gds for every cell under cells/ (adsel.draw)
 
-$(GDS): build/gds/%.gds: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)
+$(GDS): build/gds/%.gds: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/gds/CELL.gds: one cell's layout
 	$(PY) -m adsel.draw $*
 
-$(CELL_LEF): build/lef/%.lef: build/gds/%.gds $(PACKAGE) | $(VENV)
+$(CELL_LEF): build/lef/%.lef: build/gds/%.gds $(PACKAGE) | $(VENV)  ## build/lef/CELL.lef: one cell's LEF
 	$(PY) -m adsel.lef $*
 
 $(SITE_LEF): $(TABLES) $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.lef --site
 
-$(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)
+$(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/verilog/CELL.v: one cell's Verilog
 	$(PY) -m adsel.verilog $*
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every cell, under build/
 
-views: views-built
+views: views-built  ## views-built, then the committed copies in lef/ and verilog/ (CI never runs it)
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-area: views-built
+area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
 	$(PY) -m adsel.area
 
-unit: views-built | $(VENV)
+unit: views-built | $(VENV)  ## unit tests over tests/, after the views they read back
 	$(PYTEST)
 	@touch $(UNIT_STAMP)
 
@@ -91,15 +68,29 @@ $(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) | $(VENV)
 	$(PYTEST)
 	@touch $@
 
-signoff: views-built
+signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) area signoff
+test: $(UNIT_STAMP) area signoff  ## unit, area, signoff, then signoff/pending (.ci/run calls it)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-list:
-	@sed -n 's/^## //p' $(firstword $(MAKEFILE_LIST))
+list:  ## this list
+	@awk -F '  ## ' '/^[^\t#][^=]*:.*  ## / { split($$1, target, ":"); \
+		name = target[1]; help = $$2; \
+		if (name ~ /^\$$/) { name = substr(help, 1, index(help, ": ") - 1); help = substr(help, index(help, ": ") + 2) } \
+		printf "make %-22s %s\n", name, help }' $(firstword $(MAKEFILE_LIST))
 
-clean:
+clean:  ## removes build/, the venv with it
 	rm -rf build
+
+# LATER STEPS
+lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
+block:  ## the observation block, placed and routed (not built yet, on signoff/pending)
+proof:  ## the rule proof over rules/sky130.csv (not built yet, on signoff/pending)
+imbalance:  ## the rise and fall imbalance study (not built yet, on signoff/pending)
+skew:  ## the skew study of the routed block (not built yet, on signoff/pending)
+datasheets:  ## doc/datasheets/CELL.md (not built yet, on signoff/pending)
+lib block proof imbalance skew datasheets:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1

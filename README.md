@@ -18,7 +18,7 @@ command.
 | site | `adsel_dh`, 0.46 x 5.44 um, SYMMETRY Y, in the project's own site LEF (`lef/adsel_dh_site.lef`) |
 | rails | met1, 0.48 um wide: VGND at y = 0, VPWR at y = 2.72 um, VGND at y = 5.44 um |
 | wells | one nwell across the middle, y = 1.305 to 4.135 um; p-well below and above |
-| taps | none inside a cell; a block places `sky130_fd_sc_hd__tapvpwrvgnd_1` in every hd row, at most 13.8 um (30 sites) apart (kit rules LU.2, LU.3) |
+| taps | none inside a cell; a block places the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` with OpenROAD's `tapcell -distance 13.8`, which staggers the rows: taps 27.6 um apart within a row and offset by 13.8 um from the rows above and below, so that no diffusion lies over 15 um from a tap (kit rules LU.2, LU.3). A double-height cell meets a tap every 13.8 um across its two rows and fits in the 13.34 um (29 sites) between them |
 | bands | bottom nmos band, the pmos pair drawn as one strip under the VPWR rail, top nmos band; nsdm over the nmos bands (up to y = 1.010 um and from 4.430 um), psdm over the pmos strip, hvtp over the n-well band, areaid.standardc over the cell |
 | pins | li1, centred on the hd li1 track grid: x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um |
 | corners planned | tt_025C_1v80 and ss_100C_1v60 first; ff_n40C_1v95 and a temperature sweep at the next release. No Liberty is built yet. |
@@ -30,8 +30,8 @@ command.
 |---|---|---|---|---|
 | adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn in step 1: GDS, LEF, functional Verilog |
 | adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn in step 1: GDS, LEF, functional Verilog |
-| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | transmission gates, output inverter, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
-| adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | transmission-gate tree, output buffer, 4x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | an inverter on each data input, a transmission-gate tree, output inverter 4x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
 | adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux2i_4 | as mux2i_2 | 4x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux4i_2 | inverted mux4 | 2x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
@@ -41,12 +41,13 @@ command.
 | adsel_sc_dh__mux8_* | 8:1 mux | transmission-gate tree | sky130_fd_sc_hd__mux4_4 | next release, see signoff/pending |
 
 This README gives no delay, power or area figures. A figure must name the run that made it, and no
-such run is recorded yet. Datasheets with figures come later, in docs/datasheets/.
+such run is recorded yet. Datasheets with figures come later, in doc/datasheets/.
 
 ## Quickstart
 
     make          # the main job: builds every cell's views, then runs signoff
     make test     # the tests: unit tests, area print, `signoff run` whole; CI runs it
+    make list     # every target, one line each
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the two Python packages
 the project imports, gdstk and pytest. Both targets print signoff/pending at the end.
@@ -77,6 +78,7 @@ the project imports, gdstk and pytest. Both targets print signoff/pending at the
   `pending` (every open item, one row each with its reason).
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
-- `docs/`: notes and, later, datasheets.
+- `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
+  the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports). Not committed.
