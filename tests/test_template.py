@@ -1,3 +1,7 @@
+import os
+from pathlib import Path
+
+import gdstk
 import pytest
 
 from adsel.template import TableError, load_layers, load_template
@@ -26,3 +30,17 @@ def test_garbled_layer_row_fails_with_its_line(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         load_template(tmp_path / "absent.csv")
+
+
+def test_pin_size_is_the_smallest_li1_pin_of_the_hd_neighbours():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(kit)).cells}
+    pin = load_layers()["li1.pin"]
+    sides = []
+    for name in ("einvp_4", "einvn_4", "mux2i_2", "mux4_4"):
+        shapes = [p for p in cells[f"sky130_fd_sc_hd__{name}"].polygons if (p.layer, p.datatype) == pin]
+        assert shapes, name
+        for shape in shapes:
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            sides += [x1 - x0, y1 - y0]
+    assert min(sides) == pytest.approx(load_template()["pin_size"], abs=1e-6)
