@@ -1,0 +1,330 @@
+Design review table
+===================
+
+This is the project's table of the findings of "Design review of the plan (architecture)": round 1
+(DR1 to DR14), the second review's five cases (SR1 to SR5, SRn being case n) and the review of the
+revised plan (RR1 to RR3). Each row gives the failing case in short, its severity, the fix or the
+reason for none, the test or run that covers it in this project, and its state. A state is either
+done, with the run that showed it, or the step of the plan of record (section 16) that will do it.
+A finding whose part is not built yet also stands on signoff/pending.
+
+Severity:
+
+- **high**: left in, it gives a wrong chip or a wrong sign-off verdict (shorted nets, a missing
+  driver, a check that passes what it should fail).
+- **medium**: left in, a figure, a comparison or a budget is wrong or missing, but nothing is built
+  wrong.
+
+The runs cited below:
+
+- *run B*: ``bash .ci/run`` on a clean clone of commit b97e69e with ``env -i`` and an empty HOME,
+  on 8 cores. It ran the unit tests (172 passed, 1 expected failure) and ``make test``, which runs
+  ``make area`` and ``signoff run signoff/adsel_sc_dh.toml``. signoff ended SIGNOFF OPEN: rebuilt,
+  original, lvs, pex, lef, logic, drc, abutment and faults passed, routed, liberty, arcs and spec
+  were open with every failing item on signoff/pending, and lock and goals had nothing to judge
+  (the clone has no ../shared/lock beside it, and no [[goal]] has a bound). CI exited 0.
+
+Round 1
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - DR1
+     - pdngen's followpins rails take the 5.44 um rows for their pitch and put VPWR where the hd rows
+       need VGND, shorting hd cells and flipped adsel cells.
+     - high
+     - The flow removes the adsel_dh rows before pdngen and creates them again after, with the same
+       name, origin, orientation and sites.
+     - A flow test that checks each met1 rail's net against its row. signoff ``routed``.
+     - Step 5 (adsel:block:obsmux).
+   * - DR2
+     - Generators wrote into the committed views, so ``rebuilt`` compared a file with itself or never
+       saw a stale view.
+     - high
+     - adsel.draw, adsel.lef and adsel.verilog write build/ only. ``make views`` copies to lef/ and
+       verilog/. Two [[rebuilt]] pairs hold the copies to the built views.
+     - signoff ``rebuilt``.
+     - Done. In run B, signoff ``rebuilt`` passed 5 of 5 items: the two cell LEF, the site LEF
+       and the two Verilog models, each equal to the one just built.
+   * - DR3
+     - On our own site signoff adds neither the kit's tap nor hd neighbours, so the abutment array
+       held adsel cells only and drc had no tap (nwell.4).
+     - high
+     - [library] ``tap = "sky130_fd_sc_hd__tapvpwrvgnd_1"`` and ``abuts`` naming 10 hd cells.
+     - signoff ``drc`` and ``abutment``. The hd cells in the abutment array are read from its labels.
+     - Done. In run B, ``drc`` passed on both cells and ``abutment`` found no violation on 90
+       side-by-side junctions in 14 rows. The cell-name labels (layer 83/44) of the array
+       build/signoff/adsel_sc_dh/abutment/placed.gds, read with gdstk, name the ten hd cells of
+       ``abuts``: tapvpwrvgnd_1 (866), mux4_4 and einvn_4 (12 each), dfxtp_1 and mux2i_2 (10 each),
+       buf_4, decap_4, einvp_4, fill_1 and inv_2 (8 each).
+   * - DR4
+     - The 2-core budget summed past 60 min, left out installs and tests, and stage times were not
+       printed.
+     - medium
+     - One ngspice process per arc, benches only inside signoff, budgets of section 14.
+     - .ci/run prints nproc, each stage's time beside its budget and the running total. An
+       over-budget stage prints OVER and goes on the pending list. The 2-core rehearsal
+       ``taskset -c 0,1 bash .ci/run``.
+     - Stage times done. Run B on 8 cores: install and unit tests 26 s against
+       120 s, views 2 s against 60 s, signoff 21 s against 600 s, whole CI 49 s against 1,320 s. The 2-core rehearsal is due at steps 4, 5 and 9
+       (adsel:rehearsal:two_cores).
+   * - DR5
+     - A dropped-scale fault had no scale line to drop, since Magic's sky130 style writes W and L in
+       um with no ``.option scale``. A patch that cannot apply catches nothing.
+     - medium
+     - The fault writes einvp_4's W and L in 0.005 um grid units with no scale line.
+     - [[fault]] with ``fails = "pex"``.
+     - Step 4 (adsel:fault:pex_dropped_scale).
+   * - DR6
+     - The imbalance row bounded ours minus hd with max 0. A cell better than hd gives a negative
+       figure, and signoff fails a lone max met only by a negative figure.
+     - high
+     - The bench prints the margin, hd's imbalance less ours, and the locked row is min 0.
+     - Bench tests with ours better and ours worse, in both orders.
+     - Step 6 (adsel:study:imbalance).
+   * - DR7
+     - One value per layer pair can't hold the kit's one-direction enclosures (m1.4 and m1.5,
+       licon.5a and licon.5c, licon.8 and licon.8a, li.5) nor mcon's exact size (ct.1). The decks
+       check different rules. A bare nwell shape fails nwell.4 for another reason.
+     - medium
+     - The ``sides`` and ``decks`` columns and the kind ``exact`` in rules/sky130.csv. The proof
+       fails a past shape only under its own rule in each deck that checks it. Every nwell shape of
+       the proof carries an ntap.
+     - tests/test_rules.py: an enclosure with sides all and one with sides opposite load for the same
+       pair, the same sides twice is refused. The rule proof's report lists the rows no deck checks
+       as misses.
+     - Loader part done (``make unit`` in run B). The proof is step 2 (adsel:study:rule_proof).
+   * - DR8
+     - mux4_2, mux4i_2 and einvp_8 fit only slots that mux4_4 and einvp_4 hold in every bit. Using
+       them in some bits makes bits differ, using them in none leaves them unrouted.
+     - medium
+     - A separately registered library lane holds the cells that no bit uses.
+     - signoff ``routed`` uses every cell. The skew study names the bits it covers.
+     - Step 9 (adsel:block:library_lane).
+   * - DR9
+     - OpenSTA adds each driver's own Z capacitance to a tri-state net, hd shifts its table index by
+       it and signoff simulates at the index as the load: two conventions would disagree.
+     - medium
+     - The load index is the load outside the cell. The driver-off capacitance is the pin's.
+     - signoff ``arcs``. A test of Z's pin capacitance against a driver-off simulation.
+     - Step 4 (adsel:check:z_pin_capacitance).
+   * - DR10
+     - Every table point in every side state costs 3,136 transients a corner for mux4_4 alone and
+       about 125,000 for mux8.
+     - medium
+     - A five-point side-state screen, the full table for the slowest state only, counts printed.
+     - The characteriser prints transients and CPU seconds per cell and corner. The budget rows.
+     - Step 4.
+   * - DR11
+     - One DRC run per proof shape (about 80 shapes at 7 s each, three passes with the fault).
+     - medium
+     - At-rule shapes in one cell, past-rule shapes one cell per layer, markers given to shapes by
+       place.
+     - A proof test where a marker falls on another shape and is not credited.
+     - Step 2 (adsel:study:rule_proof).
+   * - DR12
+     - A regular block may have 2 to 5 ps of skew. 20 % of it lies below OpenSTA's default print step
+       and ngspice's step noise, so the agreement row would judge noise.
+     - high
+     - Arrivals to 0.1 ps, both chains in one deck, ``floor_ps`` printed, an undecided row fails and
+       stays pending.
+     - The method test: 5 fF on one bit's net, then on the other, then doubled.
+     - Step 7 (adsel:study:skew).
+   * - DR13
+     - Sizing for equal rise and fall at tt alone drifts at ss.
+     - medium
+     - Each cell is sized for the least worst imbalance over the corners the row judges.
+     - The imbalance rows at tt and ss.
+     - Step 6.
+   * - DR14
+     - OpenROAD's ``eliminate_dead_logic`` removed one driver of every segment with its input cone,
+       and Yosys's ``check -assert`` refused the two drivers.
+     - high
+     - The flow runs neither. Yosys elaborates with ``hierarchy`` and ``flatten`` only.
+     - The flow test counts both drivers on every segment after routing. signoff ``routed``.
+     - Step 5 (adsel:block:obsmux).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - SR1
+     - A transmission-gate mux with its data pins on the gates' diffusion shorts two observed source
+       nets while its select changes (two 3 kohm drivers through 2 kohm gates move each net by about
+       0.54 V).
+     - high
+     - Every mux's data pins see gates only: an inverter on each data input, polarity restored after
+       the gates.
+     - The ``source_disturbance`` bench with hd drivers on opposite data pins, judged by the locked
+       spec row (at most 10 % of VDD).
+     - Step 3 (adsel:cell:mux2i_2, adsel:cell:mux4_4, adsel:study:source_disturbance). The locked
+       row is on the pending list until its bench exists.
+   * - SR2
+     - One worst arrival per bit hides rise and fall and per-source skew: bit 0 rising and bit 3
+       falling can be 65 ps apart where the per-bit worst gives 5 ps.
+     - high
+     - Skew per source over all bits and both edges, the largest over sources, re-simulated with
+       those bits' own edges.
+     - The skew study names the source, the bits and the edges. A method test with a rise and fall
+       skewed stage.
+     - Step 7 (adsel:study:skew).
+   * - SR3
+     - The drawn path gave q equal to the inverted source, and no planned check compared q with the
+       sources, so a missing inverter or swapped select bits passed every check.
+     - high
+     - Polarity worked out per branch, an hd inverter after the segment.
+     - ``q_equals_source``: the routed netlist simulated for all eight sel values, both levels, the
+       other sources opposite. The same with sel[0] and sel[1] swapped in a copy must fail.
+     - Step 5 (adsel:block:q_equals_selected_source).
+   * - SR4
+     - The imbalance bench named no input, so mux4_4 could pass on A0 while A3 is worse than hd.
+     - medium
+     - Every data input of both cells, each cell's worst input taken before the margin, sizing to that
+       figure.
+     - Bench tests with the worst on the first and on the last input.
+     - Step 6 (adsel:study:imbalance).
+   * - SR5
+     - Delay, area and energy were never compared with hd, so a cell twice as slow could score a
+       better imbalance.
+     - medium
+     - The bench prints mean delay, rise less fall in ps, energy per cycle and pin capacitance for
+       both cells. ``make area`` prints both areas. A cell worse on any stays on the pending list.
+     - The imbalance bench's extra columns, compared at one point with a second simulation.
+       ``make area``.
+     - Area printed: ``make area`` in run B gives 17.52 um2 (3.22 x 5.44 um) for each of
+       einvp_4 and einvn_4 against 13.76 um2 (5.06 x 2.72 um) for hd's, 1.27 times. Both cells stay on the pending list (adsel:area:einvp_4,
+       adsel:area:einvn_4). Delay and energy are steps 6 and 8 (adsel:study:hd_comparison).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - RR1
+     - The pmos drawn as one strip across the rail gives one pfet per gate column: einvp_4 takes 7
+       sites (17.52 um2 against hd's 13.76) and mux4_4 would take 16 (40 um2 against 25.02). Taps
+       read as ``tapcell -distance 6.9`` leave 14 free sites, so mux4_4 could not be placed.
+     - high
+     - Split pmos rows under the rail as the default, the strip only where one wide pfet is wanted.
+       Taps by ``tapcell -distance 13.8``, staggered, 29 free sites.
+     - ``make area`` beside hd for every cell. The block places every cell.
+     - Taps: README states ``tapcell -distance 13.8`` and the stagger (done). Split rows: the
+       template redraw before step 3. Placement: step 5. The drawn cells are still strips, so their
+       area stays on the pending list.
+   * - RR2
+     - The skew at D is not the sampling limit: the hd inverter alone gives 75.1 against 52.1 ps by
+       edge, dfxtp_1's setup 71.8 against 142.9 ps, and clock arrivals differ after CTS.
+     - medium
+     - The data skew stays the figure. The study adds the capture spread per source and the
+       inverter's share.
+     - The skew study's printed capture spread and its method test.
+     - Step 7 (adsel:study:skew).
+   * - RR3
+     - OpenSTA adds a three-state driver's own pin capacitance to its own load, so STA is slower than
+       ngspice by own capacitance times slope (+13 to +21 ps a stage at tt). The middle of hd's table
+       is a total load where ours is an outside one.
+     - medium
+     - The index is the outside load (section 8). The skew study prints the term beside the raw
+       agreement. The imbalance bench uses one outside load and slew for both cells, on hd's axes.
+     - The imbalance bench at one point against a second simulation. The skew study's printed term.
+     - Steps 4, 6 and 7 (adsel:view:liberty_tt_025C_1v80, adsel:study:imbalance, adsel:study:skew).
+
+Notes on the drawn template
+---------------------------
+
+- The pmos pair is drawn as one diffusion strip that runs under the VPWR rail, not as two rows split
+  by it. The VPWR contact columns carry the rail's mcon. The strip gives each gate column one pfet
+  (1.66 um in einvp_4 and einvn_4), and no poly contact or li1 row has to fit between two split rows.
+  RR1 replaces it with split rows before step 3.
+- Each gap's height is the least that its contents need. adsel.draw stacks two features of other
+  nets only where they come closer in x than poly.2 (poly) or li.3 (li1). In einvp_4 and einvn_4 the
+  bottom gap holds two poly contacts one above the other (1.075 um) and the top gap two li1 rows
+  (0.935 um).
+- nsdm stops at y = 1.010 um (and starts again at 4.430 um), inside the 1.015 um that hd cells use,
+  so that the hd tap's n+ implant keeps its nsdm.1 spacing from ours (signoff ``drc`` and
+  ``abutment``).
+- npc is drawn around each poly licon1 only, at least 0.27 um from the cell's sides, so that it
+  never meets an hd neighbour's npc strip.
+- The GDS is written with a fixed timestamp, so that a rebuild is byte-equal to the last one.
+
+The template check
+------------------
+
+adsel/invariants.py reads each built GDS back and holds it to the template. ``make unit`` runs it
+on every built cell, and tests/test_invariants.py moves each limit one 0.005 um grid step past it,
+on small drawn cases and on each built cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - item
+     - held to
+     - from
+   * - prBoundary
+     - one rectangle, y 0 to 5.44 um, a whole number of 0.46 um sites
+     - tech/template.csv
+   * - met1 rails
+     - VGND at y = 0 and 5.44 um, VPWR at 2.72 um, each exactly 0.48 um tall along the whole cell
+       width: no notch, no bulge, no met1 joined to it outside its band, nothing past a cell side,
+       each labelled with its own net only
+     - tech/template.csv
+   * - nwell
+     - one rectangle, y 1.305 to 4.135 um, 0.19 um past both cell sides
+     - tech/template.csv
+   * - hvtp
+     - over every pfet gate
+     - the devices of the plan of record, section 2
+   * - areaid.standardc
+     - over the whole cell
+     - the plan of record, section 6
+   * - li1 pins
+     - centred on the hd li1 track grid, at least 0.17 x 0.17 um, wholly inside one li1 piece, one
+       label name each, on a net (li1 and met1 joined by mcon) that carries no other label, all pins
+       of one name on one net
+     - pin size: the smallest li1 pin shape (67/16) of sky130_fd_sc_hd__einvp_4, einvn_4,
+       mux2i_2 and mux4_4 in the kit's sky130_fd_sc_hd.gds, 0.17 x 0.17 um, read back by
+       tests/test_template.py
+   * - gates
+     - nfet under nsdm outside nwell, pfet under psdm inside nwell, L at least 0.15 um, nfet W at
+       least 0.36 um
+     - tech/template.csv, rules/sky130.csv
+   * - taps
+     - no diffusion that would be a well tap, nothing on the kit's tap layer
+     - the plan of record, section 2
+
+One case is a listed miss (adsel:check:invariants_pin_net). A pin moved onto a net that carries no
+other label is taken as that net's name, because the check reads no schematic.
+tests/test_invariants.py keeps the case as an expected failure.
+
+Documents cited
+---------------
+
+- "Magic extraction: device areas and perimeters (ad, as, pd, ps)". It says why ``extract no all``
+  (LVS) leaves ad, as, pd and ps at zero and ``extract do all`` with ``ext2spice -d`` fills them.
+  Step 4's simulation extraction and its ad and as check follow it.
