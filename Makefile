@@ -19,7 +19,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 UNIT_STAMP  := build/unit.passed
 UNIT_INPUTS := $(PACKAGE) $(TABLES) $(wildcard cells/*/*) pyproject.toml \
                $(wildcard tests/*.py tests/*/* tests/*/*/*)
-PYTEST      := $(PY) -m pytest -q tests
+PYTEST      := $(PY) -m pytest -q -rx tests
 
 # TARGETS
 .DEFAULT_GOAL := all

@@ -59,6 +59,13 @@ def good_cell():
     return shapes, labels
 
 
+def pin_on_li1(shapes, labels, name, text, x, y):
+    """A li1 strip with a pin square and its label centred on (x, y)."""
+    shapes[f"li1_{name}"] = ("li1", (x - 0.085, y - 0.3, x + 0.085, y + 0.3))
+    shapes[f"pin_{name}"] = ("li1.pin", (x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    labels[f"pin_{name}"] = ("li1.label", text, (x, y))
+
+
 def write(tmp_path, shapes, labels, name="adsel_sc_dh__case"):
     cell = gdstk.Cell(name)
     for layer_name, (x0, y0, x1, y1) in shapes.values():
@@ -187,10 +194,7 @@ def test_rail_label_on_met1_pin_purpose_counts(tmp_path):
 @pytest.mark.parametrize("dx, dy", [(0.005, 0), (-0.005, 0), (0, 0.005), (0, -0.005)])
 def test_pin_centre_one_step_off_the_track_grid(tmp_path, dx, dy):
     shapes, labels = good_cell()
-    x, y = PIN_X + dx, PIN_Y + dy
-    shapes["pin_A"] = ("li1.pin", (x - 0.085, y - 0.085, x + 0.085, y + 0.085))
-    shapes["li1_A"] = ("li1", (x - 0.085, y - 0.3, x + 0.085, y + 0.3))
-    labels["pin_A"] = ("li1.label", "A", (x, y))
+    pin_on_li1(shapes, labels, "A", "A", PIN_X + dx, PIN_Y + dy)
     only(findings_for(tmp_path, shapes, labels), "li1 pin", "off the track grid")
 
 
@@ -470,10 +474,7 @@ def test_pin_on_the_li1_of_another_pin(tmp_path):
 
 def test_pins_of_one_name_on_two_nets(tmp_path):
     shapes, labels = good_cell()
-    x = PIN_X + 2 * T["track_dx"]
-    shapes["li1_A2"] = ("li1", (x - 0.085, PIN_Y - 0.3, x + 0.085, PIN_Y + 0.3))
-    shapes["pin_A2"] = ("li1.pin", (x - 0.085, PIN_Y - 0.085, x + 0.085, PIN_Y + 0.085))
-    labels["pin_A2"] = ("li1.label", "A", (x, PIN_Y))
+    pin_on_li1(shapes, labels, "A2", "A", PIN_X + 2 * T["track_dx"], PIN_Y)
     only(findings_for(tmp_path, shapes, labels), "li1 pin A", "another net than the first pin A")
 
 
@@ -487,10 +488,9 @@ def test_pin_with_two_names(tmp_path):
                                        "taken as that net's name; the check reads no schematic")
 def test_pin_moved_onto_an_unlabelled_net(tmp_path):
     shapes, labels = good_cell()
-    x = PIN_X + 2 * T["track_dx"]
-    shapes["li1_internal"] = ("li1", (x - 0.085, PIN_Y - 0.3, x + 0.085, PIN_Y + 0.3))
-    shapes["pin_A"] = ("li1.pin", (x - 0.085, PIN_Y - 0.085, x + 0.085, PIN_Y + 0.085))
-    labels["pin_A"] = ("li1.label", "A", (x, PIN_Y))
+    # the old li1_A stays, unlabelled
+    pin_on_li1(shapes, labels, "moved", "A", PIN_X + 2 * T["track_dx"], PIN_Y)
+    del shapes["pin_A"], labels["pin_A"]
     assert findings_for(tmp_path, shapes, labels) != []
 
 
