@@ -195,7 +195,7 @@ def check_wells(shapes, limits, width):
     expected = (-overhang, low, width + overhang, high)
     nwell = merged(shapes.polygons("nwell"))
     if len(nwell) != 1 or not is_rectangle(nwell[0], limits.tol):
-        return [f"nwell: {len(nwell)} pieces, expected one rectangle "
+        return [f"nwell: not one rectangle ({len(nwell)} piece{'' if len(nwell) == 1 else 's'}), expected "
                 f"x {expected[0]:.3f} to {expected[2]:.3f}, y {low:.3f} to {high:.3f} um"]
     if not all(near(a, b, limits.tol) for a, b in zip(box(nwell[0]), expected)):
         return [f"nwell spans {span(nwell[0])}, expected x {expected[0]:.3f} to {expected[2]:.3f}, "

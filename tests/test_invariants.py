@@ -392,14 +392,22 @@ def test_nwell_in_two_pieces(tmp_path):
     x0, y0, x1, y1 = NWELL
     shapes["nwell"] = ("nwell", (x0, y0, 1.5, y1))
     shapes["nwell_right"] = ("nwell", (1.7, y0, x1, y1))
-    only(findings_for(tmp_path, shapes, labels), "nwell: 2 pieces")
+    only(findings_for(tmp_path, shapes, labels), "nwell: not one rectangle (2 pieces)")
 
 
 def test_missing_nwell(tmp_path):
     shapes, labels = good_cell()
     del shapes["nwell"]
     findings = findings_for(tmp_path, shapes, labels)
-    assert any("nwell: 0 pieces" in f for f in findings), findings
+    assert any("nwell: not one rectangle (0 pieces)" in f for f in findings), findings
+
+
+def test_nwell_with_a_notch(tmp_path):
+    shapes, labels = good_cell()
+    x0, y0, x1, y1 = NWELL
+    shapes["nwell"] = ("nwell", (x0, y0 + 0.005, x1, y1))
+    shapes["nwell_foot"] = ("nwell", (x0, y0, 1.5, y0 + 0.005))
+    only(findings_for(tmp_path, shapes, labels), "nwell: not one rectangle (1 piece)")
 
 
 @pytest.mark.parametrize("edge", range(4))
@@ -593,3 +601,4 @@ def test_built_cell_one_step_past_a_limit(tmp_path, cell, mutation):
     library.write_gds(str(path))
     findings = check_cell(path)
     assert any(words in finding for finding in findings), findings
+
