@@ -296,11 +296,15 @@ def test_boundary_not_a_whole_number_of_sites(tmp_path):
     only(findings_for(tmp_path, shapes, labels), "prBoundary", "whole number")
 
 
-def test_missing_boundary(tmp_path):
+@pytest.mark.parametrize("shape, words", [
+    ("boundary", "prBoundary: 0 shapes"),
+    ("nwell", "nwell: not one rectangle (0 pieces)"),
+])
+def test_missing_layer(tmp_path, shape, words):
     shapes, labels = good_cell()
-    del shapes["boundary"]
+    del shapes[shape]
     findings = findings_for(tmp_path, shapes, labels)
-    assert any("prBoundary: 0 shapes" in f for f in findings), findings
+    assert any(words in f for f in findings), findings
 
 
 def test_missing_gds_raises(tmp_path):
@@ -393,13 +397,6 @@ def test_nwell_in_two_pieces(tmp_path):
     shapes["nwell"] = ("nwell", (x0, y0, 1.5, y1))
     shapes["nwell_right"] = ("nwell", (1.7, y0, x1, y1))
     only(findings_for(tmp_path, shapes, labels), "nwell: not one rectangle (2 pieces)")
-
-
-def test_missing_nwell(tmp_path):
-    shapes, labels = good_cell()
-    del shapes["nwell"]
-    findings = findings_for(tmp_path, shapes, labels)
-    assert any("nwell: not one rectangle (0 pieces)" in f for f in findings), findings
 
 
 def test_nwell_with_a_notch(tmp_path):
