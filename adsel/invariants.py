@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from adsel.lef import Nets
+from adsel.lef import joined_pieces
 from adsel.rules import load_rules
 from adsel.template import load_layers, load_template
 
@@ -212,15 +212,7 @@ def check_standardc(shapes, limits, width):
 # PINS
 
 def metal_nets(shapes):
-    """li1 and met1 pieces joined by mcon: (pieces, Nets), pieces as (layer name, polygon)."""
-    pieces = [("li1", p) for p in merged(shapes.polygons("li1"))]
-    pieces += [("met1", p) for p in merged(shapes.polygons("met1"))]
-    nets = Nets(len(pieces))
-    for mcon in merged(shapes.polygons("mcon")):
-        touching = [i for i, (_, p) in enumerate(pieces) if both([p], [mcon])]
-        for a, b in zip(touching, touching[1:]):
-            nets.join(a, b)
-    return pieces, nets
+    return joined_pieces(*(merged(shapes.polygons(name)) for name in ("li1", "met1", "mcon")))
 
 
 def net_labels(shapes, pieces, nets):
@@ -236,10 +228,10 @@ def net_labels(shapes, pieces, nets):
 
 def check_pins(shapes, limits):
     x0, dx, y0, dy = limits.track
-    li1 = merged(shapes.polygons("li1"))
     pins = shapes.polygons("li1.pin")
     labels = shapes.labels("li1.label")
     pieces, nets = metal_nets(shapes)
+    li1 = [polygon for kind, polygon in pieces if kind == "li1"]
     texts = net_labels(shapes, pieces, nets)
     findings = []
     net_of_name = {}

@@ -65,16 +65,20 @@ def layer_polygons(cell, layer):
     return gdstk.boolean(found, [], "or", precision=1e-4) if found else []
 
 
-def find_nets(cell, layers):
-    """[(layer, polygon, net)] for each li1 and met1 piece, net None where no label names it."""
-    # pieces joined by mcon
-    pieces = [("li1", p) for p in layer_polygons(cell, layers["li1"])]
-    pieces += [("met1", p) for p in layer_polygons(cell, layers["met1"])]
+def joined_pieces(li1, met1, mcon):
+    """li1 and met1 pieces as (layer name, polygon), and their Nets joined through mcon."""
+    pieces = [("li1", p) for p in li1] + [("met1", p) for p in met1]
     nets = Nets(len(pieces))
-    for mcon in layer_polygons(cell, layers["mcon"]):
-        touching = [i for i, (_, p) in enumerate(pieces) if gdstk.boolean(p, mcon, "and", precision=1e-4)]
+    for cut in mcon:
+        touching = [i for i, (_, p) in enumerate(pieces) if gdstk.boolean(p, cut, "and", precision=1e-4)]
         for a, b in zip(touching, touching[1:]):
             nets.join(a, b)
+    return pieces, nets
+
+
+def find_nets(cell, layers):
+    """[(layer, polygon, net)] for each li1 and met1 piece, net None where no label names it."""
+    pieces, nets = joined_pieces(*(layer_polygons(cell, layers[name]) for name in ("li1", "met1", "mcon")))
     # net names from li1 and met1 labels
     names = {}
     for label in cell.labels:
