@@ -78,7 +78,8 @@ def parse_rule(row, path, line):
         _fail(path, line, f"unknown other_layer '{other}'")
     if kind in ("spacing", "enclosure", "extension") and not other:
         _fail(path, line, f"a {kind} rule needs other_layer")
-    if kind in ("width", "exact") and other:
+    # A width with other_layer is the width where that layer crosses it (a transistor's width).
+    if kind == "exact" and other:
         _fail(path, line, f"a {kind} rule takes no other_layer")
     if sides not in SIDES:
         _fail(path, line, f"unknown sides '{sides}'")

@@ -87,3 +87,13 @@ def test_second_enclosure_on_opposite_sides_is_its_own_row(tmp_path):
     rules = load_rules(table(tmp_path, BASE + "met1,enclosure,mcon,opposite,0.06,m1.5,both\n"))
     assert rules("met1", "enclosure", "mcon", "all") == 0.03
     assert rules("met1", "enclosure", "mcon", "opposite") == 0.06
+
+
+def test_width_across_another_layer_is_its_own_row(tmp_path):
+    rules = load_rules(table(tmp_path, BASE + "li1,width,met1,all,0.42,made.up,magic\n"))
+    assert rules("li1", "width") == 0.17
+    assert rules("li1", "width", "met1") == 0.42
+
+
+def test_exact_size_takes_no_other_layer(tmp_path):
+    assert "takes no other_layer" in refused(tmp_path, BASE + "mcon,exact,li1,all,0.17,ct.1,both\n", 4)
