@@ -21,9 +21,13 @@ UNIT_INPUTS := $(PACKAGE) $(TABLES) $(wildcard cells/*/*) pyproject.toml \
                $(wildcard tests/*.py tests/*/* tests/*/*/*)
 PYTEST      := $(PY) -m pytest -q -rx tests
 
+# the rule proof reruns when the table, the package or the pending list changes
+PROOF_STAMP  := build/proof/passed
+PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml signoff/pending
+
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area unit signoff test list clean lib block proof imbalance skew datasheets
+.PHONY: all venv cells views-built views area unit proof signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test
 
 all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
@@ -68,10 +72,27 @@ $(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) | $(VENV)
 	$(PYTEST)
 	@touch $@
 
+# Every past-rule cell fails DRC by design, so signoff's FAIL (exit 1) is the normal outcome here.
+# Exit 2 is a configuration it could not read.
+define RUN_PROOF
+	$(PY) -m adsel.proof draw
+	@echo "make proof: the past-rule cells fail drc by design; adsel.proof judges the report"
+	@start=$$(date +%s); status=0; signoff run signoff/proof.toml --only drc || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "make proof: signoff exited $$status" >&2; exit 1; fi; \
+	$(PY) -m adsel.proof judge --seconds $$(( $$(date +%s) - start ))
+	@mkdir -p $(dir $(PROOF_STAMP)) && touch $(PROOF_STAMP)
+endef
+
+proof: | $(VENV)  ## the rule proof of rules/sky130.csv through `signoff run signoff/proof.toml --only drc`, into reports/rule-proof.md
+	$(RUN_PROOF)
+
+$(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
+	$(RUN_PROOF)
+
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) area signoff  ## unit, area, signoff, then signoff/pending (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) area signoff  ## unit, rule proof, area, signoff, then signoff/pending (.ci/run calls it)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -87,10 +108,9 @@ clean:  ## removes build/, the venv with it
 # LATER STEPS
 lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
 block:  ## the observation block, placed and routed (not built yet, on signoff/pending)
-proof:  ## the rule proof over rules/sky130.csv (not built yet, on signoff/pending)
 imbalance:  ## the rise and fall imbalance study (not built yet, on signoff/pending)
 skew:  ## the skew study of the routed block (not built yet, on signoff/pending)
 datasheets:  ## doc/datasheets/CELL.md (not built yet, on signoff/pending)
-lib block proof imbalance skew datasheets:
+lib block imbalance skew datasheets:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -46,7 +46,8 @@ such run is recorded yet. Datasheets with figures come later, in doc/datasheets/
 ## Quickstart
 
     make          # the main job: builds every cell's views, then runs signoff
-    make test     # the tests: unit tests, area print, `signoff run` whole; CI runs it
+    make test     # the tests: unit tests, rule proof, area print, `signoff run` whole; CI runs it
+    make proof    # the rule proof of rules/sky130.csv alone, into reports/rule-proof.md
     make list     # every target, one line each
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the two Python packages
@@ -74,8 +75,13 @@ the project imports, gdstk and pytest. Both targets print signoff/pending at the
   adsel.area, and the checks the project writes itself.
 - `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
   signoff holds each equal to the one just built.
-- `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked) and
+- `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
+  `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
+- `reports/`: generated reports that are committed. `rule-proof.md` is the rule proof: for each row
+  of the rule table, a shape at the rule that both decks must pass and one 0.005 um past it that each
+  deck the table claims must flag under that rule. `make proof` writes it and fails on a flagged
+  at-rule shape or on a miss that signoff/pending does not list.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
