@@ -23,6 +23,11 @@ The runs cited below:
   original, lvs, pex, lef, logic, drc, abutment and faults passed, routed, liberty, arcs and spec
   were open with every failing item on signoff/pending, and lock and goals had nothing to judge
   (the clone has no ../shared/lock beside it, and no [[goal]] has a bound). CI exited 0.
+- *run C*: the same command on a clean clone of commit c097685, on 8 cores, in 82 s. The unit tests
+  gave 220 passed and 1 expected failure. ``make proof`` took 11 s, of which signoff's drc on the
+  proof cells took 9 s, and wrote 37 proved rows and 6 listed misses. ``signoff run
+  signoff/adsel_sc_dh.toml`` ended SIGNOFF OPEN as in run B, with faults passing 3 of 3 items, the
+  rule-table fault among them. CI exited 0.
 
 Round 1
 -------
@@ -99,9 +104,14 @@ Round 1
        fails a past shape only under its own rule in each deck that checks it. Every nwell shape of
        the proof carries an ntap.
      - tests/test_rules.py: an enclosure with sides all and one with sides opposite load for the same
-       pair, the same sides twice is refused. The rule proof's report lists the rows no deck checks
-       as misses.
-     - Loader part done (``make unit`` in run B). The proof is step 2 (adsel:study:rule_proof).
+       pair, the same sides twice is refused. tests/test_proof.py: a past shape flagged under another
+       rule only is a miss, and a deck the table does not claim that flags the rule fails.
+       reports/rule-proof.md lists the rows no deck checks as misses.
+     - Done. The loader part in run B. The proof in run C: 37 of the 42 rows proved, each past shape
+       flagged under its own rule by every deck the table claims, and the at-rule cell clean in
+       both decks. Six listed misses stand on signoff/pending with what was seen: no deck checks
+       the maximum of licon.1, Magic does not check the maximum of ct.1, no deck checks licon.6,
+       nsd.5a or psd.5a, and the table has no row for areaid.standardc.
    * - DR8
      - mux4_2, mux4i_2 and einvp_8 fit only slots that mux4_4 and einvp_4 hold in every bit. Using
        them in some bits makes bits differ, using them in none leaves them unrouted.
@@ -128,8 +138,12 @@ Round 1
      - medium
      - At-rule shapes in one cell, past-rule shapes one cell per layer, markers given to shapes by
        place.
-     - A proof test where a marker falls on another shape and is not credited.
-     - Step 2 (adsel:study:rule_proof).
+     - tests/test_proof.py: a marker that falls on another shape is not credited, a marker at the
+       edge of a shape's zone counts and one 1 nm past it fails the proof, and overlapping zones
+       give the marker to the nearer shape in either order.
+     - Done in run C: 86 shapes in 12 cells, one ``signoff run signoff/proof.toml --only drc`` of
+       9 s, 11 s for the whole ``make proof`` stage. The fault adds two more runs inside signoff's
+       faults check.
    * - DR12
      - A regular block may have 2 to 5 ps of skew. 20 % of it lies below OpenSTA's default print step
        and ngspice's step noise, so the agreement row would judge noise.
