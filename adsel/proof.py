@@ -698,6 +698,8 @@ def write_markdown(results, unruled, hidden, command, commit, seconds, path=REPO
         "proved when its at-rule shape has no marker and each deck that the table claims flags every",
         "past shape under that rule. A deck's name for a rule counts with Magic's met1, mcon and",
         "diff/tap spellings, KLayout's letter suffix or revision prefix, and each term of a sum.",
+        "Each shape tests its rule in one direction only, across x, or across y for an opposite-side",
+        "enclosure's pair. A deck that checked one direction alone would still prove the rule here.",
         "",
         f"- rules: {len(results)}",
         f"- proved: {len(proved)}",
