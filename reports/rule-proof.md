@@ -2,13 +2,15 @@
 
 # Rule proof of rules/sky130.csv
 
-Made by `make proof` at commit bb4af26, in 9 s.
+Made by `make proof` at commit 9c30df9, in 10 s.
 
 Each rule has a shape drawn at the rule and one drawn 0.005 um past it (an exact size both
 0.005 um below and above). Magic and KLayout check them through signoff's drc. A rule is
 proved when its at-rule shape has no marker and each deck that the table claims flags every
 past shape under that rule. A deck's name for a rule counts with Magic's met1, mcon and
 diff/tap spellings, KLayout's letter suffix or revision prefix, and each term of a sum.
+Each shape tests its rule in one direction only, across x, or across y for an opposite-side
+enclosure's pair. A deck that checked one direction alone would still prove the rule here.
 
 - rules: 42
 - proved: 37
