@@ -150,23 +150,17 @@ def test_missing_report_fails(tmp_path):
         read_report(tmp_path / "report.json")
 
 
-@pytest.mark.parametrize("content", [
-    {"checks": {}},
-    {"checks": {"drc": {"status": "fail"}}},
-    {"verdict": "FAIL"},
-    [],
+@pytest.mark.parametrize("text, reason", [
+    (json.dumps({"checks": {}}), "no drc section"),
+    (json.dumps({"checks": {"drc": {"status": "fail"}}}), "no drc section"),
+    (json.dumps({"verdict": "FAIL"}), "no drc section"),
+    (json.dumps([]), "no drc section"),
+    ('{"checks": {"drc": ', "not JSON"),
 ])
-def test_report_without_a_drc_section_fails(tmp_path, content):
+def test_report_without_a_readable_drc_section_fails(tmp_path, text, reason):
     path = tmp_path / "report.json"
-    path.write_text(json.dumps(content))
-    with pytest.raises(ProofError, match="no drc section"):
-        read_report(path)
-
-
-def test_garbled_json_fails(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text('{"checks": {"drc": ')
-    with pytest.raises(ProofError, match="not JSON"):
+    path.write_text(text)
+    with pytest.raises(ProofError, match=reason):
         read_report(path)
 
 
