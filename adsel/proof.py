@@ -3,7 +3,6 @@ import json
 import re
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -502,6 +501,8 @@ def read_report(path=REPORT_JSON):
         raise ProofError(f"{path}: no drc section with items")
     result = DrcResult()
     for item in drc["items"]:
+        if not isinstance(item, dict):
+            raise ProofError(f"{path}: drc item not understood: {item!r}")
         name, status, text = item.get("name", ""), item.get("status"), item.get("text", "")
         if status == "pass" and "/" not in name and text == "no violation":
             result.clean.add(name)
@@ -571,10 +572,8 @@ def distance(marker, box):
 @dataclass
 class RuleResult:
     rule: object
-    claimed: tuple
     at: dict          # deck -> rules flagged on the at-rule shape
-    past: dict        # deck -> list over past shapes of the rules flagged on each
-    proved_in: tuple = ()
+    past: dict        # deck -> (value, rules flagged) for each past shape
     misses: list = field(default_factory=list)
     errors: list = field(default_factory=list)
 
@@ -615,17 +614,13 @@ def judge(placed, drc, cells):
                     at[deck] |= flagged[deck]
                 else:
                     past[deck].append((item.value, flagged[deck]))
-        result = RuleResult(rule, claimed, at, past)
+        result = RuleResult(rule, at, past)
         own = rule.kit_rule.lower()
         for deck in DECKS:
             if at[deck]:
                 result.errors.append(f"at-rule shape flagged by {deck}: {', '.join(sorted(at[deck]))}")
-        proved_in = []
         for deck in claimed:
             missed = [(value, names) for value, names in past[deck] if not any(own in deck_rules(n) for n in names)]
-            if not missed:
-                proved_in.append(deck)
-                continue
             for value, names in missed:
                 result.misses.append(f"{deck} does not flag the {value / 1000:.3f} um shape under {rule.kit_rule}"
                                      + (f" (flags {', '.join(sorted(names))} only)" if names else " (no marker)"))
@@ -636,7 +631,6 @@ def judge(placed, drc, cells):
                                      f"but the table claims '{rule.decks}'")
         if not claimed:
             result.misses.append("no deck checks it (decks none)")
-        result.proved_in = tuple(proved_in)
         results.append(result)
     return results
 

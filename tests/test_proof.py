@@ -171,6 +171,7 @@ def test_report_without_a_readable_drc_section_fails(tmp_path, text, reason):
     {"name": f"{PAST}/li.1", "status": "fail", "text": "KLayout: 5 of 'li.1' at (0.5, 0.5) and 3 more"},
     {"name": f"{PAST}/li.1", "status": "error", "text": "KLayout: 1 of 'li.1' at (0.5, 0.5)"},
     {"name": PAST, "status": "fail", "text": "Magic crashed"},
+    "no violation",
 ])
 def test_item_not_understood_fails(tmp_path, item):
     with pytest.raises(ProofError, match="not understood"):
