@@ -9,9 +9,11 @@ import gdstk
 
 from adsel.rules import load_rules
 from adsel.template import ROOT, load_layers, load_template
-from adsel.topology import BANDS, load_topology
+from adsel.topology import BANDS, ROWS, ROWS_OF, load_topology
 
 RAILS = {"VGND", "VPWR"}
+# the nmos and pmos row on either side of each gap
+GAP_ROWS = {"gb": ("nb", "pl"), "gt": ("nt", "pu")}
 # A fixed GDS timestamp keeps a rebuild byte-equal to the last one.
 STAMP = datetime.datetime(2026, 1, 1)
 
@@ -51,11 +53,13 @@ class Dimensions:
         self.nsdm_top = t("nsdm_top")
         self.track_x0, self.track_dx, self.track_y0, self.track_dy = t("track_x0"), t("track_dx"), t("track_y0"), t("track_dy")
         self.gate_l, self.grid = t("gate_length"), t("grid")
+        self.mid = self.height // 2
         self.half_pitch = self.site // 2
         self.diff_space, self.diff_nwell = r("diff", "spacing", "diff"), r("diff", "spacing", "nwell")
         self.nwell_encl_diff = r("nwell", "enclosure", "diff")
         self.poly_w, self.poly_space, self.poly_diff = r("poly", "width"), r("poly", "spacing", "poly"), r("poly", "spacing", "diff")
         self.endcap = r("poly", "extension", "diff")
+        self.poly_cut = 2 * self.endcap + self.poly_space
         self.licon = r("licon1", "exact")
         self.licon_space = r("licon1", "spacing", "licon1")
         self.diff_encl = r("diff", "enclosure", "licon1")
@@ -117,11 +121,12 @@ class CellDrawer:
         self.dim = Dimensions(rules, template)
         self.out = Layout()
         self._place_columns()
-        self._place_bands()
+        self._place_rows()
 
     # FLOOR PLAN
-    # Bottom to top: VGND rail, nmos band nb, gap gb, band p, gap gt, nmos band nt, VGND rail.
-    # The two pmos rows are drawn as one band, p, under the middle VPWR rail.
+    # Bottom to top: VGND rail, nmos row nb, gap gb, lower pmos row pl, poly cut under the VPWR rail,
+    # upper pmos row pu, gap gt, nmos row nt, VGND rail. Each row keeps the edge that faces its rail,
+    # so a narrower device leaves more of its gap free. A strip (band p) is one pfet across both pmos rows.
     def _place_columns(self):
         d = self.dim
         us = [dev.u for dev in self.topo.devices]
@@ -136,21 +141,64 @@ class CellDrawer:
     def x(self, u):
         return self.x0 + u * self.dim.half_pitch
 
+    def device_at(self, row, u):
+        """The device whose gate is at gate column u in a row (a strip sits in both pmos rows), or None."""
+        return next((dev for dev in self.topo.devices if dev.u == u and row in ROWS_OF[dev.band]), None)
+
     def _segments(self, u):
-        """Runs of adjacent bands with one gate net in gate column u, bottom to top."""
-        stack = [(b, dev.gate) for b in BANDS for dev in self.topo.devices if dev.band == b and dev.u == u]
+        """Runs of adjacent rows with one gate net in gate column u, bottom to top: [([rows], net)]."""
         segments = []
-        for band, net in stack:
-            if segments and segments[-1][1] == net and BANDS.index(band) == BANDS.index(segments[-1][0][-1]) + 1:
-                segments[-1][0].append(band)
+        for i, row in enumerate(ROWS):
+            dev = self.device_at(row, u)
+            if dev is None:
+                continue
+            if segments and segments[-1][1] == dev.gate and ROWS.index(segments[-1][0][-1]) == i - 1:
+                segments[-1][0].append(row)
             else:
-                segments.append(([band], net))
+                segments.append(([row], dev.gate))
         return segments
+
+    def _segment_facing(self, u, gap, side):
+        """The segment of gate column u that reaches into a gap from one side or crosses it, or None."""
+        n_row, p_row = GAP_ROWS[gap]
+        row = n_row if side == "n" else p_row
+        return next(((rows, net) for rows, net in self._segments(u) if row in rows), None)
+
+    def pad_places(self):
+        """{pad item: (x centre, poly half width, poly half height)} in nm.
+
+        A pad alone takes licon.8a along x. Two pads of other nets one gate pitch apart would break
+        poly.2 and li.3, so both turn the wide enclosure along y and the right one moves right until
+        both spacings hold; it still covers its gate."""
+        if hasattr(self, "_pad_places"):
+            return self._pad_places
+        d = self.dim
+        wide = (d.licon // 2 + d.poly_encl_opp, d.licon // 2 + d.poly_encl)
+        narrow = (d.licon // 2 + d.poly_encl, d.licon // 2 + d.poly_encl_opp)
+        apart = max(2 * narrow[0] + d.poly_space, d.licon + 2 * d.li_encl_opp + d.li_space)
+        places = {}
+        for gap in GAP_ROWS:
+            pads = sorted((i for i in self.topo.of("pad") if i.at.startswith(gap + ".")), key=lambda i: i.u)
+            xs = [self.x(i.u) for i in pads]
+            shape = [wide] * len(pads)
+            for k in range(1, len(pads)):
+                if pads[k].net == pads[k - 1].net or xs[k] - xs[k - 1] >= apart:
+                    continue
+                shape[k - 1] = shape[k] = narrow
+                moved = xs[k - 1] + apart
+                if moved - self.x(pads[k].u) > narrow[0] - d.gate_l // 2:
+                    raise DrawError(f"{self.topo.cell}: line {pads[k].line}: pad {pads[k].net} can't move "
+                                    f"clear of pad {pads[k - 1].net} and still cover its gate")
+                xs[k] = max(xs[k], moved)
+            for pad, x, (half_x, half_y) in zip(pads, xs, shape):
+                places[pad] = (x, half_x, half_y)
+        self._pad_places = places
+        return places
 
     def _gap_features(self, gap):
         """(nmos side features, pmos side features, whether the gap holds a pad)."""
         d = self.dim
-        n_band = "nb" if gap == "gb" else "nt"
+        n_row, p_row = GAP_ROWS[gap]
         reach = {"n": {"pad": d.pc_diff + d.licon + d.poly_encl, "bar": d.poly_diff + d.poly_w},
                  "p": {"pad": d.pc_pdiff + d.licon + d.poly_encl, "bar": d.poly_diff + d.poly_w}}
         li_reach = {"n": d.pc_diff + d.licon, "p": d.pc_pdiff + d.licon}
@@ -162,66 +210,92 @@ class CellDrawer:
                 x0, x1 = sorted((self.x(item.u), self.x(item.u2)))
                 sides[side].append(GapFeature("poly", x0 - d.gate_l // 2, x1 + d.gate_l // 2, reach[side]["bar"], item.net))
             elif item.kind == "pad":
-                x, half = self.x(item.u), d.licon // 2
-                sides[side].append(GapFeature("poly", x - half - d.poly_encl_opp, x + half + d.poly_encl_opp,
-                                              reach[side]["pad"], item.net))
+                x, half_x, half_y = self.pad_places()[item]
+                half = d.licon // 2
+                pad_reach = (d.pc_diff if side == "n" else d.pc_pdiff) + half + half_y
+                sides[side].append(GapFeature("poly", x - half_x, x + half_x, pad_reach, item.net))
                 sides[side].append(GapFeature("li1", x - half - d.li_encl_opp, x + half + d.li_encl_opp,
                                               li_reach[side], item.net))
             elif item.kind == "li1" and item.at == item.at2:
                 x0, x1 = sorted((self.x(item.u), self.x(item.u2)))
                 sides[side].append(GapFeature("li1", x0 - d.li_w // 2, x1 + d.li_w // 2, li_reach[side], item.net))
         for u in sorted({dev.u for dev in self.topo.devices}):
-            for bands, net in self._segments(u):
-                near = [b for b in bands if b in (n_band, "p")]
-                if len(near) != 1:
-                    continue
-                side = "n" if near[0] == n_band else "p"
-                touching = [i for i in items if i.net == net and i.kind in ("bar", "pad")
+            for rows, net in self._segments(u):
+                if (n_row in rows) == (p_row in rows):
+                    continue  # poly crosses the gap or stays clear of it
+                side = "n" if n_row in rows else "p"
+                touching = [i for i in items if i.net == net and i.kind in ("bar", "pad") and i.at[-1] == side
                             and min(i.u, i.u2) <= u <= max(i.u, i.u2)]
-                if any(i.at[-1] != side for i in touching):
-                    continue  # poly crosses the gap, nothing to stack
-                ext = max([reach[side][i.kind] for i in touching] + [d.endcap])
+                ext = max([reach[side]["bar"] for i in touching if i.kind == "bar"]
+                          + [(d.pc_diff if side == "n" else d.pc_pdiff) + d.licon // 2 + self.pad_places()[i][2]
+                             for i in touching if i.kind == "pad"] + [d.endcap])
                 x = self.x(u)
                 sides[side].append(GapFeature("poly", x - d.gate_l // 2, x + d.gate_l // 2, ext, net))
         has_pad = any(i.kind == "pad" for i in items)
         return sides["n"], sides["p"], has_pad
 
-    def _place_bands(self):
+    def _device_y(self, dev):
         d = self.dim
-        width = {b: max((dev.w_um for dev in self.topo.devices if dev.band == b), default=0) for b in BANDS}
-        self.band_w = {b: nm(w) for b, w in width.items()}
-        # nmos bands clear of the rail li1
-        nb_lo = d.li_w // 2 + d.li_space + d.li_encl_opp - d.diff_encl_opp
-        nb_hi = nb_lo + self.band_w["nb"]
-        nt_hi = d.height - nb_lo
-        nt_lo = nt_hi - self.band_w["nt"]
+        w = nm(dev.w_um)
+        if dev.band == "nb":
+            return self.nb_lo, self.nb_lo + w
+        if dev.band == "nt":
+            return self.nt_hi - w, self.nt_hi
+        if dev.band == "pl":
+            return self.pl_hi - w, self.pl_hi
+        if dev.band == "pu":
+            return self.pu_lo, self.pu_lo + w
+        lo = ((d.mid - w // 2) // d.grid) * d.grid
+        return lo, lo + w
+
+    def _place_rows(self):
+        d = self.dim
+        cell = self.topo.cell
+        # nmos rows clear of the rail li1
+        self.nb_lo = d.li_w // 2 + d.li_space + d.li_encl_opp - d.diff_encl_opp
+        self.nt_hi = d.height - self.nb_lo
+        # the pmos rows meet at the poly cut: two poly.8 end caps and poly.2 between them
+        self.pl_hi = ((d.mid - d.poly_cut // 2) // d.grid) * d.grid
+        self.pu_lo = d.height - self.pl_hi
+        spans = {row: [] for row in BANDS}
+        for dev in self.topo.devices:
+            spans[dev.band].append(self._device_y(dev))
+        nb_hi = max((hi for _, hi in spans["nb"]), default=self.nb_lo)
+        nt_lo = min((lo for lo, _ in spans["nt"]), default=self.nt_hi)
+        pmos = spans["pl"] + spans["pu"] + spans["p"]
+        if not pmos:
+            raise DrawError(f"{cell}: no pmos device")
+        p_lo = min(lo for lo, _ in pmos)
+        p_hi = max(hi for _, hi in pmos)
         # n-well and hd tap clearance
-        for band, hi in (("nb", nb_hi), ("nt", d.height - nt_lo)):
-            if hi > d.nwell_lo - d.diff_nwell:
-                raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm comes within "
+        for row, reach in (("nb", nb_hi), ("nt", d.height - nt_lo)):
+            if reach > d.nwell_lo - d.diff_nwell:
+                raise DrawError(f"{cell}: row {row} reaches {reach} nm from its rail, within "
                                 f"{d.diff_nwell} nm of the n-well (difftap.9)")
-        for band, hi in (("nb", nb_hi), ("nt", d.height - nt_lo)):
-            if hi + d.sdm_encl > d.nsdm_top:
-                raise DrawError(f"{self.topo.cell}: band {band} W {self.band_w[band]} nm puts nsdm above "
+            if reach + d.sdm_encl > d.nsdm_top:
+                raise DrawError(f"{cell}: row {row} reaches {reach} nm from its rail and puts nsdm above "
                                 f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
-        # gaps and pmos band
-        gb = gap_height(d, *self._gap_features("gb"))
-        gt = gap_height(d, *self._gap_features("gt"))
-        self.gap = {"gb": gb, "gt": gt}
-        p_lo = d.snap_up(max(d.nwell_lo + d.nwell_encl_diff, nb_hi + gb))
-        p_hi = p_lo + self.band_w["p"]
-        if p_hi > min(d.nwell_hi - d.nwell_encl_diff, nt_lo - gt):
-            room = min(d.nwell_hi - d.nwell_encl_diff, nt_lo - gt) - p_lo
-            raise DrawError(f"{self.topo.cell}: pmos band W {self.band_w['p']} nm does not fit; room is {room} nm")
-        self.band_y = {"nb": (nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, nt_hi)}
+        if p_lo < d.nwell_lo + d.nwell_encl_diff or p_hi > d.nwell_hi - d.nwell_encl_diff:
+            raise DrawError(f"{cell}: pmos W does not fit in the n-well: pdiff spans {p_lo} to {p_hi} nm, "
+                            f"the n-well less difftap.8 allows {d.nwell_lo + d.nwell_encl_diff} to "
+                            f"{d.nwell_hi - d.nwell_encl_diff} nm")
+        self.rows_y = {"nb": (self.nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, self.nt_hi)}
+        # gaps: what the poly and li1 in each needs against what the widths leave
+        self.gap = {}
+        for gap, room in (("gb", p_lo - nb_hi), ("gt", nt_lo - p_hi)):
+            need = gap_height(d, *self._gap_features(gap))
+            if need > room:
+                raise DrawError(f"{cell}: gap {gap} is {room} nm tall, its poly and li1 need {need} nm: "
+                                f"narrow the devices beside it")
+            self.gap[gap] = room
 
     # LEVELS
     def level(self, at, u=None):
         """(lo, hi) in y of a named level, for a band its contact column at u."""
         d = self.dim
-        nb_lo, nb_hi = self.band_y["nb"]
-        p_lo, p_hi = self.band_y["p"]
-        nt_lo, nt_hi = self.band_y["nt"]
+        nb_hi = self.rows_y["nb"][1]
+        p_lo, p_hi = self.rows_y["p"]
+        nt_lo = self.rows_y["nt"][0]
         if at in BANDS:
             column = self.contact_li1.get((at, u))
             if column is None:
@@ -230,7 +304,7 @@ class CellDrawer:
         if at.startswith("y:"):
             y = d.track_y0 + int(at[2:]) * d.track_dy
             return y - d.li_w // 2, y + d.li_w // 2
-        rails = {"rail.b": 0, "rail.m": d.height // 2, "rail.t": d.height}
+        rails = {"rail.b": 0, "rail.m": d.mid, "rail.t": d.height}
         if at in rails:
             return rails[at] - d.li_w // 2, rails[at] + d.li_w // 2
         licon_rows = {
@@ -243,17 +317,20 @@ class CellDrawer:
 
     def bar_y(self, at):
         d = self.dim
-        p_lo, p_hi = self.band_y["p"]
+        nb_hi = self.rows_y["nb"][1]
+        p_lo, p_hi = self.rows_y["p"]
+        nt_lo = self.rows_y["nt"][0]
         return {
-            "gb.n": (self.band_y["nb"][1] + d.poly_diff, self.band_y["nb"][1] + d.poly_diff + d.poly_w),
+            "gb.n": (nb_hi + d.poly_diff, nb_hi + d.poly_diff + d.poly_w),
             "gb.p": (p_lo - d.poly_diff - d.poly_w, p_lo - d.poly_diff),
             "gt.p": (p_hi + d.poly_diff, p_hi + d.poly_diff + d.poly_w),
-            "gt.n": (self.band_y["nt"][0] - d.poly_diff - d.poly_w, self.band_y["nt"][0] - d.poly_diff),
+            "gt.n": (nt_lo - d.poly_diff - d.poly_w, nt_lo - d.poly_diff),
         }[at]
 
     # DRAWING
     def draw(self):
         self._check_strips()
+        self._check_gap_items()
         self._draw_diffusion_and_contacts()
         self._draw_poly()
         self._draw_pads()
@@ -268,20 +345,47 @@ class CellDrawer:
 
     def _check_strips(self):
         """Adjacent devices share their node. Separate strips leave a node column empty between them."""
+        cell = self.topo.cell
         self.nodes = {}
         for band in BANDS:
             for dev in self._band_devices(band):
                 for u, net in ((dev.u - 1, dev.left), (dev.u + 1, dev.right)):
                     old = self.nodes.get((band, u))
                     if old is not None and old != net:
-                        raise DrawError(f"{self.topo.cell}: line {dev.line}: band {band} node u {u} is "
+                        raise DrawError(f"{cell}: line {dev.line}: band {band} node u {u} is "
                                         f"{old} on one side and {net} on the other")
                     self.nodes[(band, u)] = net
-            us = sorted(u for b, u in self.nodes if b == band)
+        for band, u in self.nodes:
+            if band == "p" and (("pl", u) in self.nodes or ("pu", u) in self.nodes):
+                raise DrawError(f"{cell}: node u {u} joins a pmos strip to a split pmos device; "
+                                f"the template draws a strip only beside strips")
+        for row in ROWS:
+            us = sorted(u for band, u in self.nodes if row in ROWS_OF[band])
             for a, b in zip(us, us[1:]):
-                if b - a == 2 and not any(dev.u == a + 1 for dev in self._band_devices(band)):
-                    raise DrawError(f"{self.topo.cell}: band {band} strips at u {a} and {b} are closer than "
+                if b - a == 2 and self.device_at(row, a + 1) is None:
+                    raise DrawError(f"{cell}: row {row} strips at u {a} and {b} are closer than "
                                     f"difftap.3 allows; leave a node column empty")
+
+    def _check_gap_items(self):
+        """Every pad and bar lands on poly of its own net, and a pad between gates sits on a bar."""
+        cell = self.topo.cell
+        for item in self.topo.items:
+            if item.kind not in ("bar", "pad"):
+                continue
+            gap, side = item.at.split(".")
+            lo, hi = sorted((item.u, item.u2))
+            for u in range(lo, hi + 1):
+                if u % 2 == 0:
+                    continue
+                segment = self._segment_facing(u, gap, side)
+                if segment is not None and segment[1] != item.net:
+                    raise DrawError(f"{cell}: line {item.line}: {item.kind} {item.net} at {item.at} "
+                                    f"touches the {segment[1]} gate at u {u}")
+            on_bar = any(bar.net == item.net and bar.at == item.at and min(bar.u, bar.u2) <= item.u <= max(bar.u, bar.u2)
+                         for bar in self.topo.of("bar"))
+            if item.kind == "pad" and not on_bar and (item.u % 2 == 0 or self._segment_facing(item.u, gap, side) is None):
+                raise DrawError(f"{cell}: line {item.line}: pad {item.net} at u {item.u} {item.at} "
+                                f"is on no gate and no bar")
 
     def _net_uses(self):
         uses = Counter(self.nodes.values())
@@ -297,20 +401,17 @@ class CellDrawer:
         self.contact_li1 = {}
         uses = self._net_uses()
         for band in BANDS:
-            lo = self.band_y[band][0]
             devices = {dev.u: dev for dev in self._band_devices(band)}
             for u, dev in devices.items():
-                w = nm(dev.w_um)
-                y0, y1 = (lo, lo + w) if band != "nt" else (self.band_y[band][1] - w, self.band_y[band][1])
+                y0, y1 = self._device_y(dev)
                 left = self.x(u - 1) - (end_ext if (u - 2) not in devices else 0)
                 right = self.x(u + 1) + (end_ext if (u + 2) not in devices else 0)
                 self.out.add("diff", Box(left, y0, right, y1))
             for (b, u), net in sorted(self.nodes.items()):
                 if b != band or not (net in RAILS or uses[net] > 1):
                     continue
-                sides = [devices[v] for v in (u - 1, u + 1) if v in devices]
-                w = min(nm(dev.w_um) for dev in sides)
-                y0, y1 = (lo, lo + w) if band != "nt" else (self.band_y[band][1] - w, self.band_y[band][1])
+                spans = [self._device_y(devices[v]) for v in (u - 1, u + 1) if v in devices]
+                y0, y1 = max(lo for lo, _ in spans), min(hi for _, hi in spans)
                 self._contact_column(band, u, net, y0 + d.diff_encl_opp, y1 - d.diff_encl_opp)
 
     def _contact_column(self, band, u, net, y_lo, y_hi):
@@ -330,38 +431,39 @@ class CellDrawer:
         if net == "VGND" and band == "nt":
             li = li.hull(Box(li.x0, li.y1, li.x1, d.height))
         if net == "VPWR":
-            mid = d.height // 2
-            li = li.hull(Box(li.x0, mid - d.mcon // 2, li.x1, mid + d.mcon // 2))
-            self.out.add("mcon", Box(x - d.mcon // 2, mid - d.mcon // 2, x + d.mcon // 2, mid + d.mcon // 2))
+            li = li.hull(Box(li.x0, d.mid - d.mcon // 2, li.x1, d.mid + d.mcon // 2))
+            self.out.add("mcon", Box(x - d.mcon // 2, d.mid - d.mcon // 2, x + d.mcon // 2, d.mid + d.mcon // 2))
         self.contact_li1[(band, u)] = li
         self.out.add("li1", li)
 
-    def _poly_reach(self, u, net, gap):
-        """y spans of this net's bars and pads that touch gate column u in a gap."""
+    def _poly_reach(self, u, net, gap, side):
+        """y spans of this net's bars and pads on one side of a gap that touch gate column u."""
         d = self.dim
         spans = []
         for item in self.topo.items:
-            if item.net != net or not item.at.startswith(gap + "."):
+            if item.net != net or item.at != f"{gap}.{side}":
                 continue
             if item.kind == "bar" and min(item.u, item.u2) <= u <= max(item.u, item.u2):
                 spans.append(self.bar_y(item.at))
             if item.kind == "pad" and item.u == u:
                 lo, hi = self.level(item.at)
-                spans.append((lo - d.poly_encl, hi + d.poly_encl))
+                half_y = self.pad_places()[item][2] - d.licon // 2
+                spans.append((lo - half_y, hi + half_y))
         return spans
 
     def _draw_poly(self):
         d = self.dim
         columns = sorted({dev.u for dev in self.topo.devices})
         for u in columns:
-            segments = self._segments(u)
-            for bands, net in segments:
-                lo = self._band_bottom(bands[0], u) - d.endcap
-                hi = self._band_top(bands[-1], u) + d.endcap
-                gaps = [g for g, a, b in (("gb", "nb", "p"), ("gt", "p", "nt")) if a in bands or b in bands]
-                for gap in gaps:
-                    for s_lo, s_hi in self._poly_reach(u, net, gap):
-                        lo, hi = min(lo, s_lo), max(hi, s_hi)
+            for rows, net in self._segments(u):
+                lo = self._device_y(self.device_at(rows[0], u))[0] - d.endcap
+                hi = self._device_y(self.device_at(rows[-1], u))[1] + d.endcap
+                for gap in GAP_ROWS:
+                    for side in ("n", "p"):
+                        if self._segment_facing(u, gap, side) != (rows, net):
+                            continue
+                        for s_lo, s_hi in self._poly_reach(u, net, gap, side):
+                            lo, hi = min(lo, s_lo), max(hi, s_hi)
                 x = self.x(u)
                 self.out.add("poly", Box(x - d.gate_l // 2, lo, x + d.gate_l // 2, hi))
         for bar in self.topo.of("bar"):
@@ -369,27 +471,14 @@ class CellDrawer:
             x0, x1 = sorted((self.x(bar.u), self.x(bar.u2)))
             self.out.add("poly", Box(x0 - d.gate_l // 2, y0, x1 + d.gate_l // 2, y1))
 
-    def _device_y(self, band, u):
-        dev = next(dev for dev in self.topo.devices if dev.band == band and dev.u == u)
-        w = nm(dev.w_um)
-        lo, hi = self.band_y[band]
-        return (lo, lo + w) if band != "nt" else (hi - w, hi)
-
-    def _band_bottom(self, band, u):
-        return self._device_y(band, u)[0]
-
-    def _band_top(self, band, u):
-        return self._device_y(band, u)[1]
-
     def _draw_pads(self):
         d = self.dim
         self.pad_licons = []
         for pad in self.topo.of("pad"):
-            x = self.x(pad.u)
+            x, half_x, half_y = self.pad_places()[pad]
             lo, hi = self.level(pad.at)
             self.out.add("licon1", Box(x - d.licon // 2, lo, x + d.licon // 2, hi))
-            self.out.add("poly", Box(x - d.licon // 2 - d.poly_encl_opp, lo - d.poly_encl,
-                                     x + d.licon // 2 + d.poly_encl_opp, hi + d.poly_encl))
+            self.out.add("poly", Box(x - half_x, (lo + hi) // 2 - half_y, x + half_x, (lo + hi) // 2 + half_y))
             self.out.add("li1", Box(x - d.licon // 2 - d.li_encl_opp, lo, x + d.licon // 2 + d.li_encl_opp, hi))
             self.pad_licons.append((x - d.licon // 2, lo, x + d.licon // 2, hi))
 
@@ -434,7 +523,7 @@ class CellDrawer:
 
     def _draw_wells_and_implants(self):
         d, w, h = self.dim, self.width, self.dim.height
-        nb_hi, p_lo, p_hi, nt_lo = self.band_y["nb"][1], self.band_y["p"][0], self.band_y["p"][1], self.band_y["nt"][0]
+        nb_hi, (p_lo, p_hi), nt_lo = self.rows_y["nb"][1], self.rows_y["p"], self.rows_y["nt"][0]
         self.out.add("nwell", Box(-d.nwell_over, d.nwell_lo, w + d.nwell_over, d.nwell_hi))
         self.out.add("nsdm", Box(0, -d.implant_over, w, nb_hi + d.sdm_encl))
         self.out.add("nsdm", Box(0, nt_lo - d.sdm_encl, w, h + d.implant_over))
@@ -480,7 +569,7 @@ class CellDrawer:
         for net, y in (("VGND", 0), ("VPWR", h // 2), ("VGND", h)):
             self.out.add("met1.pin", Box(0, y - d.rail_w // 2, w, y + d.rail_w // 2))
             self.out.label("met1.label", net, d.track_x0, y)
-        mid = h // 2
+        mid = d.mid
         self.out.add("nwell.pin", Box(d.track_x0 - half, mid - half, d.track_x0 + half, mid + half))
         self.out.label("nwell.label", "VPB", d.track_x0, mid)
         self.out.add("pwell.pin", Box(d.track_x0 - half, -half, d.track_x0 + half, half))

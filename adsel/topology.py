@@ -5,9 +5,13 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BANDS = ("nb", "p", "nt")
+# Device rows bottom to top: nmos, lower pmos (below the VPWR rail), upper pmos, nmos.
+ROWS = ("nb", "pl", "pu", "nt")
+# A band is a row, or p: one pfet strip across both pmos rows.
+BANDS = ROWS + ("p",)
+ROWS_OF = {"nb": ("nb",), "pl": ("pl",), "pu": ("pu",), "nt": ("nt",), "p": ("pl", "pu")}
 GAP_LEVELS = ("gb.n", "gb.p", "gt.n", "gt.p")
-# ROWS
+# TABLE ROWS
 # u counts half site pitches: node columns at even u, gate columns at odd u.
 #   device  net=gate band u left right w_um, one finger
 #   bar     net u u2 at=gap level, horizontal poly
@@ -20,11 +24,11 @@ GAP_LEVELS = ("gb.n", "gb.p", "gt.n", "gt.p")
 ROW_KINDS = ("device", "bar", "pad", "li1", "met1", "mcon", "pin")
 COLUMNS = ["row", "net", "band", "u", "at", "u2", "at2", "left", "right", "w_um"]
 # LEVELS
-#   nb p nt                band contact column at u
+#   nb pl pu nt p          band contact column at u
 #   gb.n gb.p gt.n gt.p    poly contact row, bottom or top gap, nmos or pmos side
 #   y:K                    hd li1 track K
 #   rail.b rail.m rail.t   rails
-LEVEL = re.compile(r"^(nb|p|nt|gb\.n|gb\.p|gt\.n|gt\.p|rail\.b|rail\.m|rail\.t|y:\d+)$")
+LEVEL = re.compile(r"^(nb|pl|pu|nt|p|gb\.n|gb\.p|gt\.n|gt\.p|rail\.b|rail\.m|rail\.t|y:\d+)$")
 NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -142,8 +146,9 @@ def load_topology(cell, path=None):
         raise TopologyError(f"{path}: no device rows")
     seen = {}
     for d in devices:
-        key = (d.band, d.u)
-        if key in seen:
-            _fail(path, d.line, f"two devices at band {d.band} u {d.u} (line {seen[key]})")
-        seen[key] = d.line
+        for row in ROWS_OF[d.band]:
+            key = (row, d.u)
+            if key in seen:
+                _fail(path, d.line, f"two devices at row {row} u {d.u} (line {seen[key]})")
+            seen[key] = d.line
     return Topology(cell, devices, items)

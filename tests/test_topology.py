@@ -55,7 +55,7 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_two_devices_in_one_place_fail(tmp_path):
-    with pytest.raises(TopologyError, match=r":3: two devices at band nb u 1 \(line 2\)"):
+    with pytest.raises(TopologyError, match=r":3: two devices at row nb u 1 \(line 2\)"):
         load_topology("x", write(tmp_path, HEADER + GOOD + GOOD))
 
 
@@ -63,3 +63,9 @@ def test_comment_rows_keep_line_numbers(tmp_path):
     text = HEADER + "# a comment\n" + GOOD + "device,A,nb,x,,,,VGND,Y,0.61\n"
     with pytest.raises(TopologyError, match=":4: garbled u"):
         load_topology("x", write(tmp_path, text))
+
+
+def test_strip_and_split_device_in_one_column_fail(tmp_path):
+    rows = "device,A,p,1,,,,VPWR,Y,2.0\ndevice,B,pu,1,,,,VPWR,Y,0.8\n"
+    with pytest.raises(TopologyError, match=r":4: two devices at row pu u 1 \(line 3\)"):
+        load_topology("x", write(tmp_path, HEADER + GOOD + rows))

@@ -30,9 +30,93 @@ def test_nmos_band_too_wide_for_the_hd_tap_is_refused(tmp_path):
         drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.62\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
 
 
-def test_pmos_band_taller_than_its_room_is_refused(tmp_path):
-    with pytest.raises(DrawError, match="pmos band W"):
-        drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,A,p,1,,,,VPWR,Y,3.0\n")
+NMOS = "device,A,nb,1,,,,VGND,Y,0.61\n"
+
+
+@pytest.mark.parametrize("band", ["pl", "pu"])
+def test_pmos_row_past_the_nwell_enclosure_is_refused(tmp_path, band):
+    # each pmos row runs 1.0 um from the poly cut to the n-well less difftap.8
+    drawer(tmp_path, NMOS + f"device,A,{band},1,,,,VPWR,Y,1.0\n")
+    with pytest.raises(DrawError, match="does not fit in the n-well"):
+        drawer(tmp_path, NMOS + f"device,A,{band},1,,,,VPWR,Y,1.005\n")
+
+
+def test_strip_past_the_nwell_enclosure_is_refused(tmp_path):
+    drawer(tmp_path, "device,A,p,1,,,,VPWR,Y,2.47\n")
+    with pytest.raises(DrawError, match="does not fit in the n-well"):
+        drawer(tmp_path, "device,A,p,1,,,,VPWR,Y,2.48\n")
+
+
+def poly_spans(layout, x):
+    """y spans of the poly boxes that cover x, bottom to top."""
+    return sorted((b.y0, b.y1) for b in layout.shapes["poly"] if b.x0 <= x <= b.x1)
+
+
+def test_pmos_rows_meet_at_the_poly_cut(tmp_path):
+    d = drawer(tmp_path, NMOS + "device,B,pl,1,,,,VPWR,Y,1.0\ndevice,C,pu,1,,,,VPWR,Y,1.0\n")
+    layout = d.draw()
+    spans = poly_spans(layout, d.x(1))
+    lower = next(s for s in spans if s[0] < d.dim.mid < s[1] + d.dim.poly_space)
+    upper = next(s for s in spans if s[0] > d.dim.mid)
+    # two poly.8 end caps and poly.2 between them, centred on the rail
+    assert upper[0] - lower[1] == d.dim.poly_space
+    assert d.pl_hi + d.dim.endcap == lower[1] and d.pu_lo - d.dim.endcap == upper[0]
+    assert d.pu_lo - d.pl_hi == 2 * d.dim.endcap + d.dim.poly_space
+
+
+def test_one_gate_net_in_both_pmos_rows_crosses_the_rail(tmp_path):
+    d = drawer(tmp_path, NMOS + "device,B,pl,1,,,,VPWR,Y,1.0\ndevice,B,pu,1,,,,VPWR,Y,1.0\n")
+    spans = poly_spans(d.draw(), d.x(1))
+    assert any(lo < d.pl_hi and hi > d.pu_lo for lo, hi in spans)
+
+
+def test_gap_too_short_for_its_pad_is_refused(tmp_path):
+    # teb pad over the end cap of the TE gate below: 0.455 + poly.2 + 0.13 = 0.795 um
+    rows = "device,TE,nb,1,,,,VGND,Y,0.61\npad,teb,,1,gb.p,,,,,\n"
+    drawer(tmp_path, rows + "device,teb,pl,1,,,,VPWR,Y,0.805\n")
+    with pytest.raises(DrawError, match="gap gb is 790 nm tall, its poly and li1 need 795 nm"):
+        drawer(tmp_path, rows + "device,teb,pl,1,,,,VPWR,Y,0.81\n")
+
+
+def test_strip_beside_a_split_device_is_refused(tmp_path):
+    with pytest.raises(DrawError, match="joins a pmos strip"):
+        drawer(tmp_path, NMOS + "device,A,p,1,,,,VPWR,Y,2.0\ndevice,B,pl,3,,,,Y,VPWR,1.0\n").draw()
+
+
+def test_pad_on_a_gate_of_another_net_is_refused(tmp_path):
+    rows = NMOS + "device,A,pl,1,,,,VPWR,Y,1.0\n"
+    with pytest.raises(DrawError, match="pad B at gb.n touches the A gate at u 1"):
+        drawer(tmp_path, rows + "pad,B,,1,gb.n,,,,,\n").draw()
+
+
+def test_pad_on_no_gate_and_no_bar_is_refused(tmp_path):
+    rows = NMOS + "device,A,pl,1,,,,VPWR,Y,1.0\n"
+    with pytest.raises(DrawError, match="pad A at u 2 gb.n is on no gate and no bar"):
+        drawer(tmp_path, rows + "pad,A,,2,gb.n,,,,,\n").draw()
+    drawer(tmp_path, rows + "bar,A,,1,gb.n,3,,,,\npad,A,,2,gb.n,,,,,\n").draw()
+
+
+@pytest.mark.parametrize("pads", ["pad,TE,,1,gb.n,,,,,\npad,A,,3,gb.p,,,,,\n",
+                                  "pad,A,,3,gb.p,,,,,\npad,TE,,1,gb.n,,,,,\n"])
+def test_pads_of_two_nets_one_pitch_apart_move_clear(tmp_path, pads):
+    rows = ("device,TE,nb,1,,,,VGND,Y,0.42\ndevice,A,nb,3,,,,Y,VGND,0.42\n"
+            "device,teb,pl,1,,,,VPWR,Y,0.7\ndevice,A,pl,3,,,,Y,VPWR,0.7\n")
+    d = drawer(tmp_path, rows + pads)
+    dim = d.dim
+    (x0, half0, _), (x1, half1, _) = sorted(d.pad_places().values())
+    # poly.2 between the pads and li.3 between their li1
+    assert x1 - half1 - (x0 + half0) >= dim.poly_space
+    assert x1 - x0 >= dim.licon + 2 * dim.li_encl_opp + dim.li_space
+    # the moved pad still covers its gate
+    assert x1 - half1 <= d.x(3) - dim.gate_l // 2
+
+
+def test_pads_of_one_net_one_pitch_apart_stay_on_their_gates(tmp_path):
+    rows = ("device,A,nb,1,,,,VGND,Y,0.42\ndevice,A,nb,3,,,,Y,VGND,0.42\n"
+            "device,A,pl,1,,,,VPWR,Y,0.7\ndevice,A,pl,3,,,,Y,VPWR,0.7\n"
+            "pad,A,,1,gb.n,,,,,\npad,A,,3,gb.n,,,,,\n")
+    d = drawer(tmp_path, rows)
+    assert sorted(x for x, _, _ in d.pad_places().values()) == [d.x(1), d.x(3)]
 
 
 def test_strips_one_node_apart_are_refused(tmp_path):

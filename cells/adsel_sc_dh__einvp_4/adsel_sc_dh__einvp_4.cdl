@@ -1,21 +1,24 @@
 * adsel_sc_dh__einvp_4: Z = TE ? !A : z. Hand-kept schematic for LVS, written from
 * cells/adsel_sc_dh__einvp_4/topology.csv. W and L in um. One line a finger.
 .SUBCKT adsel_sc_dh__einvp_4 A TE VGND VNB VPB VPWR Z
-* TE -> teb
-MNI teb TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MPI teb TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
-* pull-down: A over TE, four stacks (bottom band snb0 snb1, top band snt0 snt1)
-MNA0 Z A snb0 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNE0 snb0 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNA1 Z A snb1 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNE1 snb1 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNA2 Z A snt0 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNE2 snt0 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNA3 Z A snt1 VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-MNE3 snt1 TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.61 L=0.15
-* pull-up: A over teb, two stacks
-MPA0 Z A sp0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
-MPE0 sp0 teb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
-MPA1 Z A sp1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
-MPE1 sp1 teb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.66 L=0.15
+* TE -> teb: one nfet, two pfets
+MNI teb TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MPI0 teb TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.9 L=0.15
+MPI1 teb TE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+* pull-down, bottom row: TE into snb, two A from snb
+MNE0 VGND TE snb VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNA0 snb A Z VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNA1 Z A snb VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* pull-down, top row: two TE into snt, two A from snt
+MNE1 snt TE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNE2 VGND TE snt VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNA2 snt A Z VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MNA3 Z A snt VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* pull-up, both pmos rows: teb into sp, A from sp
+MPE0 VPWR teb sp VPB sky130_fd_pr__pfet_01v8_hvt W=0.9 L=0.15
+MPA0 sp A Z VPB sky130_fd_pr__pfet_01v8_hvt W=0.9 L=0.15
+MPA1 Z A sp VPB sky130_fd_pr__pfet_01v8_hvt W=0.9 L=0.15
+MPE1 VPWR teb sp VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+MPA2 sp A Z VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
+MPA3 Z A sp VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15
 .ENDS adsel_sc_dh__einvp_4
