@@ -25,9 +25,13 @@ PYTEST      := $(PY) -m pytest -q -rx tests
 PROOF_STAMP  := build/proof/passed
 PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml signoff/pending
 
+# the balance bench reruns when a layout, the deck, the package or the pending list changes
+BALANCE_STAMP  := build/balance/passed
+BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
+
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area unit proof signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells views-built views area balance unit proof signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test
 
 all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
@@ -64,6 +68,20 @@ views: views-built  ## views-built, then the committed copies in lef/ and verilo
 area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
 	$(PY) -m adsel.area
 
+# signoff extract empties its --out folder, so it gets its own and leaves signoff run's report alone.
+define RUN_BALANCE
+	signoff extract $(CONFIG) adsel_sc_dh__einvp_4 adsel_sc_dh__einvn_4 sky130_fd_sc_hd__einvp_4 sky130_fd_sc_hd__einvn_4 \
+		-j 4 --out build/balance/extract
+	$(PY) -m adsel.balance
+	@mkdir -p $(dir $(BALANCE_STAMP)) && touch $(BALANCE_STAMP)
+endef
+
+balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into reports/balance.md (adsel.balance)
+	$(RUN_BALANCE)
+
+$(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
+	$(RUN_BALANCE)
+
 unit: views-built | $(VENV)  ## unit tests over tests/, after the views they read back
 	$(PYTEST)
 	@touch $(UNIT_STAMP)
@@ -92,7 +110,7 @@ $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) area signoff  ## unit, rule proof, area, signoff, then signoff/pending (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) area signoff  ## unit, rule proof, area, balance, signoff, then signoff/pending (.ci/run calls it)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
