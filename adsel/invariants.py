@@ -115,6 +115,38 @@ class Limits:
         self.nfet_width = max(template["nfet_min_width"], rules("diff", "width"))  # difftap.1
         self.nwell = (template["nwell_lo"], template["nwell_hi"], template["nwell_overhang"])
         self.pin = template["pin_size"]
+        self.rows = device_rows(template, rules)
+
+
+def device_rows(template, rules):
+    """{row: (lowest bottom, highest top)} of its devices' diffusion, each limit (um, reason) or None."""
+    height, low, high = template["cell_height"], template["nwell_lo"], template["nwell_hi"]
+    well_gap = rules.rule("diff", "spacing", "nwell")
+    well_cover = rules.rule("nwell", "enclosure", "diff")
+    nsdm_cover = rules.rule("nsdm", "enclosure", "diff")
+    end_cap = rules.rule("poly", "extension", "diff")
+    poly_gap = rules.rule("poly", "spacing", "poly")
+    # nmos rows: clear of the n-well, and inside the hd cells' nsdm (mirrored in the top row)
+    by_well = f"{well_gap.kit_rule}: diff {well_gap.value:.3f} um from the n-well"
+    by_nsdm = (f"{nsdm_cover.kit_rule}: nsdm {nsdm_cover.value:.3f} um past diff, and the hd nsdm reaches "
+               f"{template['nsdm_top']:.3f} um from the rail")
+    nmos_top = min((low - well_gap.value, by_well),
+                   (template["nsdm_top"] - nsdm_cover.value, by_nsdm), key=lambda limit: limit[0])
+    nmos_bottom = max((high + well_gap.value, by_well),
+                      (height - template["nsdm_top"] + nsdm_cover.value, by_nsdm), key=lambda limit: limit[0])
+    # pmos rows: inside the n-well, and apart at the poly cut under the VPWR rail
+    by_cover = f"{well_cover.kit_rule}: n-well {well_cover.value:.3f} um past diff"
+    cut = 2 * end_cap.value + poly_gap.value
+    by_cut = (f"the poly cut under the VPWR rail: two {end_cap.kit_rule} end caps of {end_cap.value:.3f} um "
+              f"and {poly_gap.kit_rule} {poly_gap.value:.3f} um between them")
+    pmos_bottom, pmos_top = (low + well_cover.value, by_cover), (high - well_cover.value, by_cover)
+    return {
+        "bottom nmos row": (None, nmos_top),
+        "top nmos row": (nmos_bottom, None),
+        "lower pmos row": (pmos_bottom, (height / 2 - cut / 2, by_cut)),
+        "upper pmos row": ((height / 2 + cut / 2, by_cut), pmos_top),
+        "pmos strip across the VPWR rail": (pmos_bottom, pmos_top),
+    }
 
 
 # BOUNDARY
@@ -270,6 +302,39 @@ def check_pins(shapes, limits):
     return findings
 
 
+# DEVICE ROWS
+
+def gate_span(diff, gate):
+    """The y extent of the diffusion in the gate's column, so that a gate across y counts its source and drain."""
+    x0, y0, x1, y1 = box(gate)
+    bottom, top = min(box(piece)[1] for piece in diff), max(box(piece)[3] for piece in diff)
+    column = gdstk.rectangle((x0, bottom), (x1, top))
+    pieces = [box(piece) for piece in both(diff, [column]) if both([piece], [gate])]
+    return min(p[1] for p in pieces), max(p[3] for p in pieces)
+
+
+def row_of(kind, lo, hi, limits):
+    mid = limits.height / 2
+    if kind == "nfet":
+        return "bottom nmos row" if lo + hi < 2 * mid else "top nmos row"
+    if lo < mid - limits.tol and hi > mid + limits.tol:
+        return "pmos strip across the VPWR rail"
+    return "lower pmos row" if lo + hi < 2 * mid else "upper pmos row"
+
+
+def check_row(kind, gate, span, limits):
+    lo, hi = span
+    row = row_of(kind, lo, hi, limits)
+    bottom, top = limits.rows[row]
+    name = f"{kind} gate at {where(gate)}: spans y {lo:.3f} to {hi:.3f} um"
+    findings = []
+    if bottom is not None and lo < bottom[0] - limits.tol:
+        findings.append(f"{name}, below the bottom limit {bottom[0]:.3f} um of the {row} ({bottom[1]})")
+    if top is not None and hi > top[0] + limits.tol:
+        findings.append(f"{name}, above the top limit {top[0]:.3f} um of the {row} ({top[1]})")
+    return findings
+
+
 # DEVICES
 
 def channel_direction(diff, gate_box, tol):
@@ -318,6 +383,7 @@ def check_devices(shapes, limits):
             findings.append(f"nfet gate at {where(gate)}: W = {width:.3f} um < {limits.nfet_width:.3f} um")
         if kind == "pfet" and not covers(hvtp, gate):
             findings.append(f"pfet gate at {where(gate)}: not wholly under hvtp")
+        findings += check_row(kind, gate, gate_span(diff, gate), limits)
     for tap in both(both(diff, nsdm), nwell):
         findings.append(f"tap: diff under nsdm inside nwell at {where(tap)}")
     for tap in less(both(diff, psdm), nwell):

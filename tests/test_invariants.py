@@ -4,7 +4,8 @@ import gdstk
 import pytest
 
 from adsel import invariants
-from adsel.invariants import check_cell
+from adsel.invariants import Limits, check_cell
+from adsel.rules import load_rules
 from adsel.template import load_layers, load_template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +15,11 @@ H, RAIL = T["cell_height"], T["rail_width"]
 W = 6 * T["site_width"]
 PIN_X = T["track_x0"] + 1 * T["track_dx"]  # 0.69 um
 PIN_Y = T["track_y0"] + 9 * T["track_dy"]  # 3.23 um
-NFET_Y, PFET_Y = 0.78, 2.075  # gate centres, um
+# device row limits, um
+NMOS_TOP, NMOS_BOTTOM = 0.89, 4.55
+PMOS_BOTTOM, CUT_BOTTOM, CUT_TOP, PMOS_TOP = 1.485, 2.485, 2.955, 3.955
+# fet() y of the good cell's gates: the nfet ends at NMOS_TOP and the pfet at CUT_BOTTOM
+NFET_Y, PFET_Y = 0.71, 2.015
 
 
 def fet(x, y, width, length, prefix):
@@ -233,9 +238,9 @@ def test_shortest_nfet_found_in_either_order(tmp_path, lengths, bad_x):
 
 
 def test_gate_that_is_no_rectangle(tmp_path):
-    # a diff nub beside the gate makes poly AND diff an L, with no W or L
+    # a diff nub under the gate's foot makes poly AND diff an L, with no W or L
     shapes, labels = good_cell()
-    shapes["diff_nub"] = ("diff", (0.845, 0.96, 0.92, 1.0))
+    shapes["diff_nub"] = ("diff", (0.845, NFET_Y - 0.22, 0.92, NFET_Y - 0.18))
     only(findings_for(tmp_path, shapes, labels), "nfet gate", "not a rectangle")
 
 
@@ -264,7 +269,7 @@ def test_gate_under_both_implants(tmp_path):
     shapes["psdm_over_nfet"] = ("psdm", (0.8, 0.7, 1.0, 0.85))
     findings = findings_for(tmp_path, shapes, labels)
     assert len(findings) == 2, findings
-    assert "gate at (0.920, 0.780)" in findings[0] and "neither" in findings[0], findings
+    assert f"gate at (0.920, {NFET_Y:.3f})" in findings[0] and "neither" in findings[0], findings
     assert "tap: diff under psdm outside nwell" in findings[1], findings
 
 
@@ -352,7 +357,7 @@ def test_built_cell_keeps_the_template(cell):
 def horizontal_fet(x, y, width, length, prefix):
     """Diff and poly of one horizontal gate, W along x and L along y, lower left corner at (x, y)."""
     return {
-        f"{prefix}_diff": ("diff", (x, y - 0.42, x + width, y + length + 0.42)),
+        f"{prefix}_diff": ("diff", (x, y - 0.25, x + width, y + length + 0.25)),  # poly.7
         f"{prefix}_poly": ("poly", (x - 0.13, y, x + width + 0.13, y + length)),
     }
 
@@ -360,7 +365,7 @@ def horizontal_fet(x, y, width, length, prefix):
 @pytest.mark.parametrize("length, bad", [(0.15, False), (0.145, True)])
 def test_horizontal_gate_has_its_length_along_y(tmp_path, length, bad):
     shapes, labels = good_cell()
-    shapes.update(horizontal_fet(1.6, 0.55, 0.5, length, "hfet"))
+    shapes.update(horizontal_fet(1.6, 0.4, 0.5, length, "hfet"))
     findings = findings_for(tmp_path, shapes, labels)
     if bad:
         only(findings, "nfet gate", "L = 0.145 um")
@@ -499,6 +504,71 @@ def test_pin_moved_onto_an_unlabelled_net(tmp_path):
     assert findings_for(tmp_path, shapes, labels) != []
 
 
+# DEVICE ROWS
+
+def test_row_limits_from_the_tables():
+    rows = Limits(T, load_rules()).rows
+    assert {row: tuple(None if limit is None else round(limit[0], 3) for limit in edges)
+            for row, edges in rows.items()} == {
+        "bottom nmos row": (None, NMOS_TOP),
+        "top nmos row": (NMOS_BOTTOM, None),
+        "lower pmos row": (PMOS_BOTTOM, CUT_BOTTOM),
+        "upper pmos row": (CUT_TOP, PMOS_TOP),
+        "pmos strip across the VPWR rail": (PMOS_BOTTOM, PMOS_TOP),
+    }
+
+
+# case: gate bottom with the gate at its limit, W, step past the limit, words of the finding
+ROW_CASES = {
+    "bottom_nmos_top": (NMOS_TOP - 0.36, 0.36, 0.005,
+                        f"above the top limit {NMOS_TOP:.3f} um of the bottom nmos row", "nsd.5a"),
+    "top_nmos_bottom": (NMOS_BOTTOM, 0.36, -0.005,
+                        f"below the bottom limit {NMOS_BOTTOM:.3f} um of the top nmos row", "nsd.5a"),
+    "lower_pmos_bottom": (PMOS_BOTTOM, 0.65, -0.005,
+                          f"below the bottom limit {PMOS_BOTTOM:.3f} um of the lower pmos row", "difftap.8"),
+    "lower_pmos_top": (CUT_BOTTOM - 0.65, 0.65, 0.005,
+                       f"above the top limit {CUT_BOTTOM:.3f} um of the lower pmos row",
+                       "the poly cut under the VPWR rail"),
+    "upper_pmos_bottom": (CUT_TOP, 0.65, -0.005,
+                          f"below the bottom limit {CUT_TOP:.3f} um of the upper pmos row",
+                          "the poly cut under the VPWR rail"),
+    "upper_pmos_top": (PMOS_TOP - 0.65, 0.65, 0.005,
+                       f"above the top limit {PMOS_TOP:.3f} um of the upper pmos row", "difftap.8"),
+    "strip_bottom": (PMOS_BOTTOM, 2.0, -0.005,
+                     f"below the bottom limit {PMOS_BOTTOM:.3f} um of the pmos strip across the VPWR rail",
+                     "difftap.8"),
+    "strip_top": (PMOS_TOP - 2.0, 2.0, 0.005,
+                  f"above the top limit {PMOS_TOP:.3f} um of the pmos strip across the VPWR rail", "difftap.8"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(ROW_CASES))
+@pytest.mark.parametrize("past", [False, True])
+def test_gate_at_and_one_step_past_its_row_limit(tmp_path, case, past):
+    bottom, width, step, *words = ROW_CASES[case]
+    y0 = bottom + (step if past else 0)
+    shapes, labels = good_cell()
+    shapes.update(fet(1.84, y0 + 0.18, width, 0.15, "case"))
+    findings = findings_for(tmp_path, shapes, labels)
+    if past:
+        only(findings, "gate at (1.840", f"spans y {y0:.3f} to {y0 + width:.3f} um", *words)
+    else:
+        assert findings == []
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_horizontal_gate_counts_its_source_and_drain(tmp_path, past):
+    # the gate stays low in the row, its drain reaches the limit
+    shapes, labels = good_cell()
+    y = NMOS_TOP - 0.25 - 0.15 + (0.005 if past else 0)
+    shapes.update(horizontal_fet(1.6, y, 0.5, 0.15, "hfet"))
+    findings = findings_for(tmp_path, shapes, labels)
+    if past:
+        only(findings, "nfet gate", f"to {NMOS_TOP + 0.005:.3f} um", "bottom nmos row")
+    else:
+        assert findings == []
+
+
 # BUILT CELLS ONE STEP PAST EACH LIMIT
 
 def built(cell):
@@ -575,6 +645,27 @@ def pin_renamed(top, width):
             label.text = second
 
 
+def grown_diffusion(top, pick, to_y):
+    """Grow the leftmost diffusion that pick accepts from its top edge up to to_y."""
+    piece = next(p for p in sorted(layer_of(top, "diff"), key=lambda p: p.bounding_box()[0]) if pick(p))
+    (x0, _), (x1, y1) = piece.bounding_box()
+    for edge in gdstk.boolean(piece, rectangle(x0, y1 - 0.005, x1, y1), "and"):
+        (e0, _), (e1, _) = edge.bounding_box()
+        top.add(rectangle_on("diff", e0, y1, e1, to_y))
+
+
+# The drawer puts the lower pmos row at its limit, so one step past it is one grid step toward the rail.
+def lower_pmos_toward_rail(top, width):
+    grown_diffusion(top, lambda p: T["nwell_lo"] < p.bounding_box()[0][1] < H / 2, CUT_BOTTOM + 0.005)
+
+
+# The bottom nmos row ends well below its limit, so it grows to one step past it. nsdm grows with it,
+# as the drawer would draw it, so that its gates stay nfets.
+def bottom_nmos_up(top, width):
+    grown_diffusion(top, lambda p: p.bounding_box()[1][1] < T["nwell_lo"], NMOS_TOP + 0.005)
+    top.add(rectangle_on("nsdm", 0, 0, width, NMOS_TOP + 0.005 + load_rules()("nsdm", "enclosure", "diff")))
+
+
 MUTATIONS = {
     "rail_bulge": (rail_bulge, "outside its band"),
     "rail_notch": (rail_notch, "notch"),
@@ -583,6 +674,9 @@ MUTATIONS = {
     "hvtp_short": (hvtp_short, "not wholly under hvtp"),
     "pin_narrow": (pin_narrow, "smaller than the hd pins"),
     "pin_renamed": (pin_renamed, "another net than the first pin"),
+    "lower_pmos_toward_rail": (lower_pmos_toward_rail, f"above the top limit {CUT_BOTTOM:.3f} um of the lower "
+                                                       f"pmos row (the poly cut under the VPWR rail"),
+    "bottom_nmos_up": (bottom_nmos_up, f"above the top limit {NMOS_TOP:.3f} um of the bottom nmos row (nsd.5a"),
 }
 
 
