@@ -247,9 +247,12 @@ Review of the revised plan
      - Split pmos rows under the rail as the default, the strip only where one wide pfet is wanted.
        Taps by ``tapcell -distance 13.8``, staggered, 29 free sites.
      - ``make area`` beside hd for every cell. The block places every cell.
-     - Taps: README states ``tapcell -distance 13.8`` and the stagger (done). Split rows: the
-       template redraw before step 3. Placement: step 5. The drawn cells are still strips, so their
-       area stays on the pending list.
+     - Taps: README states ``tapcell -distance 13.8`` and the stagger (done). Split rows: done in
+       run D for the template and both drawn cells. einvp_4 and einvn_4 take 6 sites, 15.01 um2
+       (2.76 x 5.44 um) against 13.76 um2 for hd's, 1.09 times, down from 7 sites and 17.52 um2.
+       Both pass drc, lvs, pex, lef, original and abutment, and both are less imbalanced than hd's
+       in the balance bench (reports/balance.md). Their area and their mean delay stay on the
+       pending list (adsel:area:*, adsel:delay:*). Placement: step 5.
    * - RR2
      - The skew at D is not the sampling limit: the hd inverter alone gives 75.1 against 52.1 ps by
        edge, dfxtp_1's setup 71.8 against 142.9 ps, and clock arrivals differ after CTS.
@@ -271,17 +274,28 @@ Review of the revised plan
 Notes on the drawn template
 ---------------------------
 
-- The pmos pair is drawn as one diffusion strip that runs under the VPWR rail, not as two rows split
-  by it. The VPWR contact columns carry the rail's mcon. The strip gives each gate column one pfet
-  (1.66 um in einvp_4 and einvn_4), and no poly contact or li1 row has to fit between two split rows.
-  RR1 replaces it with split rows before step 3.
-- Each gap's height is the least that its contents need. adsel.draw stacks two features of other
-  nets only where they come closer in x than poly.2 (poly) or li.3 (li1). In einvp_4 and einvn_4 the
-  bottom gap holds two poly contacts one above the other (1.075 um) and the top gap two li1 rows
-  (0.935 um).
-- nsdm stops at y = 1.010 um (and starts again at 4.430 um), inside the 1.015 um that hd cells use,
-  so that the hd tap's n+ implant keeps its nsdm.1 spacing from ours (signoff ``drc`` and
-  ``abutment``).
+- The template has four device rows: nmos, lower pmos, upper pmos, nmos. The lower pmos row ends at
+  y = 2.485 um and the upper one starts at 2.955 um, so a gate column holds four devices with a poly
+  cut under the VPWR rail (two poly.8 end caps and poly.2 between them). A gate column with one net
+  in both pmos rows runs its poly across the rail. A topology may still draw one pfet across the rail
+  as a strip (band p), beside other strips only.
+- Each row keeps the edge that faces its rail, so a narrower device leaves its gap taller. adsel.draw
+  computes what each gap's poly contacts, bars and li1 rows need and refuses a topology whose widths
+  leave less. It stacks two features of other nets only where they come closer in x than poly.2
+  (poly) or li.3 (li1).
+- The inverted enable (teb in einvp_4, on the pmos gates, and tei in einvn_4, on the nmos gates)
+  needs poly contacts over gates of other nets, which a 0.6 um gap can't hold. In einvp_4 the teb
+  contact sits over the TE bar beside it and needs 0.455 + 0.21 + 0.225 um, so the bottom gap is
+  0.89 um, the bottom nmos row 0.42 um and the lower pmos row 0.90 um. In einvn_4 the tei contacts
+  make the gaps 0.79 and 0.875 um.
+- Two poly contacts of other nets one gate pitch apart turn their wide licon.8a enclosure along y,
+  and the right one moves right until poly.2 and li.3 hold, still covering its gate.
+- Nets pass the rail only as poly of one net in both pmos rows, or as li1 at a node column whose
+  pmos rows carry one net (teb or tei at u 0, sp at u 4 and u 8, Z at u 6). Each row's shared node
+  is strapped in met1 around Z.
+- nsdm stops 0.125 um above the bottom nmos row, at most at y = 1.015 um where hd cells stop, so that
+  the hd tap's n+ implant keeps its nsdm.1 spacing from ours (signoff ``drc`` and ``abutment``).
+  In einvp_4 it stops at 0.820 um.
 - npc is drawn around each poly licon1 only, at least 0.27 um from the cell's sides, so that it
   never meets an hd neighbour's npc strip.
 - The GDS is written with a fixed timestamp, so that a rebuild is byte-equal to the last one.
@@ -328,9 +342,18 @@ on small drawn cases and on each built cell.
      - nfet under nsdm outside nwell, pfet under psdm inside nwell, L at least 0.15 um, nfet W at
        least 0.36 um
      - tech/template.csv, rules/sky130.csv
+   * - device rows
+     - every nfet in the bottom nmos row (diffusion top at most 0.89 um) or the top one (bottom at
+       least 4.55 um), every pfet wholly in the lower pmos row (1.485 to 2.485 um), wholly in the
+       upper one (2.955 to 3.955 um) or a strip across the rail (1.485 to 3.955 um), measured on the
+       diffusion in the gate's column
+     - rules/sky130.csv (difftap.8, difftap.9, nsd.5a, poly.8, poly.2) and tech/template.csv
    * - taps
      - no diffusion that would be a well tap, nothing on the kit's tap layer
      - the plan of record, section 2
+
+The row check measures the diffusion in each gate's column only, so a wider source or drain beside a
+gate is not held to its row. Nothing holds an nmos row's outer edge to the cell edge either.
 
 One case is a listed miss (adsel:check:invariants_pin_net). A pin moved onto a net that carries no
 other label is taken as that net's name, because the check reads no schematic.

@@ -19,7 +19,7 @@ command.
 | rails | met1, 0.48 um wide: VGND at y = 0, VPWR at y = 2.72 um, VGND at y = 5.44 um |
 | wells | one nwell across the middle, y = 1.305 to 4.135 um; p-well below and above |
 | taps | none inside a cell; a block places the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` with OpenROAD's `tapcell -distance 13.8`, which staggers the rows: taps 27.6 um apart within a row and offset by 13.8 um from the rows above and below, so that no diffusion lies over 15 um from a tap (kit rules LU.2, LU.3). A double-height cell meets a tap every 13.8 um across its two rows and fits in the 13.34 um (29 sites) between them |
-| bands | bottom nmos band, the pmos pair drawn as one strip under the VPWR rail, top nmos band; nsdm over the nmos bands (up to y = 1.010 um and from 4.430 um), psdm over the pmos strip, hvtp over the n-well band, areaid.standardc over the cell |
+| rows | four device rows, bottom to top: nmos (from y = 0.275 um, at most 0.89 um), lower pmos (ending at 2.485 um), upper pmos (from 2.955 um), nmos (mirrored). The 0.47 um between the pmos rows is the poly cut under the VPWR rail: two poly.8 end caps and poly.2. A column may draw one pfet across the rail as a strip instead. Poly contacts and li1 rows sit in the gaps between the nmos and pmos rows. nsdm covers the nmos rows (at most to y = 1.015 um, the hd tap's room), psdm the pmos rows, hvtp the n-well band, areaid.standardc the cell |
 | pins | li1, centred on the hd li1 track grid: x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um |
 | corners planned | tt_025C_1v80 and ss_100C_1v60 first; ff_n40C_1v95 and a temperature sweep at the next release. No Liberty is built yet. |
 | timing thresholds planned | as hd: delay 50 % / 50 %, slew 20 % to 80 % |
@@ -28,8 +28,8 @@ command.
 
 | cell | function | construction | hd neighbour | state |
 |---|---|---|---|---|
-| adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn in step 1: GDS, LEF, functional Verilog |
-| adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn in step 1: GDS, LEF, functional Verilog |
+| adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
+| adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
 | adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | an inverter on each data input, a transmission-gate tree, output inverter 4x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
 | adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
@@ -40,14 +40,17 @@ command.
 | adsel_sc_dh__einvp_8 | as einvp_4 | 8x | sky130_fd_sc_hd__einvp_4 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux8_* | 8:1 mux | transmission-gate tree | sky130_fd_sc_hd__mux4_4 | next release, see signoff/pending |
 
-This README gives no delay, power or area figures. A figure must name the run that made it, and no
-such run is recorded yet. Datasheets with figures come later, in doc/datasheets/.
+This README gives no delay, power or area figures. A figure must name the run that made it.
+reports/balance.md gives the rise and fall delays of einvp_4 and einvn_4 beside hd's with the run
+that made them, and signoff/pending the areas and delays worse than hd's. Datasheets come later, in
+doc/datasheets/.
 
 ## Quickstart
 
     make          # the main job: builds every cell's views, then runs signoff
-    make test     # the tests: unit tests, rule proof, area print, `signoff run` whole; CI runs it
+    make test     # the tests: unit tests, rule proof, balance bench, area print, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into reports/rule-proof.md
+    make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into reports/balance.md
     make list     # every target, one line each
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the two Python packages
@@ -68,11 +71,11 @@ the project imports, gdstk and pytest. Both targets print signoff/pending at the
 ## Layout of the repository
 
 - `rules/sky130.csv`: the design-rule table, one row a rule, each cited by its kit rule name.
-- `tech/`: the layer map and the template (rails, wells, bands) as tables.
+- `tech/`: the layer map and the template (rails, wells, rows) as tables.
 - `cells/CELL/`: each cell's `topology.csv` (device columns, nets, tracks) and `CELL.cdl`, the
   schematic for LVS, kept by hand. `cells/cells.csv` lists each cell's pins, function and hd neighbour.
 - `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
-  adsel.area, and the checks the project writes itself.
+  adsel.area, adsel.balance (the balance bench's runner), and the checks the project writes itself.
 - `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
   signoff holds each equal to the one just built.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
@@ -81,7 +84,11 @@ the project imports, gdstk and pytest. Both targets print signoff/pending at the
 - `reports/`: generated reports that are committed. `rule-proof.md` is the rule proof: for each row
   of the rule table, a shape at the rule that both decks must pass and one 0.005 um past it that each
   deck the table claims must flag under that rule. `make proof` writes it and fails on a flagged
-  at-rule shape or on a miss that signoff/pending does not list.
+  at-rule shape or on a miss that signoff/pending does not list. `balance.md` is the balance bench:
+  `signoff extract` netlists of einvp_4 and einvn_4 and of hd's, simulated by ngspice in
+  tests/cases/einv_balance.sp at the middle of hd's tt table. `make balance` writes it and fails
+  where ours is more imbalanced than hd's and signoff/pending does not list it, or where hd's
+  simulated delays leave its Liberty by more than 20 %.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
