@@ -693,3 +693,13 @@ def test_built_cell_one_step_past_a_limit(tmp_path, cell, mutation):
     findings = check_cell(path)
     assert any(words in finding for finding in findings), findings
 
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the row check measures the diffusion in the gate's "
+                                       "column only, so a wider drain beside the gate is not held to its row")
+def test_drain_beside_a_gate_past_its_row(tmp_path):
+    shapes, labels = good_cell()
+    # the nfet's diffusion spans x 0.50 to 1.34 um, its gate 0.845 to 0.995 um
+    x0, y0, x1, y1 = shapes["nfet_diff"][1]
+    shapes["nfet_drain"] = ("diff", (1.0, y1, x1, y1 + 0.005))
+    assert findings_for(tmp_path, shapes, labels) != []
