@@ -2,7 +2,7 @@
 
 # Rise and fall balance of the tri-state inverters
 
-Made by `make balance` at commit ce02024+dirty, in 11 s. Its last step is `python -m adsel.balance`.
+Made by `make balance` at commit dca8a3f+dirty, in 11 s. Its last step is `python -m adsel.balance`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 in tests/cases/einv_balance.sp with ngspice and the kit's combined models.
@@ -23,5 +23,5 @@ An hd cell's bench figure must lie within 20 % of its Liberty's.
 |---|---|---|---|---|---|---|---|---|---|
 | adsel_sc_dh__einvp_4 | 176.5 | 101.6 | 139.0 | 53.8 | +9.3 | - | - | - | - |
 | sky130_fd_sc_hd__einvp_4 | 137.5 | 71.5 | 104.5 | 63.1 | - | 126.4 | 68.6 | +8.8 | +4.3 |
-| adsel_sc_dh__einvn_4 | 176.7 | 113.8 | 145.3 | 43.3 | +20.0 | - | - | - | - |
+| adsel_sc_dh__einvn_4 | 177.2 | 110.5 | 143.9 | 46.3 | +17.0 | - | - | - | - |
 | sky130_fd_sc_hd__einvn_4 | 136.7 | 70.9 | 103.8 | 63.3 | - | 124.4 | 67.2 | +9.9 | +5.6 |
