@@ -28,6 +28,14 @@ The runs cited below:
   proof cells took 9 s, and wrote 37 proved rows and 6 listed misses. ``signoff run
   signoff/adsel_sc_dh.toml`` ended SIGNOFF OPEN as in run B, with faults passing 3 of 3 items, the
   rule-table fault among them. CI exited 0.
+- *run D*: the same command on a clean clone of commit 219ae97, on 8 cores, in 99 s. The unit tests
+  gave 281 passed and 2 expected failures. ``make balance`` took 15 s and wrote reports/balance.md:
+  einvp_4 176.5 ps rise and 101.6 ps fall (53.8 %) against hd's 137.5 and 71.5 (63.1 %), einvn_4
+  177.2 and 110.5 ps (46.3 %) against hd's 136.7 and 70.9 (63.3 %), at tt, 25 C, 1.8 V, 122.474 ps
+  input slew and 15.7621 fF on Z. ``make area`` gave 15.01 um2 for each cell against 13.76 um2 for
+  hd's. ``signoff run signoff/adsel_sc_dh.toml`` ended SIGNOFF OPEN as in run C, with drc, lvs, pex,
+  lef, original, logic and abutment passing on both cells and faults passing 3 of 3 items, the
+  middle-rail fault among them. CI exited 0.
 
 Round 1
 -------
@@ -222,9 +230,12 @@ Second review
        both cells. ``make area`` prints both areas. A cell worse on any stays on the pending list.
      - The imbalance bench's extra columns, compared at one point with a second simulation.
        ``make area``.
-     - Area printed: ``make area`` in run B gives 17.52 um2 (3.22 x 5.44 um) for each of
-       einvp_4 and einvn_4 against 13.76 um2 (5.06 x 2.72 um) for hd's, 1.27 times. Both cells stay on the pending list (adsel:area:einvp_4,
-       adsel:area:einvn_4). Delay and energy are steps 6 and 8 (adsel:study:hd_comparison).
+     - Area printed: ``make area`` in run D gives 15.01 um2 (2.76 x 5.44 um) for each of einvp_4
+       and einvn_4 against 13.76 um2 (5.06 x 2.72 um) for hd's, 1.09 times (17.52 um2 and 1.27
+       times in run B, before the split rows). The balance bench in run D gives mean delays of
+       139.0 and 143.9 ps against hd's 104.5 and 103.8 ps. Both cells stay on the pending list for
+       area and delay (adsel:area:*, adsel:delay:*). Energy is steps 6 and 8
+       (adsel:study:hd_comparison).
 
 Review of the revised plan
 --------------------------
