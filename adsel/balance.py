@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from adsel.runs import commit_name
 from adsel.template import ROOT
 
 DECK = ROOT / "tests" / "cases" / "einv_balance.sp"
@@ -388,18 +389,6 @@ def run_all(jobs, timeout):
     if errors:
         raise BalanceError("\n".join(errors))
     return results
-
-
-def commit_name():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        # Without the index refresh this read takes no lock while others work in the tree.
-        changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
-    return head + ("+dirty" if changes else "")
 
 
 # REPORT

@@ -1,7 +1,6 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +9,7 @@ import gdstk
 
 from adsel.draw import STAMP, nm
 from adsel.rules import GRID, LAYERS, RuleTableError, load_rules
+from adsel.runs import commit_name
 from adsel.template import ROOT, load_layers
 
 CONFIG = "signoff/proof.toml"
@@ -726,17 +726,6 @@ def write_markdown(results, unruled, hidden, command, commit, seconds, path=REPO
         lines += [f"- {cell}: {deck} {name}: {count}" for (cell, name, deck), count in sorted(hidden.items())]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-
-
-def commit_name():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 # COMMAND LINE
