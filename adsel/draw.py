@@ -75,9 +75,6 @@ class Dimensions:
         self.mcon = r("mcon", "exact")
         self.m1_encl, self.m1_encl_opp = r("met1", "enclosure", "mcon"), r("met1", "enclosure", "mcon", "opposite")
 
-    def snap_up(self, value):
-        return int(math.ceil(value / self.grid)) * self.grid
-
 
 class GapFeature:
     """Poly or li1 in a gap, its reach measured from the near band's diffusion edge."""
@@ -121,6 +118,7 @@ class CellDrawer:
         self.dim = Dimensions(rules, template)
         self.out = Layout()
         self._place_columns()
+        self.pads = self._place_pads()
         self._place_rows()
 
     # FLOOR PLAN
@@ -164,14 +162,12 @@ class CellDrawer:
         row = n_row if side == "n" else p_row
         return next(((rows, net) for rows, net in self._segments(u) if row in rows), None)
 
-    def pad_places(self):
+    def _place_pads(self):
         """{pad item: (x centre, poly half width, poly half height)} in nm.
 
         A pad alone takes licon.8a along x. Two pads of other nets one gate pitch apart would break
         poly.2 and li.3, so both turn the wide enclosure along y and the right one moves right until
         both spacings hold; it still covers its gate."""
-        if hasattr(self, "_pad_places"):
-            return self._pad_places
         d = self.dim
         wide = (d.licon // 2 + d.poly_encl_opp, d.licon // 2 + d.poly_encl)
         narrow = (d.licon // 2 + d.poly_encl, d.licon // 2 + d.poly_encl_opp)
@@ -192,7 +188,6 @@ class CellDrawer:
                 xs[k] = max(xs[k], moved)
             for pad, x, (half_x, half_y) in zip(pads, xs, shape):
                 places[pad] = (x, half_x, half_y)
-        self._pad_places = places
         return places
 
     def _gap_features(self, gap):
@@ -210,7 +205,7 @@ class CellDrawer:
                 x0, x1 = sorted((self.x(item.u), self.x(item.u2)))
                 sides[side].append(GapFeature("poly", x0 - d.gate_l // 2, x1 + d.gate_l // 2, reach[side]["bar"], item.net))
             elif item.kind == "pad":
-                x, half_x, half_y = self.pad_places()[item]
+                x, half_x, half_y = self.pads[item]
                 half = d.licon // 2
                 pad_reach = (d.pc_diff if side == "n" else d.pc_pdiff) + half + half_y
                 sides[side].append(GapFeature("poly", x - half_x, x + half_x, pad_reach, item.net))
@@ -227,7 +222,7 @@ class CellDrawer:
                 touching = [i for i in items if i.net == net and i.kind in ("bar", "pad") and i.at[-1] == side
                             and min(i.u, i.u2) <= u <= max(i.u, i.u2)]
                 ext = max([reach[side]["bar"] for i in touching if i.kind == "bar"]
-                          + [(d.pc_diff if side == "n" else d.pc_pdiff) + d.licon // 2 + self.pad_places()[i][2]
+                          + [(d.pc_diff if side == "n" else d.pc_pdiff) + d.licon // 2 + self.pads[i][2]
                              for i in touching if i.kind == "pad"] + [d.endcap])
                 x = self.x(u)
                 sides[side].append(GapFeature("poly", x - d.gate_l // 2, x + d.gate_l // 2, ext, net))
@@ -281,13 +276,11 @@ class CellDrawer:
                             f"{d.nwell_hi - d.nwell_encl_diff} nm")
         self.rows_y = {"nb": (self.nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, self.nt_hi)}
         # gaps: what the poly and li1 in each needs against what the widths leave
-        self.gap = {}
         for gap, room in (("gb", p_lo - nb_hi), ("gt", nt_lo - p_hi)):
             need = gap_height(d, *self._gap_features(gap))
             if need > room:
                 raise DrawError(f"{cell}: gap {gap} is {room} nm tall, its poly and li1 need {need} nm: "
                                 f"narrow the devices beside it")
-            self.gap[gap] = room
 
     # LEVELS
     def level(self, at, u=None):
@@ -447,7 +440,7 @@ class CellDrawer:
                 spans.append(self.bar_y(item.at))
             if item.kind == "pad" and item.u == u:
                 lo, hi = self.level(item.at)
-                half_y = self.pad_places()[item][2] - d.licon // 2
+                half_y = self.pads[item][2] - d.licon // 2
                 spans.append((lo - half_y, hi + half_y))
         return spans
 
@@ -475,7 +468,7 @@ class CellDrawer:
         d = self.dim
         self.pad_licons = []
         for pad in self.topo.of("pad"):
-            x, half_x, half_y = self.pad_places()[pad]
+            x, half_x, half_y = self.pads[pad]
             lo, hi = self.level(pad.at)
             self.out.add("licon1", Box(x - d.licon // 2, lo, x + d.licon // 2, hi))
             self.out.add("poly", Box(x - half_x, (lo + hi) // 2 - half_y, x + half_x, (lo + hi) // 2 + half_y))

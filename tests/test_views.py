@@ -103,7 +103,7 @@ def test_pads_of_two_nets_one_pitch_apart_move_clear(tmp_path, pads):
             "device,teb,pl,1,,,,VPWR,Y,0.7\ndevice,A,pl,3,,,,Y,VPWR,0.7\n")
     d = drawer(tmp_path, rows + pads)
     dim = d.dim
-    (x0, half0, _), (x1, half1, _) = sorted(d.pad_places().values())
+    (x0, half0, _), (x1, half1, _) = sorted(d.pads.values())
     # poly.2 between the pads and li.3 between their li1
     assert x1 - half1 - (x0 + half0) >= dim.poly_space
     assert x1 - x0 >= dim.licon + 2 * dim.li_encl_opp + dim.li_space
@@ -116,7 +116,7 @@ def test_pads_of_one_net_one_pitch_apart_stay_on_their_gates(tmp_path):
             "device,A,pl,1,,,,VPWR,Y,0.7\ndevice,A,pl,3,,,,Y,VPWR,0.7\n"
             "pad,A,,1,gb.n,,,,,\npad,A,,3,gb.n,,,,,\n")
     d = drawer(tmp_path, rows)
-    assert sorted(x for x, _, _ in d.pad_places().values()) == [d.x(1), d.x(3)]
+    assert sorted(x for x, _, _ in d.pads.values()) == [d.x(1), d.x(3)]
 
 
 def test_strips_one_node_apart_are_refused(tmp_path):
