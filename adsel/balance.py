@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from adsel.runs import commit_name
 from adsel.template import ROOT
 
@@ -168,95 +170,58 @@ def group_body(text, start):
     raise BalanceError("Liberty group not closed")
 
 
-def groups(text, kind, name=None):
-    """Bodies of the top-level groups kind (name) in text, of any name when name is None."""
-    label = r'"?[^")]*"?' if name is None else rf'"?{re.escape(name)}"?'
-    pattern = re.compile(rf"\b{kind}\s*\(\s*{label}\s*\)\s*\{{")
-    bodies = []
-    position = 0
-    while True:
-        match = pattern.search(text, position)
-        if not match:
-            return bodies
-        body = group_body(text, match.end() - 1)
-        bodies.append(body)
-        position = match.end() + len(body)
+def cell_text(path, cell):
+    """A library holding the cell's group alone, so that the parser reads 60 kB, not the kit's 12 MB."""
+    text = Path(path).read_text()
+    start = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text)
+    if not start:
+        raise BalanceError(f"{path}: no cell {cell}")
+    return f"library ({cell}) {{\n{start.group(0)} {{{group_body(text, start.end())}}}\n}}\n"
 
 
-def attribute(body, name):
-    """A simple attribute of this group, not of the groups inside it."""
-    flat = re.sub(r"\{[^{}]*\}", "", body)
-    while re.search(r"\{[^{}]*\}", flat):
-        flat = re.sub(r"\{[^{}]*\}", "", flat)
-    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*)\"?\s*;", flat)
-    return match.group(1).strip() if match else None
-
-
-def number_list(body, name):
-    match = re.search(rf"\b{name}\s*\(\s*\"([^\"]*)\"\s*\)", body)
-    if not match:
-        raise BalanceError(f"no {name}")
-    return [float(value) for value in match.group(1).split(",")]
-
-
-def table(body, where):
-    match = re.search(r"\bvalues\s*\((.*?)\)\s*;", body, re.S)
-    if not match:
-        raise BalanceError(f"{where}: no values")
-    try:
-        index_1 = number_list(body, "index_1")
-        index_2 = number_list(body, "index_2")
-        rows = [[float(value) for value in row.split(",")] for row in re.findall(r"\"([^\"]*)\"", match.group(1))]
-    except ValueError:
-        raise BalanceError(f"{where}: a number not understood") from None
-    except BalanceError as error:
-        raise BalanceError(f"{where}: {error}") from None
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise BalanceError(f"{where}: values are not {len(index_1)} by {len(index_2)}")
-    return index_1, index_2, rows
-
-
-def middle(index, where):
-    if len(index) % 2 == 0:
-        raise BalanceError(f"{where}: an even index of {len(index)} has no middle")
-    return len(index) // 2
+def unquoted(value):
+    return str(value).strip().strip('"')
 
 
 def liberty_point(text, cell, pin="Z", related="A"):
     """cell_rise and cell_fall of the related pin's combinational arc at the middle index point."""
-    cells = groups(text, "cell", cell)
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # the parser raises its own error types for garbled text
+        raise BalanceError(f"Liberty: not understood: {str(error).splitlines()[0]}") from None
+    cells = [group for group in library.get_groups("cell") if unquoted(group.args[0]) == cell]
     if len(cells) != 1:
         raise BalanceError(f"Liberty: {len(cells)} cell groups {cell}")
-    pins = groups(cells[0], "pin", pin)
+    pins = [group for group in cells[0].get_groups("pin") if unquoted(group.args[0]) == pin]
     if len(pins) != 1:
         raise BalanceError(f"Liberty: {cell} has {len(pins)} pin groups {pin}")
-    arcs = [body for body in groups(pins[0], "timing")
-            if attribute(body, "related_pin") == related
-            and attribute(body, "timing_type") in (None, "combinational")]
+    arcs = [group for group in pins[0].get_groups("timing")
+            if unquoted(group.get("related_pin")) == related
+            and unquoted(group.get("timing_type", "combinational")) == "combinational"]
     if len(arcs) != 1:
         raise BalanceError(f"Liberty: {cell} {pin} has {len(arcs)} combinational arcs from {related}")
     point = {}
     for kind in ("cell_rise", "cell_fall"):
         where = f"Liberty: {cell} {related} to {pin} {kind}"
-        bodies = groups(arcs[0], kind)
-        if len(bodies) != 1:
-            raise BalanceError(f"{where}: {len(bodies)} tables")
-        index_1, index_2, rows = table(bodies[0], where)
-        row, column = middle(index_1, where), middle(index_2, where)
-        point[kind] = (index_1[row], index_2[column], rows[row][column])
+        tables = arcs[0].get_groups(kind)
+        if len(tables) != 1:
+            raise BalanceError(f"{where}: {len(tables)} tables")
+        try:
+            index_1 = [float(v) for v in tables[0].get_array("index_1").flatten()]
+            index_2 = [float(v) for v in tables[0].get_array("index_2").flatten()]
+            values = tables[0].get_array("values")
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise BalanceError(f"{where}: index_1, index_2 or values missing or not understood") from None
+        if values.shape != (len(index_1), len(index_2)):
+            raise BalanceError(f"{where}: values are not {len(index_1)} by {len(index_2)}")
+        if len(index_1) % 2 == 0 or len(index_2) % 2 == 0:
+            raise BalanceError(f"{where}: an even index has no middle")
+        row, column = len(index_1) // 2, len(index_2) // 2
+        point[kind] = (index_1[row], index_2[column], float(values[row][column]))
     if point["cell_rise"][:2] != point["cell_fall"][:2]:
         raise BalanceError(f"Liberty: {cell}: cell_rise and cell_fall have different middle index points")
     slew, load, rise = point["cell_rise"]
     return LibertyPoint(slew, load, rise, point["cell_fall"][2])
-
-
-def cell_text(path, cell):
-    """The cell's group alone, so a 12 MB library is not scanned for every table."""
-    text = Path(path).read_text()
-    start = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text)
-    if not start:
-        raise BalanceError(f"{path}: no cell {cell}")
-    return start.group(0) + "{" + group_body(text, start.end()) + "}"
 
 
 # JUDGEMENT

@@ -170,3 +170,8 @@ def test_netlist_missing_or_in_another_port_order_fails(tmp_path):
     (tmp_path / f"{CELL}.spice").write_text(f".subckt {CELL} TE A VGND VNB VPB VPWR Z\n.ends\n")
     with pytest.raises(BalanceError, match="the deck expects"):
         check_netlist(CELL, ports, tmp_path, tmp_path)
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(BalanceError, match="Liberty: not understood"):
+        liberty_point(LIBERTY.replace("{", "", 3), CELL)

@@ -53,8 +53,8 @@ doc/datasheets/.
     make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into reports/balance.md
     make list     # every target, one line each
 
-A fresh machine needs nothing else. `make` creates build/venv and installs the two Python packages
-the project imports, gdstk and pytest. Both targets print signoff/pending at the end.
+A fresh machine needs nothing else. `make` creates build/venv and installs the Python packages the
+project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance bench) and pytest. Both targets print signoff/pending at the end.
 
 ## Tools this project needs
 
