@@ -11,7 +11,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from adsel.runs import commit_name
+from adsel.runs import commit_name, read_pending
 from adsel.template import ROOT
 
 DECK = ROOT / "tests" / "cases" / "einv_balance.sp"
@@ -250,17 +250,11 @@ def liberty_problems(cell, figures, point, limit=LIBERTY_LIMIT_PERCENT):
     return problems
 
 
-def read_pending(path=PENDING):
-    path = Path(path)
-    if not path.is_file():
-        raise BalanceError(f"{path}: no pending list")
-    rows = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, *reason = line.split(None, 1)
-        rows[key] = reason[0].strip() if reason else ""
-    return rows
+def pending_list(path=PENDING):
+    try:
+        return read_pending(path)
+    except FileNotFoundError as error:
+        raise BalanceError(str(error)) from None
 
 
 def pending_problems(margins, rows):
@@ -459,7 +453,7 @@ def main(argv=None):
             problems += same_point(deck, point, cell)
         if problems:
             raise BalanceError("\n".join(problems))
-        pending = read_pending(args.pending)
+        pending = pending_list(args.pending)
         figures = run_all(args.jobs, args.timeout)
     except BalanceError as error:
         for line in str(error).splitlines():

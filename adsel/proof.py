@@ -9,7 +9,7 @@ import gdstk
 
 from adsel.draw import STAMP, nm
 from adsel.rules import GRID, LAYERS, RuleTableError, load_rules
-from adsel.runs import commit_name
+from adsel.runs import commit_name, read_pending
 from adsel.template import ROOT, load_layers
 
 CONFIG = "signoff/proof.toml"
@@ -642,14 +642,11 @@ def unruled_layers(rules):
 
 
 def pending_rows(path=PENDING):
-    rows = {}
-    if not Path(path).is_file():
-        raise ProofError(f"{path}: no pending list")
-    for line in Path(path).read_text().splitlines():
-        if line.startswith(PENDING_PREFIX):
-            key, _, reason = line.partition(" ")
-            rows[key[len(PENDING_PREFIX):]] = reason.strip()
-    return rows
+    try:
+        rows = read_pending(path)
+    except FileNotFoundError as error:
+        raise ProofError(str(error)) from None
+    return {key[len(PENDING_PREFIX):]: reason for key, reason in rows.items() if key.startswith(PENDING_PREFIX)}
 
 
 def compare_pending(results, unruled, rows):

@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 from adsel.template import ROOT
 
@@ -14,3 +15,17 @@ def commit_name():
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def read_pending(path):
+    """{key: reason} of each row of a pending list; '#' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no pending list")
+    rows = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, *reason = line.split(None, 1)
+        rows[key] = reason[0].strip() if reason else ""
+    return rows

@@ -2,7 +2,7 @@ import pytest
 
 from adsel.balance import (DECK, BalanceError, LibertyPoint, check_netlist, deck_point, fill_deck,
                            imbalance_percent, liberty_point, liberty_problems, parse_figures, pending_problems,
-                           read_pending)
+                           pending_list)
 
 LOG = """
 Circuit: * einv balance: sky130_fd_sc_hd__einvp_4
@@ -97,7 +97,7 @@ def pending(tmp_path):
         path = tmp_path / "pending"
         path.write_text("# FIGURES WORSE THAN THE KIT'S\n\nadsel:area:einvp_4   17.52 um2 against 13.76\n"
                         + "".join(row + "\n" for row in rows))
-        return read_pending(path)
+        return pending_list(path)
     return write
 
 
@@ -175,3 +175,8 @@ def test_netlist_missing_or_in_another_port_order_fails(tmp_path):
 def test_garbled_liberty_fails():
     with pytest.raises(BalanceError, match="Liberty: not understood"):
         liberty_point(LIBERTY.replace("{", "", 3), CELL)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(BalanceError, match="no pending list"):
+        pending_list(tmp_path / "pending")
