@@ -29,9 +29,13 @@ PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml s
 BALANCE_STAMP  := build/balance/passed
 BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
 
+# the routing test reruns when a cell's LEF, the script or the package changes
+ROUTE_STAMP  := build/route/passed
+ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl
+
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance unit proof signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells views-built views area balance route unit proof signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test
 
 all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
@@ -82,6 +86,17 @@ balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's 
 $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
 	$(RUN_BALANCE)
 
+define RUN_ROUTE
+	$(PY) -m adsel.route
+	@mkdir -p $(dir $(ROUTE_STAMP)) && touch $(ROUTE_STAMP)
+endef
+
+route: views-built  ## each cell placed R0, MX, MY and R180 in a small floorplan and routed by OpenROAD (adsel.route)
+	$(RUN_ROUTE)
+
+$(ROUTE_STAMP): $(ROUTE_INPUTS) | $(VENV)
+	$(RUN_ROUTE)
+
 unit: views-built | $(VENV)  ## unit tests over tests/, after the views they read back
 	$(PYTEST)
 	@touch $(UNIT_STAMP)
@@ -110,7 +125,7 @@ $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) area signoff  ## unit, rule proof, area, balance, signoff, then signoff/pending (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(ROUTE_STAMP) area signoff  ## unit, rule proof, balance, routing test, area, signoff, then signoff/pending (.ci/run calls it)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
