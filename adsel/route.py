@@ -24,8 +24,8 @@ ORIENTATIONS = ("R0", "MX", "MY", "R180")
 SITE_UM = 0.46
 ROW_UM = 2.72
 # Room around the cell: taps at each row start, three free sites, then the cell, and a ring outside
-# the core for the ports. tapcell places no tap in rows shorter than about 14 um, so the core is
-# never narrower than 32 sites.
+# the core for the ports. tapcell placed no tap at all in rows 6.9 um long, so the core is never
+# narrower than 32 sites (14.72 um), where it placed them.
 LEFT_SITES = 3
 RIGHT_SITES = 6
 CORE_MIN_SITES = 32
