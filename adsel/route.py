@@ -149,8 +149,8 @@ def settings(cell, orientation, lef, kit, folder, tracks, width):
 
 
 # LOG
-def judge(log, drc_report, pins):
-    """(access points per pin, problems) of one run's log and DRC report."""
+def judge(log, drc_report, pins, returncode=0):
+    """(access points per pin, problems) of one run's log, DRC report and exit status."""
     access, problems, ended = {}, [], False
     nets, total, stopped = {}, None, None
     for line in log.splitlines():
@@ -200,6 +200,8 @@ def judge(log, drc_report, pins):
         markers = sum(1 for line in drc_report.splitlines() if line.startswith("violation type:"))
         if markers:
             problems.append(f"{markers} detailed-route DRC marker(s)")
+    if returncode != 0 and not problems:
+        problems.append(f"openroad exited {returncode}")
     return access, problems
 
 
@@ -216,7 +218,7 @@ def run_one(cell, orientation, lef, pins, kit, tracks, out, timeout=TIMEOUT_SECO
     log_path = folder / "route.log"
     try:
         with log_path.open("w") as log:
-            subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", "settings.tcl"],
+            finished = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", "settings.tcl"],
                            cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     except FileNotFoundError:
         raise RouteError("openroad is not on PATH") from None
@@ -225,7 +227,7 @@ def run_one(cell, orientation, lef, pins, kit, tracks, out, timeout=TIMEOUT_SECO
         return result
     report = folder / "route_drc.rpt"
     drc = report.read_text() if report.is_file() else None
-    result.access, result.problems = judge(log_path.read_text(), drc, list(inputs) + [output])
+    result.access, result.problems = judge(log_path.read_text(), drc, list(inputs) + [output], finished.returncode)
     return result
 
 

@@ -99,6 +99,11 @@ def test_other_openroad_error_fails():
     assert problems == ["[ERROR GRT-0118] Routing congestion too high."]
 
 
+def test_nonzero_exit_after_a_clean_log_fails():
+    _, problems = judge(CLEAN_LOG, "", PINS, returncode=1)
+    assert problems == ["openroad exited 1"]
+
+
 def test_stop_for_another_reason_is_reported():
     log = "route: stopped pin_access printed no #stdCellValidViaAp\n"
     _, problems = judge(log, "", PINS)
