@@ -31,8 +31,8 @@ BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance unit proof signoff test list clean lib block imbalance skew datasheets
-.NOTPARALLEL: all test
+.PHONY: all venv cells views-built views area balance unit proof reports signoff test list clean lib block imbalance skew datasheets
+.NOTPARALLEL: all test reports
 
 all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
 	@echo "== signoff/pending"
@@ -76,7 +76,7 @@ define RUN_BALANCE
 	@mkdir -p $(dir $(BALANCE_STAMP)) && touch $(BALANCE_STAMP)
 endef
 
-balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into reports/balance.md (adsel.balance)
+balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into build/reports/balance.md (adsel.balance)
 	$(RUN_BALANCE)
 
 $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
@@ -101,11 +101,15 @@ define RUN_PROOF
 	@mkdir -p $(dir $(PROOF_STAMP)) && touch $(PROOF_STAMP)
 endef
 
-proof: | $(VENV)  ## the rule proof of rules/sky130.csv through `signoff run signoff/proof.toml --only drc`, into reports/rule-proof.md
+proof: | $(VENV)  ## the rule proof of rules/sky130.csv through `signoff run signoff/proof.toml --only drc`, into build/reports/rule-proof.md
 	$(RUN_PROOF)
 
 $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 	$(RUN_PROOF)
+
+# Both runs come before the copy: a report copied early would mark the next run's commit as changed.
+reports: proof balance  ## fresh `make proof` and `make balance`, then their reports copied from build/reports/ to the committed reports/
+	cp build/reports/rule-proof.md build/reports/balance.md reports/
 
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)

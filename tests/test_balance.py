@@ -1,8 +1,9 @@
 import pytest
 
-from adsel.balance import (DECK, BalanceError, LibertyPoint, check_netlist, deck_point, fill_deck,
-                           imbalance_percent, liberty_point, liberty_problems, parse_figures, pending_problems,
-                           pending_list)
+from adsel.balance import (DECK, PAIRS, REPORT_MD, BalanceError, LibertyPoint, Row, check_netlist, deck_point,
+                           fill_deck, imbalance_percent, liberty_point, liberty_problems, margins_of, parse_figures,
+                           pending_problems, pending_list, write_markdown)
+from adsel.template import ROOT
 
 LOG = """
 Circuit: * einv balance: sky130_fd_sc_hd__einvp_4
@@ -180,3 +181,15 @@ def test_garbled_liberty_fails():
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(BalanceError, match="no pending list"):
         pending_list(tmp_path / "pending")
+
+
+# REPORT
+def test_report_is_written_under_build_not_over_the_committed_copy(tmp_path):
+    assert REPORT_MD == ROOT / "build" / "reports" / "balance.md"
+    rows = {cell: Row(cell, 150.0, 100.0) for pair in PAIRS for cell in (pair.ours, pair.hd)}
+    path = tmp_path / "balance.md"
+    write_markdown(rows, margins_of(rows), (0.122474, 0.0157621), {}, {}, [], "python -m adsel.balance", "abc1234",
+                   12.0, path)
+    header, _, _, _, made = path.read_text().splitlines()[:5]
+    assert "make reports" in header
+    assert made.startswith("Made by `make balance` at commit abc1234, in 12 s.")

@@ -6,6 +6,7 @@ from adsel import proof
 from adsel.proof import (AT_CELL, SEPARATION, DrcResult, Marker, Placed, ProofError, assign, judge,
                          read_report, unruled_layers)
 from adsel.rules import load_rules
+from adsel.template import ROOT
 
 TABLE = """layer,kind,other_layer,sides,value_um,kit_rule,decks
 li1,width,,all,0.17,li.1,both
@@ -220,6 +221,16 @@ def test_missing_pending_list_fails(tmp_path):
 def test_layer_with_no_row_is_a_miss(rules):
     assert "areaid.standardc" in unruled_layers(rules)
     assert "li1" not in unruled_layers(rules) and "met1" not in unruled_layers(rules)
+
+
+# REPORT
+def test_report_is_written_under_build_not_over_the_committed_copy(tmp_path):
+    assert proof.REPORT_MD == ROOT / "build" / "reports" / "rule-proof.md"
+    path = tmp_path / "rule-proof.md"
+    proof.write_markdown([], [], {}, "make proof", "abc1234", 9.0, path)
+    header, _, _, _, made = path.read_text().splitlines()[:5]
+    assert "make reports" in header
+    assert made == "Made by `make proof` at commit abc1234, in 9 s."
 
 
 # SHAPES FROM THE REAL TABLE

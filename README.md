@@ -49,8 +49,9 @@ doc/datasheets/.
 
     make          # the main job: builds every cell's views, then runs signoff
     make test     # the tests: unit tests, rule proof, balance bench, area print, `signoff run` whole; CI runs it
-    make proof    # the rule proof of rules/sky130.csv alone, into reports/rule-proof.md
-    make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into reports/balance.md
+    make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
+    make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
+    make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the Python packages the
@@ -81,17 +82,19 @@ project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance 
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
   `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
-- `reports/`: generated reports that are committed. `rule-proof.md` is the rule proof: for each row
-  of the rule table, a shape at the rule that both decks must pass and one 0.005 um past it that each
-  deck the table claims must flag under that rule. `make proof` writes it and fails on a flagged
-  at-rule shape or on a miss that signoff/pending does not list. `balance.md` is the balance bench:
-  `signoff extract` netlists of einvp_4 and einvn_4 and of hd's, simulated by ngspice in
-  tests/cases/einv_balance.sp at the middle of hd's tt table. `make balance` writes it and fails
-  where ours is more imbalanced than hd's and signoff/pending does not list it, or where hd's
-  simulated delays leave its Liberty by more than 20 %.
+- `reports/`: the committed copies of two generated reports, refreshed by `make reports`.
+  `rule-proof.md` is the rule proof: for each row of the rule table, a shape at the rule that both
+  decks must pass and one 0.005 um past it that each deck the table claims must flag under that
+  rule. `make proof` writes it to build/reports/ and fails on a flagged at-rule shape or on a miss
+  that signoff/pending does not list. `balance.md` is the balance bench: `signoff extract` netlists
+  of einvp_4 and einvn_4 and of hd's, simulated by ngspice in tests/cases/einv_balance.sp at the
+  middle of hd's tt table. `make balance` writes it to build/reports/ and fails where ours is more
+  imbalanced than hd's and signoff/pending does not list it, or where hd's simulated delays leave
+  its Liberty by more than 20 %. Each report names the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
   the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
-- `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports). Not committed.
+- `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports, the proof and balance
+  reports of the last run). Not committed.
