@@ -19,7 +19,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 UNIT_STAMP  := build/unit.passed
 UNIT_INPUTS := $(PACKAGE) $(TABLES) $(wildcard cells/*/*) pyproject.toml \
                $(wildcard tests/*.py tests/*/* tests/*/*/*)
-PYTEST      := $(PY) -m pytest -q -rx tests
+PYTEST      := $(PY) -m pytest -q -rx -o cache_dir=build/pytest-cache tests
 
 # the rule proof reruns when the table, the package or the pending list changes
 PROOF_STAMP  := build/proof/passed
@@ -34,9 +34,15 @@ BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
 .PHONY: all venv cells views-built views area balance unit proof reports signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test reports
 
-all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
+# signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
+define PENDING_THEN_SIGNOFF
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	signoff run $(CONFIG)
+endef
+
+all: views-built  ## the main job: build/venv, every cell's views, signoff/pending, then `signoff run`
+	$(PENDING_THEN_SIGNOFF)
 
 venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk and pytest
 
@@ -114,9 +120,8 @@ reports: proof balance  ## fresh `make proof` and `make balance`, then their rep
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) area signoff  ## unit, rule proof, area, balance, signoff, then signoff/pending (.ci/run calls it)
-	@echo "== signoff/pending"
-	@cat signoff/pending
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) area  ## unit tests, rule proof and balance bench (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list
 	@awk -F '  ## ' '/^[^\t#][^=]*:.*  ## / { split($$1, target, ":"); \

@@ -47,15 +47,22 @@ doc/datasheets/.
 
 ## Quickstart
 
-    make          # the main job: builds every cell's views, then runs signoff
-    make test     # the tests: unit tests, rule proof, balance bench, area print, `signoff run` whole; CI runs it
+    make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
+    make test     # the tests: unit tests, rule proof, balance bench, area print, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
     make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the Python packages the
-project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance bench) and pytest. Both targets print signoff/pending at the end.
+project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance bench) and pytest.
+`make` and `make test` print signoff/pending before `signoff run`, so that their last line is
+signoff's verdict.
+
+A run leaves a clean checkout clean. Its outputs go under build/, apart from adsel.egg-info/ from
+the editable install and Python's caches, which .gitignore covers. The committed copies in reports/
+change only through `make reports`, which a developer runs and commits. `.ci/run` ends by checking
+that `git status --porcelain` is empty, and fails with the paths listed where it is not.
 
 ## Tools this project needs
 
