@@ -44,7 +44,7 @@ endef
 all: views-built  ## the main job: build/venv, every cell's views, signoff/pending, then `signoff run`
 	$(PENDING_THEN_SIGNOFF)
 
-venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk and pytest
+venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk, liberty-parser and pytest
 
 $(VENV): pyproject.toml
 	$(PYTHON3) -m venv build/venv
@@ -129,8 +129,8 @@ list:  ## this list
 		if (name ~ /^\$$/) { name = substr(help, 1, index(help, ": ") - 1); help = substr(help, index(help, ": ") + 2) } \
 		printf "make %-22s %s\n", name, help }' $(firstword $(MAKEFILE_LIST))
 
-clean:  ## removes build/, the venv with it
-	rm -rf build
+clean:  ## removes build/, the venv with it, and adsel.egg-info/ from the editable install
+	rm -rf build adsel.egg-info
 
 # LATER STEPS
 lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)

@@ -53,6 +53,7 @@ doc/datasheets/.
     make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
     make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
+    make clean    # removes build/ and adsel.egg-info/
 
 A fresh machine needs nothing else. `make` creates build/venv and installs the Python packages the
 project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance bench) and pytest.
