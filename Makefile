@@ -19,7 +19,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 UNIT_STAMP  := build/unit.passed
 UNIT_INPUTS := $(PACKAGE) $(TABLES) $(wildcard cells/*/*) pyproject.toml \
                $(wildcard tests/*.py tests/*/* tests/*/*/*)
-PYTEST      := $(PY) -m pytest -q -rx tests
+PYTEST      := $(PY) -m pytest -q -rx -o cache_dir=build/pytest-cache tests
 
 # the rule proof reruns when the table, the package or the pending list changes
 PROOF_STAMP  := build/proof/passed
@@ -35,14 +35,20 @@ ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance route unit proof signoff test list clean lib block imbalance skew datasheets
-.NOTPARALLEL: all test
+.PHONY: all venv cells views-built views area balance route unit proof reports signoff test list clean lib block imbalance skew datasheets
+.NOTPARALLEL: all test reports
 
-all: signoff  ## the main job: build/venv, every cell's views, `signoff run`, then signoff/pending
+# signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
+define PENDING_THEN_SIGNOFF
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	signoff run $(CONFIG)
+endef
 
-venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk and pytest
+all: views-built  ## the main job: build/venv, every cell's views, signoff/pending, then `signoff run`
+	$(PENDING_THEN_SIGNOFF)
+
+venv: $(VENV)  ## build/venv with the adsel package (editable), gdstk, liberty-parser and pytest
 
 $(VENV): pyproject.toml
 	$(PYTHON3) -m venv build/venv
@@ -80,7 +86,7 @@ define RUN_BALANCE
 	@mkdir -p $(dir $(BALANCE_STAMP)) && touch $(BALANCE_STAMP)
 endef
 
-balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into reports/balance.md (adsel.balance)
+balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into build/reports/balance.md (adsel.balance)
 	$(RUN_BALANCE)
 
 $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
@@ -116,18 +122,21 @@ define RUN_PROOF
 	@mkdir -p $(dir $(PROOF_STAMP)) && touch $(PROOF_STAMP)
 endef
 
-proof: | $(VENV)  ## the rule proof of rules/sky130.csv through `signoff run signoff/proof.toml --only drc`, into reports/rule-proof.md
+proof: | $(VENV)  ## the rule proof of rules/sky130.csv through `signoff run signoff/proof.toml --only drc`, into build/reports/rule-proof.md
 	$(RUN_PROOF)
 
 $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 	$(RUN_PROOF)
 
+# Both runs come before the copy: a report copied early would mark the next run's commit as changed.
+reports: proof balance  ## fresh `make proof` and `make balance`, then their reports copied from build/reports/ to the committed reports/
+	cp build/reports/rule-proof.md build/reports/balance.md reports/
+
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(ROUTE_STAMP) area signoff  ## unit, rule proof, balance, routing test, area, signoff, then signoff/pending (.ci/run calls it)
-	@echo "== signoff/pending"
-	@cat signoff/pending
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(ROUTE_STAMP) area  ## unit tests, rule proof, balance bench and routing test (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list
 	@awk -F '  ## ' '/^[^\t#][^=]*:.*  ## / { split($$1, target, ":"); \
@@ -135,8 +144,8 @@ list:  ## this list
 		if (name ~ /^\$$/) { name = substr(help, 1, index(help, ": ") - 1); help = substr(help, index(help, ": ") + 2) } \
 		printf "make %-22s %s\n", name, help }' $(firstword $(MAKEFILE_LIST))
 
-clean:  ## removes build/, the venv with it
-	rm -rf build
+clean:  ## removes build/, the venv with it, and adsel.egg-info/ from the editable install
+	rm -rf build adsel.egg-info
 
 # LATER STEPS
 lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
