@@ -64,13 +64,23 @@ class Topology:
     cell: str
     devices: list
     items: list
+    path: Path = None
 
     def of(self, kind):
         return [i for i in self.items if i.kind == kind]
 
 
+def display_path(path):
+    """A path below the working folder relative to it, any other as given."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except (ValueError, OSError):
+        return str(path)
+
+
 def _fail(path, line, message):
-    raise TopologyError(f"{path}:{line}: {message}")
+    raise TopologyError(f"{display_path(path)}:{line}: {message}")
 
 
 def _int(text, path, line, what):
@@ -128,7 +138,7 @@ def parse_row(row, path, line):
 def load_topology(cell, path=None):
     path = Path(path) if path else ROOT / "cells" / cell / "topology.csv"
     if not path.is_file():
-        raise TopologyError(f"{path}: no such topology table")
+        raise TopologyError(f"{display_path(path)}: no such topology table")
     devices, items = [], []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
@@ -143,7 +153,7 @@ def load_topology(cell, path=None):
             parsed = parse_row(row, path, reader.line_num)
             (devices if isinstance(parsed, Device) else items).append(parsed)
     if not devices:
-        raise TopologyError(f"{path}: no device rows")
+        raise TopologyError(f"{display_path(path)}: no device rows")
     seen = {}
     for d in devices:
         for row in ROWS_OF[d.band]:
@@ -151,4 +161,4 @@ def load_topology(cell, path=None):
             if key in seen:
                 _fail(path, d.line, f"two devices at row {row} u {d.u} (line {seen[key]})")
             seen[key] = d.line
-    return Topology(cell, devices, items)
+    return Topology(cell, devices, items, path)
