@@ -1,10 +1,18 @@
+import argparse
 import csv
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from adsel.template import ROOT
+from adsel.topology import display_path
 
 COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "phase"]
+CELLS_DIR = ROOT / "cells"
+# built views of one cell each, by folder under build/ and file suffix
+BUILT_VIEWS = (("gds", ".gds"), ("lef", ".lef"), ("verilog", ".v"))
+# build/lef holds the site LEF beside the cells' LEF
+SITE_LEF = "adsel_dh_site.lef"
 
 
 class CellTableError(ValueError):
@@ -20,21 +28,124 @@ class CellInfo:
     three_state: str  # Liberty expression, output high impedance when true
     hd_neighbour: str
     phase: str
+    line: int = 0
+    table: str = ""  # cells.csv as shown in messages
+
+    @property
+    def pins(self):
+        return (*self.inputs, self.output)
 
 
-def load_cells(path=ROOT / "cells" / "cells.csv"):
+def load_cells(path=CELLS_DIR / "cells.csv"):
+    if not Path(path).is_file():
+        raise CellTableError(f"{display_path(path)}: no such cell table")
     cells = {}
     with Path(path).open(newline="") as handle:
         reader = csv.DictReader(handle)
         missing = [c for c in COLUMNS if c not in (reader.fieldnames or [])]
         if missing:
-            raise CellTableError(f"{path}:1: missing column(s) {', '.join(missing)}")
+            raise CellTableError(f"{display_path(path)}:1: missing column(s) {', '.join(missing)}")
         for row in reader:
             try:
                 info = CellInfo(row["name"].strip(), row["output"].strip(), tuple(row["inputs"].split()),
                                 row["function"].strip(), row["three_state"].strip(), row["hd_neighbour"].strip(),
-                                row["phase"].strip())
+                                row["phase"].strip(), reader.line_num, display_path(path))
             except (ValueError, AttributeError, TypeError):
-                raise CellTableError(f"{path}:{reader.line_num}: garbled row") from None
+                raise CellTableError(f"{display_path(path)}:{reader.line_num}: garbled row") from None
+            if not info.name:
+                raise CellTableError(f"{display_path(path)}:{reader.line_num}: a row with no name")
+            if info.name in cells:
+                raise CellTableError(f"{display_path(path)}:{reader.line_num}: {info.name} is listed twice "
+                                     f"(line {cells[info.name].line})")
             cells[info.name] = info
     return cells
+
+
+# FOLDERS AND ROWS
+def topology_path(name, cells_dir=CELLS_DIR):
+    return Path(cells_dir) / name / "topology.csv"
+
+
+def _no_row(name, cells_dir):
+    return CellTableError(f"{display_path(topology_path(name, cells_dir))}:1: {name} has no row in "
+                          f"{display_path(Path(cells_dir) / 'cells.csv')}")
+
+
+def _no_folder(info, cells_dir):
+    return CellTableError(f"{display_path(Path(cells_dir) / 'cells.csv')}:{info.line}: {info.name} has no "
+                          f"topology table {display_path(topology_path(info.name, cells_dir))}")
+
+
+def cell_info(name, cells_dir=CELLS_DIR):
+    """One cell's row, refused unless the cell has both its row and its folder."""
+    cells = load_cells(Path(cells_dir) / "cells.csv")
+    has_folder = topology_path(name, cells_dir).is_file()
+    if name not in cells:
+        if has_folder:
+            raise _no_row(name, cells_dir)
+        raise CellTableError(f"{display_path(Path(cells_dir) / 'cells.csv')}: no row for {name}, "
+                             f"and no folder {display_path(Path(cells_dir) / name)}")
+    if not has_folder:
+        raise _no_folder(cells[name], cells_dir)
+    return cells[name]
+
+
+def check_cells(cells_dir=CELLS_DIR):
+    """The cell list, each row with its folder and each folder with its row."""
+    cells = load_cells(Path(cells_dir) / "cells.csv")
+    for info in cells.values():
+        if not topology_path(info.name, cells_dir).is_file():
+            raise _no_folder(info, cells_dir)
+    for table in sorted(Path(cells_dir).glob("*/topology.csv")):
+        if table.parent.name not in cells:
+            raise _no_row(table.parent.name, cells_dir)
+    return cells
+
+
+# BUILT VIEWS
+def write_whole(path, text):
+    """Writes text() through a part file renamed once whole, so a failure leaves no file."""
+    part = path.with_name(path.name + ".part")
+    try:
+        part.write_text(text())
+        part.replace(path)
+    finally:
+        part.unlink(missing_ok=True)
+
+
+
+def stale_views(build_dir, names):
+    """Built views under build_dir of cells not among names."""
+    stale = []
+    for folder, suffix in BUILT_VIEWS:
+        for path in sorted((Path(build_dir) / folder).glob(f"*{suffix}")):
+            if path.stem not in names and not (folder == "lef" and path.name == SITE_LEF):
+                stale.append(path)
+    return stale
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The cell list of cells/cells.csv, checked against the folders under cells/")
+    parser.add_argument("action", nargs="?", default="check", choices=["check", "names", "prune"],
+                        help="check: stop on a folder with no row or a row with no folder; names: print the "
+                             "listed cells; prune: remove built views of cells not listed")
+    parser.add_argument("--cells", default=str(CELLS_DIR), help="the cells folder, holding cells.csv")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="the build folder, for prune")
+    args = parser.parse_args(argv)
+    try:
+        cells = check_cells(args.cells) if args.action != "names" else load_cells(Path(args.cells) / "cells.csv")
+    except CellTableError as error:
+        print(error, file=sys.stderr)
+        return 1
+    if args.action == "names":
+        print("\n".join(cells))
+    if args.action == "prune":
+        for path in stale_views(args.build, cells):
+            path.unlink()
+            print(f"removed {display_path(path)}: {path.stem} is not listed in "
+                  f"{display_path(Path(args.cells) / 'cells.csv')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
