@@ -7,9 +7,10 @@ from pathlib import Path
 
 import gdstk
 
-from adsel.rules import load_rules
-from adsel.template import ROOT, load_layers, load_template
-from adsel.topology import BANDS, ROWS, ROWS_OF, load_topology
+from adsel.cells import CELLS_DIR, CellTableError, cell_info, topology_path
+from adsel.rules import RuleTableError, load_rules
+from adsel.template import ROOT, TableError, load_layers, load_template
+from adsel.topology import BANDS, ROWS, ROWS_OF, TopologyError, display_path, load_topology
 
 RAILS = {"VGND", "VPWR"}
 # the nmos and pmos row on either side of each gap
@@ -121,6 +122,16 @@ class CellDrawer:
         self.pads = self._place_pads()
         self._place_rows()
 
+    # ERRORS
+    def _fail(self, line, message):
+        """Refuses the topology at one of its rows, or at the whole table where line is None."""
+        where = display_path(self.topo.path) if self.topo.path else self.topo.cell
+        raise DrawError(f"{where}:{line}: {message}" if line else f"{where}: {message}")
+
+    def _line_at(self, bands, edge, y):
+        """The line of a device in bands whose bottom (edge 0) or top (edge 1) lies at y, or None."""
+        return next((dev.line for dev in self.topo.devices if dev.band in bands and self._device_y(dev)[edge] == y), None)
+
     # FLOOR PLAN
     # Bottom to top: VGND rail, nmos row nb, gap gb, lower pmos row pl, poly cut under the VPWR rail,
     # upper pmos row pu, gap gt, nmos row nt, VGND rail. Each row keeps the edge that faces its rail,
@@ -183,8 +194,8 @@ class CellDrawer:
                 shape[k - 1] = shape[k] = narrow
                 moved = xs[k - 1] + apart
                 if moved - self.x(pads[k].u) > narrow[0] - d.gate_l // 2:
-                    raise DrawError(f"{self.topo.cell}: line {pads[k].line}: pad {pads[k].net} can't move "
-                                    f"clear of pad {pads[k - 1].net} and still cover its gate")
+                    self._fail(pads[k].line, f"pad {pads[k].net} can't move clear of pad {pads[k - 1].net} "
+                                             f"(line {pads[k - 1].line}) and still cover its gate")
                 xs[k] = max(xs[k], moved)
             for pad, x, (half_x, half_y) in zip(pads, xs, shape):
                 places[pad] = (x, half_x, half_y)
@@ -245,7 +256,6 @@ class CellDrawer:
 
     def _place_rows(self):
         d = self.dim
-        cell = self.topo.cell
         # nmos rows clear of the rail li1
         self.nb_lo = d.li_w // 2 + d.li_space + d.li_encl_opp - d.diff_encl_opp
         self.nt_hi = d.height - self.nb_lo
@@ -259,32 +269,40 @@ class CellDrawer:
         nt_lo = min((lo for lo, _ in spans["nt"]), default=self.nt_hi)
         pmos = spans["pl"] + spans["pu"] + spans["p"]
         if not pmos:
-            raise DrawError(f"{cell}: no pmos device")
+            self._fail(None, "no pmos device")
         p_lo = min(lo for lo, _ in pmos)
         p_hi = max(hi for _, hi in pmos)
         # n-well and hd tap clearance
-        for row, reach in (("nb", nb_hi), ("nt", d.height - nt_lo)):
+        for row, reach, line in (("nb", nb_hi, self._line_at(("nb",), 1, nb_hi)),
+                                 ("nt", d.height - nt_lo, self._line_at(("nt",), 0, nt_lo))):
             if reach > d.nwell_lo - d.diff_nwell:
-                raise DrawError(f"{cell}: row {row} reaches {reach} nm from its rail, within "
-                                f"{d.diff_nwell} nm of the n-well (difftap.9)")
+                self._fail(line, f"row {row} reaches {reach} nm from its rail, within "
+                                 f"{d.diff_nwell} nm of the n-well (difftap.9)")
             if reach + d.sdm_encl > d.nsdm_top:
-                raise DrawError(f"{cell}: row {row} reaches {reach} nm from its rail and puts nsdm above "
-                                f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
+                self._fail(line, f"row {row} reaches {reach} nm from its rail and puts nsdm above "
+                                 f"{d.nsdm_top} nm, where the hd tap's n+ tap implant needs room (nsdm.1)")
         if p_lo < d.nwell_lo + d.nwell_encl_diff or p_hi > d.nwell_hi - d.nwell_encl_diff:
-            raise DrawError(f"{cell}: pmos W does not fit in the n-well: pdiff spans {p_lo} to {p_hi} nm, "
-                            f"the n-well less difftap.8 allows {d.nwell_lo + d.nwell_encl_diff} to "
-                            f"{d.nwell_hi - d.nwell_encl_diff} nm")
+            line = (self._line_at(("pl", "pu", "p"), 0, p_lo) if p_lo < d.nwell_lo + d.nwell_encl_diff
+                    else self._line_at(("pl", "pu", "p"), 1, p_hi))
+            self._fail(line, f"pmos W does not fit in the n-well: pdiff spans {p_lo} to {p_hi} nm, "
+                             f"the n-well less difftap.8 allows {d.nwell_lo + d.nwell_encl_diff} to "
+                             f"{d.nwell_hi - d.nwell_encl_diff} nm")
         self.rows_y = {"nb": (self.nb_lo, nb_hi), "p": (p_lo, p_hi), "nt": (nt_lo, self.nt_hi)}
         # gaps: what the poly and li1 in each needs against what the widths leave
+        pmos_bands = ("pl", "pu", "p")
+        beside = {"gb": (self._line_at(("nb",), 1, nb_hi), self._line_at(pmos_bands, 0, p_lo)),
+                  "gt": (self._line_at(("nt",), 0, nt_lo), self._line_at(pmos_bands, 1, p_hi))}
         for gap, room in (("gb", p_lo - nb_hi), ("gt", nt_lo - p_hi)):
             need = gap_height(d, *self._gap_features(gap))
             if need > room:
-                raise DrawError(f"{cell}: gap {gap} is {room} nm tall, its poly and li1 need {need} nm: "
-                                f"narrow the devices beside it")
+                n_line, p_line = beside[gap]
+                line, other = (n_line, p_line) if n_line else (p_line, None)
+                self._fail(line, f"gap {gap} is {room} nm tall, its poly and li1 need {need} nm: narrow this "
+                                 + (f"device or the pmos device at line {other}" if other else "device"))
 
     # LEVELS
-    def level(self, at, u=None):
-        """(lo, hi) in y of a named level, for a band its contact column at u."""
+    def level(self, at, u=None, line=None):
+        """(lo, hi) in y of a named level, for a band its contact column at u; line is the row asking."""
         d = self.dim
         nb_hi = self.rows_y["nb"][1]
         p_lo, p_hi = self.rows_y["p"]
@@ -292,7 +310,7 @@ class CellDrawer:
         if at in BANDS:
             column = self.contact_li1.get((at, u))
             if column is None:
-                raise DrawError(f"{self.topo.cell}: no contact column in band {at} at u {u}")
+                self._fail(line, f"no contact column in band {at} at u {u}")
             return column.y0, column.y1
         if at.startswith("y:"):
             y = d.track_y0 + int(at[2:]) * d.track_dy
@@ -338,30 +356,31 @@ class CellDrawer:
 
     def _check_strips(self):
         """Adjacent devices share their node. Separate strips leave a node column empty between them."""
-        cell = self.topo.cell
         self.nodes = {}
         for band in BANDS:
             for dev in self._band_devices(band):
                 for u, net in ((dev.u - 1, dev.left), (dev.u + 1, dev.right)):
                     old = self.nodes.get((band, u))
                     if old is not None and old != net:
-                        raise DrawError(f"{cell}: line {dev.line}: band {band} node u {u} is "
-                                        f"{old} on one side and {net} on the other")
+                        self._fail(dev.line, f"band {band} node u {u} is {old} on one side and {net} on the other")
                     self.nodes[(band, u)] = net
         for band, u in self.nodes:
             if band == "p" and (("pl", u) in self.nodes or ("pu", u) in self.nodes):
-                raise DrawError(f"{cell}: node u {u} joins a pmos strip to a split pmos device; "
-                                f"the template draws a strip only beside strips")
+                strip, split = (next(dev for dev in self.topo.devices if dev.band in bands and u in (dev.u - 1, dev.u + 1))
+                                for bands in (("p",), ("pl", "pu")))
+                self._fail(split.line, f"node u {u} joins a pmos strip (line {strip.line}) to a split pmos device; "
+                                       f"the template draws a strip only beside strips")
         for row in ROWS:
             us = sorted(u for band, u in self.nodes if row in ROWS_OF[band])
             for a, b in zip(us, us[1:]):
                 if b - a == 2 and self.device_at(row, a + 1) is None:
-                    raise DrawError(f"{cell}: row {row} strips at u {a} and {b} are closer than "
-                                    f"difftap.3 allows; leave a node column empty")
+                    self._fail(self.device_at(row, b + 1).line,
+                               f"row {row} strips at u {a} and {b} (this device and the one at line "
+                               f"{self.device_at(row, a - 1).line}) are closer than difftap.3 allows; "
+                               f"leave a node column empty")
 
     def _check_gap_items(self):
         """Every pad and bar lands on poly of its own net, and a pad between gates sits on a bar."""
-        cell = self.topo.cell
         for item in self.topo.items:
             if item.kind not in ("bar", "pad"):
                 continue
@@ -372,13 +391,11 @@ class CellDrawer:
                     continue
                 segment = self._segment_facing(u, gap, side)
                 if segment is not None and segment[1] != item.net:
-                    raise DrawError(f"{cell}: line {item.line}: {item.kind} {item.net} at {item.at} "
-                                    f"touches the {segment[1]} gate at u {u}")
+                    self._fail(item.line, f"{item.kind} {item.net} at {item.at} touches the {segment[1]} gate at u {u}")
             on_bar = any(bar.net == item.net and bar.at == item.at and min(bar.u, bar.u2) <= item.u <= max(bar.u, bar.u2)
                          for bar in self.topo.of("bar"))
             if item.kind == "pad" and not on_bar and (item.u % 2 == 0 or self._segment_facing(item.u, gap, side) is None):
-                raise DrawError(f"{cell}: line {item.line}: pad {item.net} at u {item.u} {item.at} "
-                                f"is on no gate and no bar")
+                self._fail(item.line, f"pad {item.net} at u {item.u} {item.at} is on no gate and no bar")
 
     def _net_uses(self):
         uses = Counter(self.nodes.values())
@@ -405,13 +422,14 @@ class CellDrawer:
                     continue
                 spans = [self._device_y(devices[v]) for v in (u - 1, u + 1) if v in devices]
                 y0, y1 = max(lo for lo, _ in spans), min(hi for _, hi in spans)
-                self._contact_column(band, u, net, y0 + d.diff_encl_opp, y1 - d.diff_encl_opp)
+                line = next(devices[v].line for v in (u - 1, u + 1) if v in devices)
+                self._contact_column(band, u, net, y0 + d.diff_encl_opp, y1 - d.diff_encl_opp, line)
 
-    def _contact_column(self, band, u, net, y_lo, y_hi):
+    def _contact_column(self, band, u, net, y_lo, y_hi, line=None):
         d = self.dim
         count = (y_hi - y_lo + d.licon_space) // (d.licon + d.licon_space)
         if count < 1:
-            raise DrawError(f"{self.topo.cell}: band {band} u {u}: no room for a licon1")
+            self._fail(line, f"band {band} u {u}: no room for a licon1")
         used = count * d.licon + (count - 1) * d.licon_space
         start = y_lo + ((y_hi - y_lo - used) // 2 // d.grid) * d.grid
         x = self.x(u)
@@ -475,29 +493,30 @@ class CellDrawer:
             self.out.add("li1", Box(x - d.licon // 2 - d.li_encl_opp, lo, x + d.licon // 2 + d.li_encl_opp, hi))
             self.pad_licons.append((x - d.licon // 2, lo, x + d.licon // 2, hi))
 
-    def _point(self, u, at, half):
-        lo, hi = self.level(at, u)
+    def _point(self, u, at, half, line):
+        lo, hi = self.level(at, u, line)
         x = self.x(u)
         return Box(x - half, lo, x + half, hi)
 
     def _draw_routes(self):
         d = self.dim
         for item in self.topo.of("li1"):
-            box = self._point(item.u, item.at, d.li_w // 2).hull(self._point(item.u2, item.at2, d.li_w // 2))
+            box = self._point(item.u, item.at, d.li_w // 2, item.line).hull(
+                self._point(item.u2, item.at2, d.li_w // 2, item.line))
             self.out.add("li1", box)
         for item in self.topo.of("mcon"):
-            lo, hi = self.level(item.at, item.u)
+            lo, hi = self.level(item.at, item.u, item.line)
             y = (lo + hi) // 2
             x = self.x(item.u)
             self.out.add("mcon", Box(x - d.mcon // 2, y - d.mcon // 2, x + d.mcon // 2, y + d.mcon // 2))
         for item in self.topo.of("met1"):
-            a, b = self._met1_end(item.u, item.at), self._met1_end(item.u2, item.at2)
+            a, b = self._met1_end(item.u, item.at, item.line), self._met1_end(item.u2, item.at2, item.line)
             self.out.add("met1", a.hull(b))
 
-    def _met1_end(self, u, at):
+    def _met1_end(self, u, at, line):
         """A met1 end that encloses an mcon there: m1.4 on every side, m1.5 on the two along x."""
         d = self.dim
-        lo, hi = self.level(at, u)
+        lo, hi = self.level(at, u, line)
         y = (lo + hi) // 2
         x = self.x(u)
         half_x, half_y = d.mcon // 2 + d.m1_encl_opp, d.mcon // 2 + d.m1_encl
@@ -555,7 +574,7 @@ class CellDrawer:
         for pin in self.topo.of("pin"):
             x = d.track_x0 + pin.u * d.track_dx
             if not pin.at.startswith("y:"):
-                raise DrawError(f"{self.topo.cell}: line {pin.line}: a pin sits on a track y:K")
+                self._fail(pin.line, "a pin sits on a track y:K")
             y = d.track_y0 + int(pin.at[2:]) * d.track_dy
             self.out.add("li1.pin", Box(x - half, y - half, x + half, y + half))
             self.out.label("li1.label", pin.net, x, y)
@@ -586,15 +605,40 @@ def write_gds(name, layout, path, layers):
         gds_layer, datatype = layers[layer]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=gds_layer, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path), timestamp=STAMP)
+    # a part file renamed once whole, so an interrupted write leaves no layout
+    part = path.with_name(path.name + ".part")
+    try:
+        lib.write_gds(str(part), timestamp=STAMP)
+        part.replace(path)
+    finally:
+        part.unlink(missing_ok=True)
 
 
-def build(cell, out_dir=ROOT / "build" / "gds"):
-    drawer = CellDrawer(load_topology(cell), load_rules(), load_template())
+def check_pins(topology, info, table):
+    """The topology's pin rows name the pins of the cell's row in cells/cells.csv, each of them."""
+    for pin in topology.of("pin"):
+        if pin.net not in info.pins:
+            raise DrawError(f"{display_path(topology.path)}:{pin.line}: pin {pin.net} is not a pin of {info.name} "
+                            f"in {display_path(table)} ({' '.join(info.pins)})")
+    drawn = {pin.net for pin in topology.of("pin")}
+    for name in info.pins:
+        if name not in drawn:
+            raise DrawError(f"{display_path(table)}:{info.line}: pin {name} of {info.name} has no pin row in "
+                            f"{display_path(topology.path)}")
+
+
+def build(cell, out_dir=ROOT / "build" / "gds", cells_dir=CELLS_DIR):
+    info = cell_info(cell, cells_dir)
+    topology = load_topology(cell, topology_path(cell, cells_dir))
+    check_pins(topology, info, Path(cells_dir) / "cells.csv")
+    drawer = CellDrawer(topology, load_rules(), load_template())
     layout = drawer.draw()
     path = Path(out_dir) / f"{cell}.gds"
     write_gds(cell, layout, path, load_layers())
     return path, drawer
+
+
+INPUT_ERRORS = (CellTableError, TopologyError, DrawError, RuleTableError, TableError)
 
 
 def main(argv=None):
@@ -603,8 +647,15 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args(argv)
     for cell in args.cells:
-        path, drawer = build(cell, args.out)
-        print(f"{path}: {drawer.width / 1000:.2f} x {drawer.dim.height / 1000:.2f} um")
+        try:
+            path, drawer = build(cell, args.out)
+        except INPUT_ERRORS as error:
+            # a layout from an earlier run no longer matches the inputs
+            (Path(args.out) / f"{cell}.gds").unlink(missing_ok=True)
+            print(error, file=sys.stderr)
+            return 1
+        print(f"{display_path(path)}: {drawer.width / 1000:.2f} x {drawer.dim.height / 1000:.2f} um")
+    return 0
 
 
 if __name__ == "__main__":
