@@ -1,9 +1,9 @@
-import os
 import re
 import sys
 from pathlib import Path
 
-from adsel.cells import load_cells
+from adsel.cells import CellTableError, load_cells
+from adsel.kit import KitError, kit_file
 from adsel.template import ROOT
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
@@ -24,10 +24,7 @@ def macro_size(lef_text, macro, source):
 
 
 def kit_lef_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AreaError("PDK_ROOT is not set: the kit's LEF can't be found")
-    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 
 
 def area_rows(lef_dir=ROOT / "build" / "lef", kit_lef=None):
@@ -56,8 +53,14 @@ def table(rows):
 
 
 def main():
+    try:
+        rows = area_rows()
+    except (AreaError, CellTableError, KitError) as error:
+        print(error, file=sys.stderr)
+        return 1
     print("Cell areas from LEF SIZE: ours from build/lef, hd from the kit's LEF (python -m adsel.area)")
-    print(table(area_rows()))
+    print(table(rows))
+    return 0
 
 
 if __name__ == "__main__":

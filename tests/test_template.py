@@ -1,6 +1,3 @@
-import os
-from pathlib import Path
-
 import gdstk
 import pytest
 
@@ -32,9 +29,9 @@ def test_missing_table_fails(tmp_path):
         load_template(tmp_path / "absent.csv")
 
 
-def test_pin_size_is_the_smallest_li1_pin_of_the_hd_neighbours():
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(kit)).cells}
+def test_pin_size_is_the_smallest_li1_pin_of_the_hd_neighbours(kit):
+    hd = kit / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(hd)).cells}
     pin = load_layers()["li1.pin"]
     sides = []
     for name in ("einvp_4", "einvn_4", "mux2i_2", "mux4_4"):
