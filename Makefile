@@ -5,8 +5,8 @@ VENV    := build/venv/.done
 PIP_ENV := PIP_CACHE_DIR=$(CURDIR)/build/pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1
 CONFIG  := signoff/adsel_sc_dh.toml
 
-# cells: folders with a topology table
-CELLS   := $(patsubst cells/%/topology.csv,%,$(wildcard cells/*/topology.csv))
+# cells: the name column of cells/cells.csv; a row with no folder or a folder with no row stops below
+CELLS   := $(shell $(PYTHON3) -m adsel.cells names 2>/dev/null)
 
 PACKAGE := $(wildcard adsel/*.py)
 TABLES  := rules/sky130.csv $(wildcard tech/*.csv) $(wildcard cells/cells.csv)
@@ -29,6 +29,16 @@ PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml s
 BALANCE_STAMP  := build/balance/passed
 BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
 
+# GUARD
+# Every target but list and clean needs the kit under PDK_ROOT and a cell list that matches the
+# folders under cells/. Each check prints its one-line reason and nothing when it passes.
+ifneq ($(filter-out list clean,$(or $(MAKECMDGOALS),all)),)
+INPUT_PROBLEM := $(shell { $(PYTHON3) -m adsel.kit && $(PYTHON3) -m adsel.cells check; } 2>&1)
+ifneq ($(INPUT_PROBLEM),)
+$(error $(INPUT_PROBLEM))
+endif
+endif
+
 # TARGETS
 .DEFAULT_GOAL := all
 .PHONY: all venv cells views-built views area balance unit proof signoff test list clean lib block imbalance skew datasheets
@@ -45,7 +55,7 @@ $(VENV): pyproject.toml
 	$(PIP_ENV) build/venv/bin/pip install -q -e .
 	touch $@
 
-cells: $(GDS)  ## build/gds/CELL.gds for every cell under cells/ (adsel.draw)
+cells: $(GDS)  ## build/gds/CELL.gds for every cell of cells/cells.csv (adsel.draw)
 
 $(GDS): build/gds/%.gds: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/gds/CELL.gds: one cell's layout
 	$(PY) -m adsel.draw $*
@@ -59,11 +69,12 @@ $(SITE_LEF): $(TABLES) $(PACKAGE) | $(VENV)
 $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/verilog/CELL.v: one cell's Verilog
 	$(PY) -m adsel.verilog $*
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every cell, under build/
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every listed cell under build/, less the views of cells no longer listed
+	$(PY) -m adsel.cells prune
 
-views: views-built  ## views-built, then the committed copies in lef/ and verilog/ (CI never runs it)
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells (CI never runs it)
+	cp $(SITE_LEF) $(CELL_LEF) lef/
+	cp $(VERILOG) verilog/
 
 area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
 	$(PY) -m adsel.area
