@@ -1,0 +1,195 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from adsel.draw import CellDrawer, DrawError
+from adsel.kit import MISSING, KitError, kit_root
+from adsel.rules import load_rules
+from adsel.template import load_template
+from adsel.topology import display_path, load_topology
+
+ROOT = Path(__file__).resolve().parent.parent
+EINVP = "adsel_sc_dh__einvp_4"
+EINVN = "adsel_sc_dh__einvn_4"
+
+
+# COPY OF THE INPUTS
+# Each test runs the real entry points on its own copy, so ROOT, cells/ and build/ are the copy's.
+@pytest.fixture
+def copy(tmp_path):
+    for folder in ("adsel", "cells", "rules", "tech", "lef", "verilog"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def environment(**changes):
+    # an outer make (make unit) passes its flags down, and they would reach the make under test
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["PYTHONDONTWRITEBYTECODE"] = "1"
+    for key, value in changes.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return env
+
+
+def run(copy, *command, **env):
+    return subprocess.run(command, cwd=copy, env=environment(**env), capture_output=True, text=True, timeout=120)
+
+
+def refused(result):
+    """The one line a refused entry point prints on stderr."""
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    return lines[0]
+
+
+def python(copy, module, *args, **env):
+    return run(copy, sys.executable, "-m", module, *args, **env)
+
+
+def make(copy, *targets, **env):
+    return run(copy, "make", f"PYTHON3={sys.executable}", f"PY={sys.executable}", *targets, **env)
+
+
+def line_of(path, text):
+    return next(n for n, line in enumerate(path.read_text().splitlines(), 1) if line.startswith(text))
+
+
+def topology(copy, cell):
+    return copy / "cells" / cell / "topology.csv"
+
+
+# CELL LIST
+@pytest.mark.parametrize("module", ["adsel.draw", "adsel.lef", "adsel.verilog"])
+def test_cell_folder_with_no_row_is_refused(copy, module):
+    shutil.copytree(copy / "cells" / EINVP, copy / "cells" / "adsel_sc_dh__spare_4")
+    expected = ("cells/adsel_sc_dh__spare_4/topology.csv:1: adsel_sc_dh__spare_4 has no row in cells/cells.csv")
+    assert refused(python(copy, module, "adsel_sc_dh__spare_4")) == expected
+    assert refused(python(copy, "adsel.cells", "check")) == expected
+    assert not list(copy.glob("build/*/adsel_sc_dh__spare_4*"))
+
+
+def test_listed_cell_with_no_folder_is_refused(copy):
+    shutil.rmtree(copy / "cells" / EINVN)
+    line = line_of(copy / "cells" / "cells.csv", EINVN + ",")
+    expected = f"cells/cells.csv:{line}: {EINVN} has no topology table cells/{EINVN}/topology.csv"
+    assert refused(python(copy, "adsel.verilog", EINVN)) == expected
+    assert refused(python(copy, "adsel.cells", "check")) == expected
+    assert not (copy / "build" / "verilog" / f"{EINVN}.v").exists()
+
+
+def test_make_stops_on_a_folder_with_no_row(copy):
+    shutil.copytree(copy / "cells" / EINVP, copy / "cells" / "adsel_sc_dh__spare_4")
+    result = make(copy, "-n", "views-built")
+    assert result.returncode == 2
+    assert "cells/adsel_sc_dh__spare_4/topology.csv:1: adsel_sc_dh__spare_4 has no row in cells/cells.csv" in result.stderr
+
+
+# TOPOLOGY AGAINST THE CELL LIST
+def test_pin_the_cell_table_does_not_list_is_refused_at_its_line(copy):
+    # a layout from an earlier run is removed with the refusal
+    assert python(copy, "adsel.draw", EINVP).returncode == 0
+    table = topology(copy, EINVP)
+    table.write_text(table.read_text().replace("\npin,TE,", "\npin,TEE,"))
+    line = line_of(table, "pin,TEE,")
+    assert refused(python(copy, "adsel.draw", EINVP)) == (
+        f"cells/{EINVP}/topology.csv:{line}: pin TEE is not a pin of {EINVP} in cells/cells.csv (A TE Z)")
+    assert not list((copy / "build" / "gds").iterdir())
+
+
+def test_devices_too_close_name_the_file_and_line(copy):
+    # A moved to u 9 leaves nmos strips at u 0 to 6 and u 8 to 10, one node column apart
+    table = topology(copy, EINVN)
+    table.write_text(table.read_text().replace("\ndevice,A,nb,7,", "\ndevice,A,nb,9,"))
+    moved, beside = line_of(table, "device,A,nb,9,"), line_of(table, "device,A,nb,5,")
+    assert refused(python(copy, "adsel.draw", EINVN)) == (
+        f"cells/{EINVN}/topology.csv:{moved}: row nb strips at u 6 and 8 (this device and the one at line "
+        f"{beside}) are closer than difftap.3 allows; leave a node column empty")
+    assert not (copy / "build" / "gds" / f"{EINVN}.gds").exists()
+
+
+# KIT
+@pytest.mark.parametrize("pdk_root", [None, "nokit"])
+def test_kit_missing_or_wrong_gives_one_message(copy, monkeypatch, pdk_root):
+    if pdk_root:
+        (copy / pdk_root).mkdir()
+        pdk_root = str(copy / pdk_root)
+    # the module
+    if pdk_root:
+        monkeypatch.setenv("PDK_ROOT", pdk_root)
+    else:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError) as error:
+        kit_root()
+    assert str(error.value) == MISSING
+    # python -m adsel.area
+    assert refused(python(copy, "adsel.area", PDK_ROOT=pdk_root)) == MISSING
+    # make, and make unit before the tests start
+    for target in ("all", "unit"):
+        result = make(copy, "-n", target, PDK_ROOT=pdk_root)
+        assert result.returncode == 2 and result.stderr.strip().endswith(f"*** {MISSING}.  Stop."), result.stderr
+    # the kit fixture fails the test, never skips it
+    (copy / "tests").mkdir()
+    shutil.copy(ROOT / "tests" / "conftest.py", copy / "tests" / "conftest.py")
+    (copy / "tests" / "test_kit.py").write_text("def test_kit(kit):\n    assert kit\n")
+    result = run(copy, sys.executable, "-m", "pytest", "-q", "-rA", "-p", "no:cacheprovider", "tests", PDK_ROOT=pdk_root)
+    assert result.returncode == 1 and MISSING in result.stdout and "skipped" not in result.stdout, result.stdout
+
+
+def test_make_list_and_clean_need_no_kit(copy):
+    for target in ("list", "clean"):
+        assert make(copy, target, PDK_ROOT=None).returncode == 0
+
+
+# STALE VIEWS
+def test_views_of_a_cell_no_longer_listed_are_removed_and_not_copied(copy):
+    # a built cell whose row and folder are gone
+    stale = [copy / "build" / "gds" / "adsel_sc_dh__gone_4.gds", copy / "build" / "lef" / "adsel_sc_dh__gone_4.lef",
+             copy / "build" / "verilog" / "adsel_sc_dh__gone_4.v"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    # make takes build/venv as made once it is newer than pyproject.toml
+    (copy / "build" / "venv").mkdir()
+    (copy / "build" / "venv" / ".done").touch()
+    result = make(copy, "views")
+    assert result.returncode == 0, result.stdout + result.stderr
+    for path in stale:
+        assert not path.exists()
+        assert f"removed {path.relative_to(copy)}: adsel_sc_dh__gone_4 is not listed in cells/cells.csv" in result.stdout
+    assert not list(copy.glob("lef/*gone*")) and not list(copy.glob("verilog/*gone*"))
+    assert (copy / "build" / "lef" / "adsel_dh_site.lef").is_file()
+    assert sorted(p.name for p in (copy / "lef").iterdir()) == sorted(p.name for p in (ROOT / "lef").iterdir())
+
+
+# DRAW REFUSALS AT THEIR ROW
+HEADER = "row,net,band,u,at,u2,at2,left,right,w_um\n"
+NMOS = "device,A,nb,1,,,,VGND,Y,0.61\n"
+PMOS = "device,A,p,1,,,,VPWR,Y,1.0\n"
+
+
+@pytest.mark.parametrize("rows, line, reason", [
+    ("device,A,nb,1,,,,VGND,Y,0.62\n" + PMOS, 2, "nsdm above"),
+    (NMOS + "device,A,pl,1,,,,VPWR,Y,1.005\n", 3, "does not fit in the n-well"),
+    ("device,TE,nb,1,,,,VGND,Y,0.61\npad,teb,,1,gb.p,,,,,\ndevice,teb,pl,1,,,,VPWR,Y,0.81\n", 2,
+     "gap gb is 790 nm tall, its poly and li1 need 795 nm: narrow this device or the pmos device at line 4"),
+    (NMOS + "device,B,nb,3,,,,Q,VGND,0.61\n" + PMOS, 3, "node u 2 is Y on one side and Q on the other"),
+    (NMOS + "device,A,pl,1,,,,VPWR,Y,1.0\npad,B,,1,gb.n,,,,,\n", 4, "pad B at gb.n touches the A gate"),
+    (NMOS + PMOS + "li1,Y,,2,nt,2,y:3,,,\n", 4, "no contact column in band nt at u 2"),
+])
+def test_draw_refusal_names_its_file_and_line(tmp_path, rows, line, reason):
+    path = tmp_path / "topology.csv"
+    path.write_text(HEADER + rows)
+    with pytest.raises(DrawError) as error:
+        CellDrawer(load_topology("x", path), load_rules(), load_template()).draw()
+    assert str(error.value).startswith(f"{display_path(path)}:{line}: ") and reason in str(error.value), str(error.value)
