@@ -88,7 +88,7 @@ def test_listed_cell_with_no_folder_is_refused(copy):
     assert not (copy / "build" / "verilog" / f"{EINVN}.v").exists()
 
 
-def test_make_stops_on_a_folder_with_no_row(copy):
+def test_make_stops_on_a_folder_with_no_row(copy, kit):
     shutil.copytree(copy / "cells" / EINVP, copy / "cells" / "adsel_sc_dh__spare_4")
     result = make(copy, "-n", "views-built")
     assert result.returncode == 2
@@ -152,7 +152,7 @@ def test_make_list_and_clean_need_no_kit(copy):
 
 
 # STALE VIEWS
-def test_views_of_a_cell_no_longer_listed_are_removed_and_not_copied(copy):
+def test_views_of_a_cell_no_longer_listed_are_removed_and_not_copied(copy, kit):
     # a built cell whose row and folder are gone
     stale = [copy / "build" / "gds" / "adsel_sc_dh__gone_4.gds", copy / "build" / "lef" / "adsel_sc_dh__gone_4.lef",
              copy / "build" / "verilog" / "adsel_sc_dh__gone_4.v"]
