@@ -113,7 +113,6 @@ def write_whole(path, text):
         part.unlink(missing_ok=True)
 
 
-
 def stale_views(build_dir, names):
     """Built views under build_dir of cells not among names."""
     stale = []
@@ -129,21 +128,19 @@ def main(argv=None):
     parser.add_argument("action", nargs="?", default="check", choices=["check", "names", "prune"],
                         help="check: stop on a folder with no row or a row with no folder; names: print the "
                              "listed cells; prune: remove built views of cells not listed")
-    parser.add_argument("--cells", default=str(CELLS_DIR), help="the cells folder, holding cells.csv")
-    parser.add_argument("--build", default=str(ROOT / "build"), help="the build folder, for prune")
     args = parser.parse_args(argv)
+    table = CELLS_DIR / "cells.csv"
     try:
-        cells = check_cells(args.cells) if args.action != "names" else load_cells(Path(args.cells) / "cells.csv")
+        cells = check_cells() if args.action != "names" else load_cells(table)
     except CellTableError as error:
         print(error, file=sys.stderr)
         return 1
     if args.action == "names":
         print("\n".join(cells))
     if args.action == "prune":
-        for path in stale_views(args.build, cells):
+        for path in stale_views(ROOT / "build", cells):
             path.unlink()
-            print(f"removed {display_path(path)}: {path.stem} is not listed in "
-                  f"{display_path(Path(args.cells) / 'cells.csv')}")
+            print(f"removed {display_path(path)}: {path.stem} is not listed in {display_path(table)}")
     return 0
 
 
