@@ -82,7 +82,8 @@ $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VEN
 views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every listed cell under build/, less the views of cells no longer listed
 	$(PY) -m adsel.cells prune
 
-views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells (CI never runs it)
+views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells, less those of cells no longer listed (CI never runs it)
+	$(PY) -m adsel.cells prune-copies
 	cp $(SITE_LEF) $(CELL_LEF) lef/
 	cp $(VERILOG) verilog/
 

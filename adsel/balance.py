@@ -11,6 +11,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from adsel.kit import KitError, kit_root
 from adsel.runs import commit_name, read_pending
 from adsel.template import ROOT
 
@@ -148,10 +149,10 @@ class LibertyPoint:
 
 
 def liberty_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BalanceError("PDK_ROOT is not set: the kit's Liberty can't be found")
-    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIBERTY_NAME
+    try:
+        return kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIBERTY_NAME
+    except KitError as error:
+        raise BalanceError(str(error)) from None
 
 
 def group_body(text, start):
@@ -290,10 +291,10 @@ def check_netlist(cell, ports, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
 
 
 def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BalanceError("PDK_ROOT is not set: the kit's models can't be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        path = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    except KitError as error:
+        raise BalanceError(str(error)) from None
     if not path.is_file():
         raise BalanceError(f"{path}: no model library")
     return path

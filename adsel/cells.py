@@ -125,9 +125,10 @@ def stale_views(build_dir, names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The cell list of cells/cells.csv, checked against the folders under cells/")
-    parser.add_argument("action", nargs="?", default="check", choices=["check", "names", "prune"],
+    parser.add_argument("action", nargs="?", default="check", choices=["check", "names", "prune", "prune-copies"],
                         help="check: stop on a folder with no row or a row with no folder; names: print the "
-                             "listed cells; prune: remove built views of cells not listed")
+                             "listed cells; prune: remove built views of cells not listed; prune-copies: "
+                             "remove the committed copies in lef/ and verilog/ of cells not listed")
     args = parser.parse_args(argv)
     table = CELLS_DIR / "cells.csv"
     try:
@@ -137,8 +138,8 @@ def main(argv=None):
         return 1
     if args.action == "names":
         print("\n".join(cells))
-    if args.action == "prune":
-        for path in stale_views(ROOT / "build", cells):
+    if args.action in ("prune", "prune-copies"):
+        for path in stale_views(ROOT / "build" if args.action == "prune" else ROOT, cells):
             path.unlink()
             print(f"removed {display_path(path)}: {path.stem} is not listed in {display_path(table)}")
     return 0

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,16 +9,17 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from adsel.cells import load_cells
+from adsel.kit import KitError, kit_root
 from adsel.template import ROOT
 
 SCRIPT = ROOT / "tech" / "openroad" / "route_cell.tcl"
 RUN_DIR = ROOT / "build" / "route"
 LEF_DIR = ROOT / "build" / "lef"
 SITE_LEF = LEF_DIR / "adsel_dh_site.lef"
-HD = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd"
+HD = Path("libs.ref") / "sky130_fd_sc_hd"
 TECH_LEF = HD / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
-TRACKS = Path("sky130A") / "libs.tech" / "openlane" / "sky130_fd_sc_hd" / "tracks.info"
+TRACKS = Path("libs.tech") / "openlane" / "sky130_fd_sc_hd" / "tracks.info"
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 SITE_UM = 0.46
 ROW_UM = 2.72
@@ -51,13 +51,6 @@ class Result:
 
 
 # INPUTS
-def kit_root():
-    root = os.environ.get("PDK_ROOT", "")
-    if not root or not (Path(root) / "sky130A").is_dir():
-        raise RouteError("PDK_ROOT is not set or holds no sky130A")
-    return Path(root)
-
-
 def read_tracks(path):
     """[(layer, x offset, x pitch, y offset, y pitch)] from the kit's tracks.info."""
     path = Path(path)
@@ -236,7 +229,10 @@ def run(cells, lefs, out=RUN_DIR, jobs=JOBS, orientations=ORIENTATIONS):
         raise RouteError("openroad is not on PATH")
     if not SITE_LEF.is_file():
         raise RouteError(f"{SITE_LEF}: no site LEF (make views-built)")
-    kit = kit_root()
+    try:
+        kit = kit_root()
+    except KitError as error:
+        raise RouteError(str(error)) from None
     tracks = read_tracks(kit / TRACKS)
     table = load_cells()
     work = []

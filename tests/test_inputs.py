@@ -152,11 +152,12 @@ def test_make_list_and_clean_need_no_kit(copy):
 
 
 # STALE VIEWS
-def test_views_of_a_cell_no_longer_listed_are_removed_and_not_copied(copy, kit):
+def test_views_and_copies_of_a_cell_no_longer_listed_are_removed(copy, kit):
     # a built cell whose row and folder are gone
     stale = [copy / "build" / "gds" / "adsel_sc_dh__gone_4.gds", copy / "build" / "lef" / "adsel_sc_dh__gone_4.lef",
              copy / "build" / "verilog" / "adsel_sc_dh__gone_4.v"]
-    for path in stale:
+    copies = [copy / "lef" / "adsel_sc_dh__gone_4.lef", copy / "verilog" / "adsel_sc_dh__gone_4.v"]
+    for path in stale + copies:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
     # make takes build/venv as made once it is newer than pyproject.toml
@@ -164,7 +165,7 @@ def test_views_of_a_cell_no_longer_listed_are_removed_and_not_copied(copy, kit):
     (copy / "build" / "venv" / ".done").touch()
     result = make(copy, "views")
     assert result.returncode == 0, result.stdout + result.stderr
-    for path in stale:
+    for path in stale + copies:
         assert not path.exists()
         assert f"removed {path.relative_to(copy)}: adsel_sc_dh__gone_4 is not listed in cells/cells.csv" in result.stdout
     assert not list(copy.glob("lef/*gone*")) and not list(copy.glob("verilog/*gone*"))

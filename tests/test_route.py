@@ -195,6 +195,13 @@ def test_missing_openroad_fails_the_run(tmp_path, monkeypatch, capsys):
     assert "openroad is not on PATH" in capsys.readouterr().err
 
 
+def test_missing_kit_fails_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    status = main(["adsel_sc_dh__einvp_4", "--out", str(tmp_path)])
+    assert status == 1
+    assert "PDK_ROOT is not set (or has no sky130A)" in capsys.readouterr().err
+
+
 def test_unlisted_cell_fails_the_run(tmp_path, capsys):
     status = main(["adsel_sc_dh__nocell", "--out", str(tmp_path)])
     assert status == 1
