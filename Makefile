@@ -159,7 +159,7 @@ list:  ## this list
 clean:  ## removes build/, the venv with it, and adsel.egg-info/ from the editable install
 	rm -rf build adsel.egg-info
 
-# LATER STEPS
+# NOT BUILT YET
 lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
 block:  ## the observation block, placed and routed (not built yet, on signoff/pending)
 imbalance:  ## the rise and fall imbalance study (not built yet, on signoff/pending)

@@ -48,9 +48,10 @@ doc/datasheets/.
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # the tests: unit tests, rule proof, balance bench, area print, signoff/pending, `signoff run` whole; CI runs it
+    make test     # the tests: unit tests, rule proof, balance bench, routing test, area print, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
+    make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, access points per pin printed
     make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
     make clean    # removes build/ and adsel.egg-info/
@@ -82,9 +83,15 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
 - `rules/sky130.csv`: the design-rule table, one row a rule, each cited by its kit rule name.
 - `tech/`: the layer map and the template (rails, wells, rows) as tables.
 - `cells/CELL/`: each cell's `topology.csv` (device columns, nets, tracks) and `CELL.cdl`, the
-  schematic for LVS, kept by hand. `cells/cells.csv` lists each cell's pins, function and hd neighbour.
+  schematic for LVS, kept by hand. `cells/cells.csv` lists each cell's pins, function and hd
+  neighbour. It decides what is built: a cell is drawn, checked and routed when it has a row there
+  and a folder, and make stops naming the file and line where one lacks the other. `make` and
+  `make views` remove the built views and committed copies of a cell that is no longer listed.
 - `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
-  adsel.area, adsel.balance (the balance bench's runner), and the checks the project writes itself.
+  adsel.area, adsel.balance (the balance bench's runner), adsel.route (the routing test), and the
+  checks the project writes itself.
+- `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
+  floorplan (see "Using the library in a block").
 - `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
   signoff holds each equal to the one just built.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
@@ -106,3 +113,32 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports, the proof and balance
   reports of the last run). Not committed.
+
+## Using the library in a block
+
+A block reads our cells beside hd's. `make` builds what it needs under build/: the cell LEFs in
+build/lef (committed copies in lef/), the site LEF build/lef/adsel_dh_site.lef (copy in
+lef/adsel_dh_site.lef), functional Verilog in verilog/ and the GDS in build/gds. The GDS is never
+committed, so run `make` before streaming out. No Liberty exists yet, so OpenROAD warns that each
+adsel cell has no Liberty cell, and timing through our cells is not known.
+
+- Read the LEFs in this order: the kit's tech LEF
+  (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), hd's cell LEF
+  (`.../lef/sky130_fd_sc_hd.lef`), our site LEF `lef/adsel_dh_site.lef`, then the cell LEFs in
+  `lef/`. The site must be read before the cells that name it.
+- `initialize_floorplan` needs `-site unithd -additional_sites adsel_dh`. It then makes a row of
+  adsel_dh for every two hd rows, R0 and MX in turn. A cell in an R0 row may be placed R0 or MY,
+  one in an MX row MX or R180.
+- adsel_dh is the library's own site. The kit's tech LEF has a double-height site of the same size,
+  unithddbl, which hd's isolating level shifters (`lpflow_lsbuf_*_isowell_tap`) use. Our own name
+  keeps those cells off our rows and lets the flow find our rows by name.
+- Remove the adsel_dh rows before `tapcell` and `pdngen` and create them again after, with the
+  same name, site, origin, orientation, direction, site count and spacing. pdngen's followpins
+  would otherwise take the 5.44 um rows for their pitch and put VPWR where the hd rows need VGND.
+- Place taps with `tapcell -distance 13.8 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1` (see the
+  taps row above). In a floorplan whose rows were 6.9 um long, tapcell placed no tap at all.
+
+tech/openroad/route_cell.tcl is a short working example of these steps: the routing test
+(`make route`, adsel.route) sources it for each cell and orientation after a settings file that
+names the LEFs, the netlist and the floorplan. build/route/CELL/ORIENT/ holds each run's
+settings.tcl, netlist and log.
