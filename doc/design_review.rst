@@ -3,7 +3,7 @@ Design review table
 
 This is the project's table of the findings of "Design review of the plan (architecture)": round 1
 (DR1 to DR14), the second review's five cases (SR1 to SR5, SRn being case n) and the review of the
-revised plan (RR1 to RR3). Each row gives the failing case in short, its severity, the fix or the
+revised plan (RR1 to RR3), and the findings of a new user's runs (NU1 to NU8). Each row gives the failing case in short, its severity, the fix or the
 reason for none, the test or run that covers it in this project, and its state. A state is either
 done, with the run that showed it, or the step of the plan of record (section 16) that will do it.
 A finding whose part is not built yet also stands on signoff/pending.
@@ -282,6 +282,100 @@ Review of the revised plan
      - The imbalance bench at one point against a second simulation. The skew study's printed term.
      - Steps 4, 6 and 7 (adsel:view:liberty_tt_025C_1v80, adsel:study:imbalance, adsel:study:skew).
 
+Findings of a new user's runs
+-----------------------------
+
+A new user placed and routed 16 segments of einvp_4 and einvn_4 with OpenROAD at 47ed7c4, and ran
+``make`` and ``make test`` on fresh clones with an empty HOME. Each finding that changed a check or
+a test is a row here (NU1 to NU8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - NU1
+     - detailed_route stops with DRT-0073 on einvn_4's TE_B in R0 and MX: the tei strap in met1 wraps
+       the pin on its left and top, so no mcon with its met1 enclosure fits over it.
+     - high
+     - The tei strap runs along the upper pmos row (y:10) and goes up at u 3 to the tei pad, clear of
+       the TE_B pin and its track. The pin and every device stay where they were.
+     - ``make route``. tests/test_route.py::test_boxed_te_b_pin_fails_in_every_orientation runs the
+       old LEF, kept as tests/cases/einvn_4_te_b_boxed.lef, and needs TE_B named in all four
+       orientations.
+     - Done in run E: einvn_4 routes in R0, MX, MY and R180 with 11, 4 and 6 access points on A,
+       TE_B and Z. drc, lvs, pex, lef, original, logic and abutment pass. Area and balance
+       figures are unchanged (15.01 um2, 177.2 and 110.5 ps).
+   * - NU2
+     - No check saw NU1: drc, lvs and lef pass, and the block that would route it is not built.
+     - high
+     - A routing test (adsel.route, tech/openroad/route_cell.tcl): each cell of cells/cells.csv in a
+       small floorplan set up as the block's (``-additional_sites adsel_dh``, rows removed around
+       tapcell and pdngen, ``tapcell -distance 13.8``), once in each of R0, MX, MY and R180, every
+       signal pin on a port, global and detailed route. It fails on DRT-0073, on any detailed-route
+       DRC marker, on a signal net without a wire, on a log it can't read and on a nonzero exit, and
+       prints the access points of each pin.
+     - tests/test_route.py: the boxed case fails naming TE_B, einvp_4 passes, a missing LEF, a
+       missing openroad and a missing kit each fail, and the log reader's cases (garbled, cut short,
+       marker, unrouted, counts that disagree).
+     - Done in run E. Two misses stay listed: an open inside a wired net
+       (adsel:check:route_open_net) and a pin that only an abutting neighbour blocks
+       (adsel:check:route_neighbours).
+   * - NU3
+     - After a cell folder is removed, ``make`` ends SIGNOFF FAIL on rebuilt and ``make views``
+       copies the removed cell's LEF and Verilog.
+     - medium
+     - Cells come from cells/cells.csv. ``adsel.cells prune`` removes built views of unlisted cells
+       and ``make views`` removes their committed copies, each named.
+     - tests/test_inputs.py::test_views_and_copies_of_a_cell_no_longer_listed_are_removed.
+     - Done in run E.
+   * - NU4
+     - Bad cell inputs give a traceback or no line: a folder without a cells.csv row (KeyError, the
+       GDS stays), a pin name cells.csv does not list (the LEF and Verilog disagree), two devices too
+       close (no file or line).
+     - medium
+     - Each entry point prints one line, FILE:LINE and the reason, and exits 1. Views are written
+       through a part file, so a failure leaves none. make stops at once on a folder without a row
+       or a row without a folder.
+     - tests/test_inputs.py, each on a copy of the inputs.
+     - Done in run E.
+   * - NU5
+     - Without PDK_ROOT, ``make`` passes because signoff finds a kit by itself, so the run names no
+       kit; ``make unit`` and ``make area`` fail with a KeyError or a bad path.
+     - high
+     - adsel.kit holds one message. The Makefile refuses every target but ``list`` and ``clean``
+       without a PDK_ROOT that holds sky130A, and each entry point and the tests give the same line.
+     - tests/test_inputs.py (unset and nokit, through make, adsel.area and pytest),
+       tests/test_route.py::test_missing_kit_fails_the_run.
+     - Done in run E.
+   * - NU6
+     - ``make test`` rewrites reports/ on every run, so a clean checkout ends dirty and the balance
+       report names its run "with uncommitted changes".
+     - medium
+     - Runs write to build/reports/. ``make reports`` refreshes the committed copies. .ci/run ends
+       with a clean-tree stage that fails on any output of ``git status --porcelain``.
+     - The clean-tree stage of .ci/run. tests/test_proof.py and tests/test_balance.py hold each
+       report under build/reports/.
+     - Done in run E.
+   * - NU7
+     - The verdict of ``make`` and ``make test`` sits about 80 lines above their end, under
+       signoff/pending.
+     - medium
+     - Both print signoff/pending before ``signoff run``, so the verdict is the last line.
+     - Run E's last line of ``make test``.
+     - Done in run E.
+   * - NU8
+     - Pending reasons such as "(step 4)" point into a plan that is not in the repository.
+     - medium
+     - Each reason says what is missing and what brings it.
+     - tests/test_pending.py fails on a step number, a review id or a section number in a reason.
+     - Done in run E.
+
 Notes on the drawn template
 ---------------------------
 
@@ -304,6 +398,9 @@ Notes on the drawn template
 - Nets pass the rail only as poly of one net in both pmos rows, or as li1 at a node column whose
   pmos rows carry one net (teb or tei at u 0, sp at u 4 and u 8, Z at u 6). Each row's shared node
   is strapped in met1 around Z.
+- A met1 strap keeps off every pin and the pin's track, so that the router can put an mcon with its
+  met1 enclosure over the pin. In einvn_4 the tei strap runs along the upper pmos row and goes up at
+  u 3 (NU1). ``make route`` holds each cell to it in all four orientations.
 - nsdm stops 0.125 um above the bottom nmos row, at most at y = 1.015 um where hd cells stop, so that
   the hd tap's n+ implant keeps its nsdm.1 spacing from ours (signoff ``drc`` and ``abutment``).
   In einvp_4 it stops at 0.820 um.
