@@ -117,17 +117,14 @@ def test_tracks_read(tmp_path):
     assert read_tracks(path) == [("li1", "0.23", "0.46", "0.17", "0.34")]
 
 
-def test_garbled_track_line_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("li1 X 0.23 0.46\nli1 Y 0.17\n", "tracks.info:2: not a track line"),
+    ("met1 Y 0.17 0.34\n", "layer met1 has no X tracks"),
+])
+def test_bad_track_file_fails(tmp_path, text, message):
     path = tmp_path / "tracks.info"
-    path.write_text("li1 X 0.23 0.46\nli1 Y 0.17\n")
-    with pytest.raises(RouteError, match="tracks.info:2: not a track line"):
-        read_tracks(path)
-
-
-def test_track_axis_missing_fails(tmp_path):
-    path = tmp_path / "tracks.info"
-    path.write_text("met1 Y 0.17 0.34\n")
-    with pytest.raises(RouteError, match="layer met1 has no X tracks"):
+    path.write_text(text)
+    with pytest.raises(RouteError, match=message):
         read_tracks(path)
 
 
