@@ -227,12 +227,12 @@ def run_one(cell, orientation, lef, pins, kit, tracks, out, timeout=TIMEOUT_SECO
 def run(cells, lefs, out=RUN_DIR, jobs=JOBS, orientations=ORIENTATIONS):
     if shutil.which("openroad") is None:
         raise RouteError("openroad is not on PATH")
-    if not SITE_LEF.is_file():
-        raise RouteError(f"{SITE_LEF}: no site LEF (make views-built)")
     try:
         kit = kit_root()
     except KitError as error:
         raise RouteError(str(error)) from None
+    if not SITE_LEF.is_file():
+        raise RouteError(f"{SITE_LEF}: no site LEF (make views-built)")
     tracks = read_tracks(kit / TRACKS)
     table = load_cells()
     work = []

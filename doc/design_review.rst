@@ -37,6 +37,14 @@ The runs cited below:
   lef, original, logic and abutment passing on both cells and faults passing 3 of 3 items, the
   middle-rail fault among them. CI exited 0.
 
+- *run E*: the same command on a clean clone of commit 391c7fa, on 8 cores, in 126 s. The unit
+  tests gave 339 passed and 2 expected failures. ``make balance`` took 15 s with the same figures
+  as run D. ``make route`` took 5 s: einvp_4 and einvn_4 routed in R0, MX, MY and R180, 8 of 8
+  placements with no DRC marker, with 11, 4 and 6 access points on A, the enable and Z.
+  ``signoff run signoff/adsel_sc_dh.toml`` ended SIGNOFF OPEN as in run D, its verdict the last
+  line of ``make test``, and the clean-tree stage found ``git status --porcelain`` empty. CI
+  exited 0.
+
 Round 1
 -------
 
