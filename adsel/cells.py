@@ -4,8 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from adsel.template import ROOT
-from adsel.topology import display_path
+from adsel.template import ROOT, display_path
 
 COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "phase"]
 CELLS_DIR = ROOT / "cells"
@@ -103,16 +102,6 @@ def check_cells(cells_dir=CELLS_DIR):
 
 
 # BUILT VIEWS
-def write_whole(path, text):
-    """Writes text() through a part file renamed once whole, so a failure leaves no file."""
-    part = path.with_name(path.name + ".part")
-    try:
-        part.write_text(text())
-        part.replace(path)
-    finally:
-        part.unlink(missing_ok=True)
-
-
 def stale_views(build_dir, names):
     """Built views under build_dir of cells not among names."""
     stale = []

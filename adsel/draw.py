@@ -9,8 +9,8 @@ import gdstk
 
 from adsel.cells import CELLS_DIR, CellTableError, cell_info, topology_path
 from adsel.rules import RuleTableError, load_rules
-from adsel.template import ROOT, TableError, load_layers, load_template
-from adsel.topology import BANDS, ROWS, ROWS_OF, TopologyError, display_path, load_topology
+from adsel.template import ROOT, TableError, display_path, load_layers, load_template, write_whole
+from adsel.topology import BANDS, ROWS, ROWS_OF, TopologyError, load_topology
 
 RAILS = {"VGND", "VPWR"}
 # the nmos and pmos row on either side of each gap
@@ -605,13 +605,7 @@ def write_gds(name, layout, path, layers):
         gds_layer, datatype = layers[layer]
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=gds_layer, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    # a part file renamed once whole, so an interrupted write leaves no layout
-    part = path.with_name(path.name + ".part")
-    try:
-        lib.write_gds(str(part), timestamp=STAMP)
-        part.replace(path)
-    finally:
-        part.unlink(missing_ok=True)
+    write_whole(path, lambda part: lib.write_gds(str(part), timestamp=STAMP))
 
 
 def check_pins(topology, info, table):

@@ -4,9 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-from adsel.cells import CellTableError, cell_info, write_whole
-from adsel.template import ROOT, TableError, load_layers, load_template
-from adsel.topology import display_path
+from adsel.cells import CellTableError, cell_info
+from adsel.template import ROOT, TableError, display_path, load_layers, load_template, write_whole
 
 SITE = "adsel_dh"
 POWER = {"VPWR": "POWER", "VGND": "GROUND"}
@@ -167,7 +166,7 @@ def main(argv=None):
     jobs += [(out / f"{cell}.lef", lambda cell=cell: cell_lef(cell, Path(args.gds) / f"{cell}.gds")) for cell in args.cells]
     for path, text in jobs:
         try:
-            write_whole(path, text)
+            write_whole(path, lambda part: part.write_text(text()))
         except (CellTableError, LefError, TableError) as error:
             # a LEF from an earlier run no longer matches the inputs
             path.unlink(missing_ok=True)

@@ -5,6 +5,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# FILES
+def display_path(path):
+    """A path below the working folder relative to it, any other as given."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except (ValueError, OSError):
+        return str(path)
+
+
+def write_whole(path, write):
+    """Calls write(part) on a part file renamed to path once whole, so a failure leaves no file."""
+    path = Path(path)
+    part = path.with_name(path.name + ".part")
+    try:
+        write(part)
+        part.replace(path)
+    finally:
+        part.unlink(missing_ok=True)
+
+
 class TableError(ValueError):
     pass
 

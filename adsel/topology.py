@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from adsel.template import display_path
+
 ROOT = Path(__file__).resolve().parent.parent
 # Device rows bottom to top: nmos, lower pmos (below the VPWR rail), upper pmos, nmos.
 ROWS = ("nb", "pl", "pu", "nt")
@@ -68,15 +70,6 @@ class Topology:
 
     def of(self, kind):
         return [i for i in self.items if i.kind == kind]
-
-
-def display_path(path):
-    """A path below the working folder relative to it, any other as given."""
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(Path.cwd().resolve()))
-    except (ValueError, OSError):
-        return str(path)
 
 
 def _fail(path, line, message):

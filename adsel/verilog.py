@@ -3,8 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from adsel.cells import CellTableError, cell_info, write_whole
-from adsel.template import ROOT
+from adsel.cells import CellTableError, cell_info
+from adsel.template import ROOT, write_whole
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -55,7 +55,7 @@ def main(argv=None):
     for name in args.cells:
         path = out / f"{name}.v"
         try:
-            write_whole(path, lambda: model(cell_info(name)))
+            write_whole(path, lambda part: part.write_text(model(cell_info(name))))
         except (CellTableError, VerilogError) as error:
             # a model from an earlier run no longer matches the inputs
             path.unlink(missing_ok=True)

@@ -9,8 +9,8 @@ import pytest
 from adsel.draw import CellDrawer, DrawError
 from adsel.kit import MISSING, KitError, kit_root
 from adsel.rules import load_rules
-from adsel.template import load_template
-from adsel.topology import display_path, load_topology
+from adsel.template import display_path, load_template
+from adsel.topology import load_topology
 
 ROOT = Path(__file__).resolve().parent.parent
 EINVP = "adsel_sc_dh__einvp_4"
