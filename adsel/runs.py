@@ -29,3 +29,28 @@ def read_pending(path):
         key, *reason = line.split(None, 1)
         rows[key] = reason[0].strip() if reason else ""
     return rows
+
+
+# ALLOWANCES
+def over_limit(ours, hd, limit):
+    """ours more than limit times hd, a figure at the limit being within it. A product of LEF sizes
+    can miss the limit in its last bit, so the limit takes 1e-9 of room."""
+    return ours > limit * hd * (1 + 1e-9)
+
+
+def pending_problems(prefix, judged, rows):
+    """judged is {name: (past, text)}. An item past its limit needs its row with a reason, and a row
+    for an item within its limit, or for no item judged, is stale."""
+    problems = []
+    for name, (past, text) in judged.items():
+        key = prefix + name
+        if past and key not in rows:
+            problems.append(f"{name}: {text}, and signoff/pending has no {key}")
+        elif past and not rows[key]:
+            problems.append(f"{key}: on signoff/pending with no reason")
+        elif not past and key in rows:
+            problems.append(f"{key}: on signoff/pending but {text}")
+    for key in sorted(rows):
+        if key.startswith(prefix) and key[len(prefix):] not in judged:
+            problems.append(f"{key}: on signoff/pending but names no cell of this run")
+    return problems
