@@ -26,9 +26,11 @@ PYTEST      := $(PY) -m pytest -q -rx -o cache_dir=build/pytest-cache tests
 PROOF_STAMP  := build/proof/passed
 PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml signoff/pending $(GDS)
 
-# the balance bench reruns when a layout, the deck, the package or the pending list changes
+# the balance bench reruns when a layout, the deck, the package, the cell list or the pending list changes
 BALANCE_STAMP  := build/balance/passed
-BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
+BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/balance.sp cells/cells.csv signoff/pending
+# extractions and ngspice runs of the balance bench at once
+BALANCE_JOBS   ?= 4
 
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed
@@ -92,14 +94,15 @@ area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
 	$(PY) -m adsel.area
 
 # signoff extract empties its --out folder, so it gets its own and leaves signoff run's report alone.
+# The bench names the cells to extract: each listed cell it has a pair for, and every hd neighbour.
 define RUN_BALANCE
-	signoff extract $(CONFIG) adsel_sc_dh__einvp_4 adsel_sc_dh__einvn_4 sky130_fd_sc_hd__einvp_4 sky130_fd_sc_hd__einvn_4 \
-		-j 4 --out build/balance/extract
-	$(PY) -m adsel.balance
+	cells=$$($(PY) -m adsel.balance --netlists) && \
+		signoff extract $(CONFIG) $$cells -j $(BALANCE_JOBS) --out build/balance/extract
+	$(PY) -m adsel.balance --jobs $(BALANCE_JOBS)
 	@mkdir -p $(dir $(BALANCE_STAMP)) && touch $(BALANCE_STAMP)
 endef
 
-balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's after extraction, into build/reports/balance.md (adsel.balance)
+balance: views-built  ## rise and fall delay of every data input of each cell beside its hd neighbour's after extraction, into build/reports/balance.md (adsel.balance)
 	$(RUN_BALANCE)
 
 $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)

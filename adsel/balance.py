@@ -11,34 +11,96 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from adsel.cells import CellTableError, load_cells
 from adsel.kit import KitError, kit_root
-from adsel.runs import commit_name, read_pending
+from adsel.runs import commit_name, over_limit, pending_problems, read_pending
 from adsel.template import ROOT
 
-DECK = ROOT / "tests" / "cases" / "einv_balance.sp"
+DECK = ROOT / "tests" / "cases" / "balance.sp"
 NETLIST_DIR = ROOT / "build" / "extracted"
 GDS_DIR = ROOT / "build" / "gds"
 RUN_DIR = ROOT / "build" / "balance"
 REPORT_MD = ROOT / "build" / "reports" / "balance.md"
 PENDING = ROOT / "signoff" / "pending"
-PENDING_PREFIX = "adsel:balance:"
+BALANCE_PREFIX = "adsel:balance:"
+DELAY_PREFIX = "adsel:delay:"
 LIBERTY_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORNER = "tt, 25 C, 1.8 V"
 OURS = "adsel_sc_dh__"
 HD = "sky130_fd_sc_hd__"
-FIGURES = ("rise_ps", "fall_ps")
 TIMEOUT_SECONDS = 120
 JOBS = 4
 # Our bench of an hd cell may differ from hd's Liberty by extraction and characterisation, so the
 # limit is wide. It still catches a factor of 2 or a swapped edge.
 LIBERTY_LIMIT_PERCENT = 20.0
+# the price of balance in mean delay, against hd's
+DELAY_LIMIT = 1.25
+# window of each case and its input's two edges, from the window's start
+WINDOW_PS = 6000.0
+EDGES_PS = (2000.0, 4000.0)
+# A delay longer than the time between the two edges was taken from a later edge: the output did
+# not switch where the deck expected it to.
+LONGEST_DELAY_PS = EDGES_PS[1] - EDGES_PS[0]
+# a printed level within 10 % of the supply of the level the deck should hold
+LEVEL_LIMIT = 0.1
+# 20 to 80 % of a straight ramp
+RAMP_PER_SLEW = 1 / 0.6
+
+# BENCHES
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Case:
+    """One data input, the select levels that pass it to the output and the level of the other data
+    inputs (None where there are none)."""
+    pin: str
+    selects: tuple  # ((port, 0 or 1), ...)
+    side: int = None
+
+    @property
+    def select_label(self):
+        return " ".join(f"{port}={level}" for port, level in self.selects)
+
+    @property
+    def side_label(self):
+        return "-" if self.side is None else ("high" if self.side else "low")
+
+
+@dataclass(frozen=True)
+class Bench:
+    """The port order of every cell it runs, its data inputs and the cases it measures, one window each."""
+    ports: tuple
+    output: str
+    data: tuple
+    inverting: bool
+    cases: tuple
+
+    @property
+    def selects(self):
+        return tuple(port for port in self.ports if port not in (*self.data, self.output, *SUPPLIES))
+
+
+def einv_bench(enable, level):
+    return Bench(("A", enable, *SUPPLIES, "Z"), "Z", ("A",), True, (Case("A", ((enable, level),)),))
+
+
+def mux_cases(data, selects):
+    """Each data input with the select levels that pass it, the other inputs low, then high."""
+    return tuple(Case(pin, levels, side) for side in (0, 1) for pin, levels in zip(data, selects))
+
+
+MUX2I = Bench(("A0", "A1", "S", *SUPPLIES, "Y"), "Y", ("A0", "A1"), True,
+              mux_cases(("A0", "A1"), ((("S", 0),), (("S", 1),))))
+MUX4 = Bench(("A0", "A1", "A2", "A3", "S0", "S1", *SUPPLIES, "X"), "X", ("A0", "A1", "A2", "A3"), False,
+             mux_cases(("A0", "A1", "A2", "A3"), tuple((("S1", k >> 1), ("S0", k & 1)) for k in range(4))))
 
 
 @dataclass(frozen=True)
 class Pair:
-    name: str            # einvp_4
-    enable: str          # the enable port
-    enable_level: str    # its level in the deck, enable on
+    name: str       # einvp_4
+    hd_name: str    # its hd neighbour, einvp_4
+    bench: Bench
 
     @property
     def ours(self):
@@ -46,18 +108,51 @@ class Pair:
 
     @property
     def hd(self):
-        return HD + self.name
-
-    @property
-    def ports(self):
-        return ("A", self.enable, "VGND", "VNB", "VPB", "VPWR", "Z")
+        return HD + self.hd_name
 
 
-PAIRS = (Pair("einvp_4", "TE", "vdd"), Pair("einvn_4", "TE_B", "0"))
+PAIRS = (
+    Pair("einvp_4", "einvp_4", einv_bench("TE", 1)),
+    Pair("einvn_4", "einvn_4", einv_bench("TE_B", 0)),
+    Pair("mux2i_2", "mux2i_2", MUX2I),
+    Pair("tmux2i_2", "mux2i_2", MUX2I),
+    Pair("mux4_4", "mux4_4", MUX4),
+)
 
 
 class BalanceError(RuntimeError):
     pass
+
+
+def listed_pairs(cells, pairs=PAIRS):
+    """The pairs whose cell cells/cells.csv lists. A listed cell with no pair, or another neighbour, fails."""
+    by_cell = {pair.ours: pair for pair in pairs}
+    problems = []
+    for name, info in cells.items():
+        if name not in by_cell:
+            problems.append(f"{name}: listed in cells/cells.csv but adsel.balance has no bench for it")
+        elif info.hd_neighbour != by_cell[name].hd:
+            problems.append(f"{name}: cells/cells.csv names {info.hd_neighbour} as its hd neighbour, "
+                            f"adsel.balance {by_cell[name].hd}")
+    if problems:
+        raise BalanceError("\n".join(problems))
+    return [pair for pair in pairs if pair.ours in cells]
+
+
+@dataclass(frozen=True)
+class Run:
+    """One cell's ngspice run: its bench, and the hd cell whose Liberty point it runs at."""
+    bench: Bench
+    point_of: str
+
+
+def cells_to_run(listed, pairs=PAIRS):
+    """{cell: Run}: each listed cell of ours, and every hd neighbour once."""
+    runs = {pair.ours: Run(pair.bench, pair.hd) for pair in listed}
+    for pair in pairs:
+        if runs.setdefault(pair.hd, Run(pair.bench, pair.hd)).bench != pair.bench:
+            raise BalanceError(f"{pair.hd}: two pairs give it different benches")
+    return runs
 
 
 # NUMBERS
@@ -96,15 +191,110 @@ def fill_deck(text, values):
     return text
 
 
-def deck_point(text):
-    """The deck's input slew (20 to 80 %) in ns and outside load in pF, from its .param lines."""
-    found = {}
-    for name in ("slew", "load"):
-        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if not match:
-            raise BalanceError(f"the deck has no '.param {name} = VALUE' line")
-        found[name] = spice_number(match.group(1))
-    return found["slew"] / 1e-9, found["load"] / 1e-12
+def deck_vdd(text):
+    """The supply of the deck's '.param vdd = VALUE' line, in V."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if not match:
+        raise BalanceError("the deck has no '.param vdd = VALUE' line")
+    vdd = spice_number(match.group(1))
+    if not vdd > 0:
+        raise BalanceError(f"the deck's vdd is {vdd}")
+    return vdd
+
+
+def read_deck(path=DECK):
+    try:
+        return Path(path).read_text()
+    except OSError:
+        raise BalanceError(f"{path}: no deck") from None
+
+
+@dataclass(frozen=True)
+class Probe:
+    """A level the deck prints and the level, 0 or 1, it should read."""
+    name: str
+    net: str
+    time_ps: float
+    level: int
+    what: str
+
+
+def start_level(case, port):
+    """A port's level from the start of the case's window: a select's own, a data input's the side level."""
+    return dict(case.selects).get(port, case.side or 0)
+
+
+def source_line(bench, port, ramp_ps, vdd):
+    """A pwl source for an input: each window's levels, and in its own windows the two edges."""
+    points = [(0.0, start_level(bench.cases[0], port))]
+    for index, case in enumerate(bench.cases):
+        start, level = index * WINDOW_PS, start_level(case, port)
+        if level != points[-1][1]:
+            points += [(start, points[-1][1]), (start + ramp_ps, level)]
+        if port == case.pin:
+            for edge in EDGES_PS:
+                points += [(start + edge, level), (start + edge + ramp_ps, 1 - level)]
+                level = 1 - level
+    net = port.lower()
+    return f"v{net} {net} 0 pwl(" + " ".join(f"{time:.4f}p {level * vdd:g}" for time, level in points) + ")"
+
+
+def probes(bench, index):
+    """The levels read at the case's first edge, and the output's again at its second."""
+    case, start = bench.cases[index], index * WINDOW_PS
+    before = (case.side or 0) ^ bench.inverting
+    found = [Probe(f"level_{port.lower()}_w{index}", port.lower(), start + EDGES_PS[0], start_level(case, port),
+                   f"{port} in window {index}")
+             for port in (*bench.selects, *bench.data) if port != case.pin]
+    for number, (edge, level) in enumerate(zip(EDGES_PS, (before, 1 - before)), 1):
+        found.append(Probe(f"level_out{number}_w{index}", bench.output.lower(), start + edge, level,
+                           f"{bench.output} at edge {number} of window {index}"))
+    return found
+
+
+def measure_lines(bench, vdd):
+    """Each window's two delays from 50 % to 50 %, its probes, and one print line."""
+    half = f"{vdd / 2:g}"
+    output = bench.output.lower()
+    lines = [f"* {half} V is half of vdd: control-block measures do not read .param"]
+    for index, case in enumerate(bench.cases):
+        pin, level = case.pin.lower(), case.side or 0
+        out_level = level ^ bench.inverting
+        others = "" if case.side is None else f", other inputs {case.side_label}"
+        lines.append(f"* window {index}: {case.pin} with {case.select_label}{others}")
+        for edge in EDGES_PS:
+            time = f"{index * WINDOW_PS + edge:.4f}p"
+            into, out = ("rise" if level == 0 else "fall"), ("rise" if out_level == 0 else "fall")
+            lines.append(f"meas tran m_{out}_w{index} trig v({pin}) val={half} td={time} {into}=1 "
+                         f"targ v({output}) val={half} td={time} {out}=1")
+            level, out_level = 1 - level, 1 - out_level
+        names = [f"rise_w{index}_ps", f"fall_w{index}_ps"]
+        lets = [f"let rise_w{index}_ps = m_rise_w{index} * 1e12", f"let fall_w{index}_ps = m_fall_w{index} * 1e12"]
+        for probe in probes(bench, index):
+            lines.append(f"meas tran m_{probe.name} find v({probe.net}) at={probe.time_ps:.4f}p")
+            lets.append(f"let {probe.name} = m_{probe.name}")
+            names.append(probe.name)
+        lines += lets + ["print " + " ".join(names)]
+    return lines
+
+
+def deck_text(template, bench, cell, netlist, models, point):
+    """The template filled for one cell at one Liberty point."""
+    vdd = deck_vdd(template)
+    ramp_ps = point.slew_ns * 1e3 * RAMP_PER_SLEW
+    inputs = [port for port in bench.ports if port not in (bench.output, *SUPPLIES)]
+    return fill_deck(template, {
+        "dut": cell,
+        "slew": f"{point.slew_ns * 1e3:.4f}",
+        "load": f"{point.load_pf * 1e3:.6f}",
+        "output": bench.output.lower(),
+        "models": models,
+        "netlist": netlist,
+        "sources": "\n".join(source_line(bench, port, ramp_ps, vdd) for port in inputs),
+        "nodes": " ".join(port.lower() for port in bench.ports),
+        "stop": f"{len(bench.cases) * WINDOW_PS:.0f}p",
+        "measures": "\n".join(measure_lines(bench, vdd)),
+    })
 
 
 # NGSPICE LOG
@@ -112,8 +302,15 @@ ERROR_LINE = re.compile(r"\berror\b", re.I)
 FAILED_MEASURE = re.compile(r"\bmeas(?:ure)?\b.*\bfailed\b", re.I)
 
 
-def parse_figures(text, names=FIGURES):
-    """Each name once as 'name = number' in ngspice's log. An error, a failed measure or a garbled line fails."""
+def log_names(bench):
+    delays = [f"{edge}_w{index}_ps" for index in range(len(bench.cases)) for edge in ("rise", "fall")]
+    levels = [probe.name for index in range(len(bench.cases)) for probe in probes(bench, index)]
+    return delays, levels
+
+
+def parse_figures(text, delays, levels=()):
+    """Each name once as 'name = number' in ngspice's log, a delay above 0, a level any finite number.
+    An error, a failed measure or a garbled line fails."""
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -121,7 +318,7 @@ def parse_figures(text, names=FIGURES):
             raise BalanceError(f"line {number}: ngspice error: {stripped}")
         if FAILED_MEASURE.search(stripped):
             raise BalanceError(f"line {number}: failed measure: {stripped}")
-        for name in names:
+        for name in (*delays, *levels):
             if not re.match(rf"{name}\s*=", stripped):
                 continue
             match = re.fullmatch(rf"{name}\s*=\s*({NUMBER})", stripped)
@@ -130,13 +327,71 @@ def parse_figures(text, names=FIGURES):
             if name in figures:
                 raise BalanceError(f"line {number}: {name} printed twice")
             value = float(match.group(1))
-            if not math.isfinite(value) or value <= 0:
-                raise BalanceError(f"line {number}: {name} is not a delay: {stripped}")
+            if not math.isfinite(value) or (name in delays and value <= 0):
+                raise BalanceError(f"line {number}: {name} is not a {'delay' if name in delays else 'level'}: "
+                                   f"{stripped}")
             figures[name] = value
-    missing = [name for name in names if name not in figures]
+    missing = [name for name in (*delays, *levels) if name not in figures]
     if missing:
         raise BalanceError(f"no figure {', '.join(missing)} in the log")
     return figures
+
+
+# ARCS
+@dataclass(frozen=True)
+class Arc:
+    """One case's output rise and fall delays in ps."""
+    pin: str
+    selects: str
+    side: str
+    rise: float
+    fall: float
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2.0
+
+    @property
+    def gap(self):
+        return abs(self.rise - self.fall)
+
+    @property
+    def imbalance(self):
+        return imbalance_percent(self.rise, self.fall)
+
+
+def arcs_of(bench, figures, vdd):
+    """The bench's arcs from a run's figures. A level off the deck's or a delay past the next edge fails."""
+    arcs, problems = [], []
+    for index, case in enumerate(bench.cases):
+        for probe in probes(bench, index):
+            if abs(figures[probe.name] - probe.level * vdd) > LEVEL_LIMIT * vdd:
+                problems.append(f"{probe.what} is {figures[probe.name]:.3f} V where the deck expects "
+                                f"{probe.level * vdd:g} V")
+        for edge in ("rise", "fall"):
+            delay = figures[f"{edge}_w{index}_ps"]
+            if delay > LONGEST_DELAY_PS:
+                problems.append(f"{case.pin} in window {index}: {edge} {delay:.1f} ps is past the next edge "
+                                f"{LONGEST_DELAY_PS:.0f} ps on, so the output did not switch where expected")
+        arcs.append(Arc(case.pin, case.select_label, case.side_label, figures[f"rise_w{index}_ps"],
+                        figures[f"fall_w{index}_ps"]))
+    if problems:
+        raise BalanceError("\n".join(problems))
+    return arcs
+
+
+def worst_arc(arcs):
+    """The arc with the largest imbalance, the first of equals."""
+    if not arcs:
+        raise BalanceError("no arc measured")
+    return max(arcs, key=lambda arc: arc.imbalance)
+
+
+def slowest_arc(arcs):
+    """The arc with the largest mean delay, the first of equals."""
+    if not arcs:
+        raise BalanceError("no arc measured")
+    return max(arcs, key=lambda arc: arc.mean)
 
 
 # LIBERTY
@@ -225,30 +480,62 @@ def liberty_point(text, cell, pin="Z", related="A"):
     return LibertyPoint(slew, load, rise, point["cell_fall"][2])
 
 
+def liberty_points(text, cell, bench):
+    """{pin: LibertyPoint} of each data input. Arcs whose middle index points differ fail."""
+    points = {pin: liberty_point(text, cell, bench.output, pin) for pin in bench.data}
+    first = next(iter(points.values()))
+    for pin, point in points.items():
+        if (point.slew_ns, point.load_pf) != (first.slew_ns, first.load_pf):
+            raise BalanceError(f"Liberty: {cell}: {pin} to {bench.output} has its middle point at "
+                               f"{point.slew_ns * 1e3:.4f} ps and {point.load_pf * 1e3:.4f} fF, "
+                               f"{bench.data[0]} at {first.slew_ns * 1e3:.4f} ps and {first.load_pf * 1e3:.4f} fF")
+    return points
+
+
 # JUDGEMENT
-# einvn_4's middle load is 15.7354 fF, 0.17 % under einvp_4's 15.7621 fF where the deck runs. A load
-# within 1 % moves a delay far less than the Liberty limit, so we compare at that entry all the same.
-LOAD_LIMIT_PERCENT = 1.0
+def slowest_edges(arcs, pin):
+    """The slowest rise and the slowest fall of a data input over its cases."""
+    mine = [arc for arc in arcs if arc.pin == pin]
+    if not mine:
+        raise BalanceError(f"no arc from {pin}")
+    return max(arc.rise for arc in mine), max(arc.fall for arc in mine)
 
 
-def same_point(deck, point, cell):
-    """The deck's slew must be the Liberty's middle index to six digits, its load within 1 %."""
-    slew, load = deck
-    if not math.isclose(slew, point.slew_ns, rel_tol=1e-6) \
-            or not math.isclose(load, point.load_pf, rel_tol=LOAD_LIMIT_PERCENT / 100):
-        return [f"{cell}: the deck runs at {slew * 1e3:.4f} ps and {load * 1e3:.4f} fF, the Liberty's middle point "
-                f"is {point.slew_ns * 1e3:.4f} ps and {point.load_pf * 1e3:.4f} fF"]
-    return []
-
-
-def liberty_problems(cell, figures, point, limit=LIBERTY_LIMIT_PERCENT):
+def liberty_problems(where, rise_ps, fall_ps, point, limit=LIBERTY_LIMIT_PERCENT):
     problems = []
-    for name, liberty_ns in (("rise_ps", point.rise_ns), ("fall_ps", point.fall_ns)):
-        off = off_by_percent(figures[name], liberty_ns * 1e3)
+    for edge, bench_ps, liberty_ns in (("rise", rise_ps, point.rise_ns), ("fall", fall_ps, point.fall_ns)):
+        off = off_by_percent(bench_ps, liberty_ns * 1e3)
         if abs(off) > limit:
-            problems.append(f"{cell}: {name[:4]} {figures[name]:.1f} ps is {off:+.1f} % from the Liberty's "
+            problems.append(f"{where}: {edge} {bench_ps:.1f} ps is {off:+.1f} % from the Liberty's "
                             f"{liberty_ns * 1e3:.1f} ps (limit {limit:.0f} %)")
     return problems
+
+
+@dataclass(frozen=True)
+class Judgement:
+    """One pair's worst and slowest arcs, its margin and its delay ratio."""
+    pair: Pair
+    worst: Arc
+    hd_worst: Arc
+    slowest: Arc
+    hd_slowest: Arc
+
+    @property
+    def margin(self):
+        return self.hd_worst.imbalance - self.worst.imbalance
+
+    @property
+    def delay_ratio(self):
+        return self.slowest.mean / self.hd_slowest.mean
+
+    @property
+    def too_slow(self):
+        return over_limit(self.slowest.mean, self.hd_slowest.mean, DELAY_LIMIT)
+
+
+def judge(pairs, arcs):
+    return [Judgement(pair, worst_arc(arcs[pair.ours]), worst_arc(arcs[pair.hd]), slowest_arc(arcs[pair.ours]),
+                      slowest_arc(arcs[pair.hd])) for pair in pairs]
 
 
 def pending_list(path=PENDING):
@@ -258,21 +545,18 @@ def pending_list(path=PENDING):
         raise BalanceError(str(error)) from None
 
 
-def pending_problems(margins, rows):
-    """A pair worse than hd needs its pending row. A row for a pair that is not worse is stale."""
-    problems = []
-    for name, margin in margins.items():
-        key = PENDING_PREFIX + name
-        if margin < 0 and key not in rows:
-            problems.append(f"{name}: margin {margin:.1f} points, worse than hd, and signoff/pending has no {key}")
-        elif margin < 0 and not rows[key]:
-            problems.append(f"{key}: on signoff/pending with no reason")
-        elif margin >= 0 and key in rows:
-            problems.append(f"{key}: on signoff/pending but the margin is {margin:.1f} points, not worse than hd")
-    for key in sorted(rows):
-        if key.startswith(PENDING_PREFIX) and key[len(PENDING_PREFIX):] not in margins:
-            problems.append(f"{key}: on signoff/pending but names no pair of this bench")
-    return problems
+def balance_problems(judgements, rows):
+    """A pair worse than hd needs its adsel:balance row, a pair slower than the allowance its adsel:delay
+    row. A row for a pair within, or for no pair judged, is stale."""
+    balance, delay = {}, {}
+    for item in judgements:
+        name, worse = item.pair.name, item.margin < 0
+        balance[name] = (worse, f"margin {item.margin:+.1f} points, {'worse' if worse else 'not worse'} than hd")
+        delay[name] = (item.too_slow, f"mean delay {item.slowest.mean:.1f} ps on {item.slowest.pin} is "
+                                      f"{item.delay_ratio:.3f} times hd's {item.hd_slowest.mean:.1f} ps on "
+                                      f"{item.hd_slowest.pin}, {'past' if item.too_slow else 'within'} "
+                                      f"{DELAY_LIMIT:.2f}")
+    return pending_problems(BALANCE_PREFIX, balance, rows) + pending_problems(DELAY_PREFIX, delay, rows)
 
 
 # RUNS
@@ -304,10 +588,11 @@ def models_path():
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def simulate(cell, deck_text, folder, timeout=TIMEOUT_SECONDS):
+def simulate(cell, bench, text, vdd, folder, timeout=TIMEOUT_SECONDS):
+    """One ngspice process for every case of the cell; its arcs."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck_text)
+    (folder / "deck.sp").write_text(text)
     log = folder / "run.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -318,29 +603,26 @@ def simulate(cell, deck_text, folder, timeout=TIMEOUT_SECONDS):
         raise BalanceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise BalanceError(f"{cell}: ngspice ran past {timeout} s ({log})") from None
-    text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BalanceError(f"{cell}: ngspice exited {done.returncode} ({log})")
     try:
-        return parse_figures(text)
+        return arcs_of(bench, parse_figures(log.read_text(errors="replace"), *log_names(bench)), vdd)
     except BalanceError as error:
-        raise BalanceError(f"{cell}: {log}: {error}") from None
+        raise BalanceError("\n".join(f"{cell}: {log}: {line}" for line in str(error).splitlines())) from None
 
 
-def run_all(jobs, timeout):
-    """Four runs, each ngspice its own process on one thread, up to jobs at once."""
-    template = DECK.read_text()
-    models = models_path()
+def run_all(runs, template, points, jobs, timeout):
+    """{cell: [Arc]}: one ngspice process a cell on one thread, up to jobs at once."""
+    models, vdd = models_path(), deck_vdd(template)
     work = {}
-    for pair in PAIRS:
-        for cell in (pair.ours, pair.hd):
-            netlist = check_netlist(cell, pair.ports)
-            text = fill_deck(template, {"dut": cell, "netlist": netlist, "models": models,
-                                        "enable": pair.enable_level})
-            work[cell] = text
+    for cell, run in runs.items():
+        netlist = check_netlist(cell, run.bench.ports)
+        point = next(iter(points[run.point_of].values()))
+        work[cell] = deck_text(template, run.bench, cell, netlist, models, point)
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {cell: pool.submit(simulate, cell, text, RUN_DIR / cell, timeout) for cell, text in work.items()}
+        futures = {cell: pool.submit(simulate, cell, runs[cell].bench, text, vdd, RUN_DIR / cell, timeout)
+                   for cell, text in work.items()}
         for cell, future in futures.items():
             try:
                 results[cell] = future.result()
@@ -352,81 +634,96 @@ def run_all(jobs, timeout):
 
 
 # REPORT
-@dataclass
-class Row:
-    cell: str
-    rise: float
-    fall: float
-    liberty: LibertyPoint = None
-
-    @property
-    def mean(self):
-        return (self.rise + self.fall) / 2.0
-
-    @property
-    def imbalance(self):
-        return imbalance_percent(self.rise, self.fall)
+def case_name(arc):
+    return arc.pin if arc.side == "-" else f"{arc.pin}, others {arc.side}"
 
 
-def margins_of(rows):
-    return {pair.name: rows[pair.hd].imbalance - rows[pair.ours].imbalance for pair in PAIRS}
-
-
-def table_lines(rows, margins):
-    lines = ["| cell | rise ps | fall ps | mean ps | imbalance % | margin points "
-             "| Liberty rise ps | Liberty fall ps | rise vs Liberty % | fall vs Liberty % |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for pair in PAIRS:
-        for cell in (pair.ours, pair.hd):
-            row = rows[cell]
-            margin = f"{margins[pair.name]:+.1f}" if cell == pair.ours else "-"
-            if row.liberty:
-                rise_ns, fall_ns = row.liberty.rise_ns, row.liberty.fall_ns
-                rise_off, fall_off = off_by_percent(row.rise, rise_ns * 1e3), off_by_percent(row.fall, fall_ns * 1e3)
-                liberty = f"{rise_ns * 1e3:.1f} | {fall_ns * 1e3:.1f} | {rise_off:+.1f} | {fall_off:+.1f}"
-            else:
-                liberty = "- | - | - | -"
-            lines.append(f"| {cell} | {row.rise:.1f} | {row.fall:.1f} | {row.mean:.1f} | {row.imbalance:.1f} "
-                         f"| {margin} | {liberty} |")
+def summary_lines(judgements):
+    lines = ["| cell | worst input | selects | other inputs | rise ps | fall ps | mean ps | \\|rise - fall\\| ps "
+             "| imbalance % | margin points | slowest input | its mean ps | delay ratio |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for item in judgements:
+        for cell, worst, slowest in ((item.pair.ours, item.worst, item.slowest),
+                                     (item.pair.hd, item.hd_worst, item.hd_slowest)):
+            ours = cell == item.pair.ours
+            margin = f"{item.margin:+.1f}" if ours else "-"
+            ratio = f"{item.delay_ratio:.3f}" if ours else "-"
+            lines.append(f"| {cell} | {worst.pin} | {worst.selects} | {worst.side} | {worst.rise:.1f} "
+                         f"| {worst.fall:.1f} | {worst.mean:.1f} | {worst.gap:.1f} | {worst.imbalance:.1f} | {margin} "
+                         f"| {case_name(slowest)} | {slowest.mean:.1f} | {ratio} |")
     return lines
 
 
-def write_markdown(rows, margins, deck, points, pending, problems, command, commit, seconds, path=REPORT_MD):
-    slew_ps, load_ff = deck[0] * 1e3, deck[1] * 1e3
+def arc_lines(arcs):
+    lines = ["| cell | input | selects | other inputs | rise ps | fall ps | mean ps | \\|rise - fall\\| ps "
+             "| imbalance % |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for cell, cell_arcs in arcs.items():
+        for arc in cell_arcs:
+            lines.append(f"| {cell} | {arc.pin} | {arc.selects} | {arc.side} | {arc.rise:.1f} | {arc.fall:.1f} "
+                         f"| {arc.mean:.1f} | {arc.gap:.1f} | {arc.imbalance:.1f} |")
+    return lines
+
+
+def liberty_lines(arcs, points):
+    lines = ["| cell | input | slew ps | load fF | slowest rise ps | Liberty rise ps | off % | slowest fall ps "
+             "| Liberty fall ps | off % |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, cell_points in points.items():
+        for pin, point in cell_points.items():
+            rise, fall = slowest_edges(arcs[cell], pin)
+            lines.append(f"| {cell} | {pin} | {point.slew_ns * 1e3:.3f} | {point.load_pf * 1e3:.4f} | {rise:.1f} "
+                         f"| {point.rise_ns * 1e3:.1f} | {off_by_percent(rise, point.rise_ns * 1e3):+.1f} "
+                         f"| {fall:.1f} | {point.fall_ns * 1e3:.1f} | {off_by_percent(fall, point.fall_ns * 1e3):+.1f} |")
+    return lines
+
+
+def write_markdown(judgements, arcs, points, unlisted, pending, problems, command, commit, seconds, path=REPORT_MD):
     lines = [
         "<!-- Generated by adsel/balance.py (`make balance`); do not edit. "
         "Rebuild the copy in reports/ with: make reports -->",
         "",
-        "# Rise and fall balance of the tri-state inverters",
+        "# Rise and fall balance beside hd",
         "",
         f"Made by `make balance` at commit {commit}, in {seconds:.0f} s. Its last step is `{command}`.",
         "",
         "We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)",
-        "in tests/cases/einv_balance.sp with ngspice and the kit's combined models.",
+        f"with ngspice and the kit's combined models at {CORNER}, one process a cell, in",
+        "tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).",
         "",
-        f"- corner: {CORNER}",
-        f"- input slew: {slew_ps:.3f} ps from 20 to 80 %, a straight ramp of {slew_ps / 0.6:.3f} ps from 0 to 100 %",
-        f"- load: {load_ff:.4f} fF on Z outside the cell",
-        "- enable on: TE at 1.8 V for einvp_4, TE_B at 0 V for einvn_4",
-        f"- Liberty: {LIBERTY_NAME}, A to Z cell_rise and cell_fall at the middle index ("
-        + ", ".join(f"{cell[len(HD):]} at {point.slew_ns * 1e3:.3f} ps and {point.load_pf * 1e3:.4f} fF"
-                    for cell, point in points.items()) + ")",
+        f"- Slew and load: the middle index point of the hd neighbour's output timing tables in {LIBERTY_NAME},",
+        "  slew from index_1 (20 to 80 %), load outside the cell from index_2. Our cell runs at its",
+        "  neighbour's point. Each input is a straight ramp of slew / 0.6 from 0 to 100 %.",
+        f"- Cases: each data input of a mux with the select levels that pass it, once with the other data",
+        f"  inputs low and once high. Each case has a {WINDOW_PS / 1e3:.0f} ns window in which its input "
+        f"toggles at {EDGES_PS[0] / 1e3:.0f} and {EDGES_PS[1] / 1e3:.0f} ns.",
+        "  The deck prints every select, every other data input and the output at the edges, and",
+        f"  adsel.balance fails where one is more than {LEVEL_LIMIT * 100:.0f} % of the supply from its level.",
+        "- Delays run from 50 % of the input to 50 % of the output. Rise and fall are the output's.",
+        "- Imbalance is 100 |rise - fall| / mean. Each cell's worst case is the one with the largest",
+        "  imbalance. A pair's margin is hd's worst imbalance minus ours, in percentage points, and a",
+        "  negative margin needs its adsel:balance row on signoff/pending.",
+        "- The delay ratio is our slowest case's mean delay over hd's slowest case's. A ratio over",
+        f"  {DELAY_LIMIT:.2f} needs its adsel:delay row. A row with nothing behind it fails.",
+        "- An hd cell's slowest rise and slowest fall over its cases on each data input must lie within",
+        f"  {LIBERTY_LIMIT_PERCENT:.0f} % of its Liberty's, which gives one entry for the arc whatever the other inputs.",
         "",
-        "The slew and load are the middle index point of sky130_fd_sc_hd__einvp_4's Z timing tables.",
-        "Delays run from 50 % of A to 50 % of Z. Rise is A falling to Z rising, fall is A rising",
-        "to Z falling. Imbalance is 100 |rise - fall| / mean. A pair's margin is hd's imbalance",
-        "minus ours, in percentage points, and a negative margin needs its row on signoff/pending.",
-        f"An hd cell's bench figure must lie within {LIBERTY_LIMIT_PERCENT:.0f} % of its Liberty's.",
+        "## Worst case of each cell",
         "",
     ]
-    lines += table_lines(rows, margins)
-    worse = [name for name, margin in margins.items() if margin < 0]
-    if worse:
-        lines += ["", "## Pairs worse than hd", ""]
-        for name in worse:
-            reason = pending.get(PENDING_PREFIX + name)
-            lines.append(f"- {name}: {margins[name]:+.1f} points, "
-                         + (f"on signoff/pending: {reason}" if reason else "not on signoff/pending."))
+    lines += summary_lines(judgements)
+    if unlisted:
+        lines += ["", "Not in cells/cells.csv yet, so only their hd neighbours ran: "
+                  + ", ".join(pair.ours for pair in unlisted) + "."]
+    lines += ["", "## hd cells against their Liberty", ""]
+    lines += liberty_lines(arcs, points)
+    lines += ["", "## Every case", ""]
+    lines += arc_lines(arcs)
+    past = [BALANCE_PREFIX + item.pair.name for item in judgements if item.margin < 0]
+    past += [DELAY_PREFIX + item.pair.name for item in judgements if item.too_slow]
+    if past:
+        lines += ["", "## On signoff/pending", ""]
+        lines += [f"- {key}: {pending.get(key) or 'not on signoff/pending.'}" for key in past]
     if problems:
         lines += ["", "## Failures", ""]
         lines += [f"- {text}" for text in problems]
@@ -436,43 +733,62 @@ def write_markdown(rows, margins, deck, points, pending, problems, command, comm
 
 
 # COMMAND LINE
+def prepare():
+    """The pairs of listed cells, the pairs not listed yet and the cells to run."""
+    try:
+        cells = load_cells()
+    except CellTableError as error:
+        raise BalanceError(str(error)) from None
+    listed = listed_pairs(cells)
+    return listed, [pair for pair in PAIRS if pair not in listed], cells_to_run(listed)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adsel.balance")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_SECONDS, help="seconds for one run")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--markdown", default=str(REPORT_MD.relative_to(ROOT)))
+    parser.add_argument("--netlists", action="store_true",
+                        help="print the cells whose extracted netlists the bench reads, and stop")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        deck = deck_point(DECK.read_text())
+        listed, unlisted, runs = prepare()
+        if args.netlists:
+            print(" ".join(runs))
+            return 0
+        template = read_deck()
         library = liberty_path()
         if not library.is_file():
             raise BalanceError(f"{library}: no Liberty")
-        points = {pair.hd: liberty_point(cell_text(library, pair.hd), pair.hd) for pair in PAIRS}
-        problems = []
-        for cell, point in points.items():
-            problems += same_point(deck, point, cell)
-        if problems:
-            raise BalanceError("\n".join(problems))
+        points = {cell: liberty_points(cell_text(library, cell), cell, run.bench)
+                  for cell, run in runs.items() if cell.startswith(HD)}
         pending = pending_list(args.pending)
-        figures = run_all(args.jobs, args.timeout)
+        arcs = run_all(runs, template, points, args.jobs, args.timeout)
+        judgements = judge(listed, arcs)
+        problems = []
+        for cell, cell_points in points.items():
+            for pin, point in cell_points.items():
+                problems += liberty_problems(f"{cell} {pin}", *slowest_edges(arcs[cell], pin), point)
     except BalanceError as error:
         for line in str(error).splitlines():
             print(f"balance: FAIL: {line}", file=sys.stderr)
         return 1
-    rows = {cell: Row(cell, values["rise_ps"], values["fall_ps"], points.get(cell)) for cell, values in figures.items()}
-    margins = margins_of(rows)
-    for cell, point in points.items():
-        problems += liberty_problems(cell, figures[cell], point)
-    problems += pending_problems(margins, pending)
+    problems += balance_problems(judgements, pending)
     command = " ".join(["python -m adsel.balance"] + (argv if argv is not None else sys.argv[1:]))
     seconds = time.monotonic() - start
-    write_markdown(rows, margins, deck, points, pending, problems, command, commit_name(), seconds,
+    write_markdown(judgements, arcs, points, unlisted, pending, problems, command, commit_name(), seconds,
                    Path(args.markdown))
-    print(f"Rise and fall delay after extraction, {CORNER}, slew {deck[0] * 1e3:.3f} ps (20 to 80 %), "
-          f"load {deck[1] * 1e3:.4f} fF (python -m adsel.balance)")
-    print("\n".join(table_lines(rows, margins)))
+    print(f"Rise and fall delay after extraction, {CORNER}, at the middle point of each hd cell's table "
+          f"(python -m adsel.balance)")
+    print("\n".join(summary_lines(judgements)))
+    if unlisted:
+        print("not in cells/cells.csv yet, hd neighbours only: " + ", ".join(pair.ours for pair in unlisted))
+    print()
+    print("\n".join(liberty_lines(arcs, points)))
+    print()
+    print("\n".join(arc_lines(arcs)))
     for text in problems:
         print(f"balance: FAIL: {text}", file=sys.stderr)
     print(f"balance: report in {args.markdown}")
