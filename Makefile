@@ -90,7 +90,7 @@ views: views-built  ## views-built, then the committed copies in lef/ and verilo
 	cp $(SITE_LEF) $(CELL_LEF) lef/
 	cp $(VERILOG) verilog/
 
-area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
+area: views-built  ## each cell's area beside its hd neighbour's, failing where one over 1.25 times hd's has no adsel:area row on signoff/pending or a row is stale (adsel.area)
 	$(PY) -m adsel.area
 
 # signoff extract empties its --out folder, so it gets its own and leaves signoff run's report alone.

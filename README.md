@@ -41,16 +41,17 @@ command.
 | adsel_sc_dh__mux8_* | 8:1 mux | transmission-gate tree | sky130_fd_sc_hd__mux4_4 | next release, see signoff/pending |
 
 This README gives no delay, power or area figures. A figure must name the run that made it.
-reports/balance.md gives the rise and fall delays of einvp_4 and einvn_4 beside hd's with the run
-that made them, and signoff/pending the areas and delays worse than hd's. Datasheets come later, in
-doc/datasheets/.
+reports/balance.md gives the rise and fall delays of every data input of each cell beside its hd
+neighbour's, with the run that made them, and signoff/pending the imbalances worse than hd's and the
+areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/.
 
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # the tests: unit tests, rule proof, balance bench, routing test, area print, signoff/pending, `signoff run` whole; CI runs it
+    make test     # the tests: unit tests, rule proof, balance bench, routing test, area check, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
-    make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
+    make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
+    make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, access points per pin printed
     make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
@@ -106,10 +107,13 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   rule. A row whose shapes hold diffusion is drawn in the periphery and again as each device of the
   cells (nfet_01v8, and pfet_01v8_hvt under hvtp, both under areaid.standardc). `make proof` writes it to build/reports/ and fails on a flagged at-rule shape or on a miss
   that signoff/pending does not list. `balance.md` is the balance bench: `signoff extract` netlists
-  of einvp_4 and einvn_4 and of hd's, simulated by ngspice in tests/cases/einv_balance.sp at the
-  middle of hd's tt table. `make balance` writes it to build/reports/ and fails where ours is more
-  imbalanced than hd's and signoff/pending does not list it, or where hd's simulated delays leave
-  its Liberty by more than 20 %. Each report names the commit of its run.
+  of each listed cell and of every hd neighbour, simulated by ngspice in tests/cases/balance.sp as
+  adsel.balance fills it, at the middle point of the hd neighbour's tt table. Each data input runs
+  with the select levels that pass it and the other data inputs low, then high. `make balance`
+  writes it to build/reports/ and fails where a cell's worst case is more imbalanced than hd's, or
+  its slowest mean delay over 1.25 times hd's, and signoff/pending does not list it, where a row of
+  either kind is stale, or where hd's simulated delays leave its Liberty by more than 20 %. Each
+  report names the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
