@@ -238,7 +238,13 @@ Second review
      - Every data input of both cells, each cell's worst input taken before the margin, sizing to that
        figure.
      - Bench tests with the worst on the first and on the last input.
-     - Step 6 (adsel:study:imbalance).
+     - ``make balance`` measures every data input of each cell with the select levels that pass it,
+       once with the other data inputs low and once high, and takes each cell's worst case before
+       the margin. tests/test_balance.py picks the worst on A0 and on A3 of four unequal inputs.
+       At commit c143969 (``make balance BALANCE_JOBS=2``, tt, 122.474 ps) hd's mux2i_2 and mux4_4
+       ran through the bench, their slowest rise and fall within 12 % of their Liberty. Our mux
+       cells join when they are listed. The imbalance study inside signoff at tt and ss: step 6
+       (adsel:study:imbalance).
    * - SR5
      - Delay, area and energy were never compared with hd, so a cell twice as slow could score a
        better imbalance.
@@ -247,12 +253,15 @@ Second review
        both cells. ``make area`` prints both areas. A cell worse on any stays on the pending list.
      - The imbalance bench's extra columns, compared at one point with a second simulation.
        ``make area``.
-     - Area printed: ``make area`` in run D gives 15.01 um2 (2.76 x 5.44 um) for each of einvp_4
-       and einvn_4 against 13.76 um2 (5.06 x 2.72 um) for hd's, 1.09 times (17.52 um2 and 1.27
-       times in run B, before the split rows). The balance bench in run D gives mean delays of
-       139.0 and 143.9 ps against hd's 104.5 and 103.8 ps. Both cells stay on the pending list for
-       area and delay (adsel:area:*, adsel:delay:*). Energy is steps 6 and 8
-       (adsel:study:hd_comparison).
+     - ``make area`` fails where a cell over 1.25 times its hd neighbour's area has no adsel:area
+       row, and ``make balance`` where a slowest mean delay over 1.25 times hd's has no adsel:delay
+       row. A stale row fails in both (tests/test_area.py, tests/test_balance.py). ``make area`` at
+       commit 1ede28c gives 15.01 um2 (2.76 x 5.44 um) for each of einvp_4 and einvn_4 against
+       13.76 um2 (5.06 x 2.72 um) for hd's, 1.09 times, within, so their area rows went.
+       ``make balance BALANCE_JOBS=2`` at commit c143969 gives mean delays of 139.0 and 143.7 ps
+       against hd's 104.5 and 103.8 ps (1.33 and 1.39 times) at tt, 122.474 ps slew and hd's middle
+       loads of 15.7621 and 15.7354 fF, so adsel:delay:* stay. Energy and pin capacitance are
+       steps 6 and 8 (adsel:study:hd_comparison).
 
 Review of the revised plan
 --------------------------
@@ -279,8 +288,8 @@ Review of the revised plan
        run D for the template and both drawn cells. einvp_4 and einvn_4 take 6 sites, 15.01 um2
        (2.76 x 5.44 um) against 13.76 um2 for hd's, 1.09 times, down from 7 sites and 17.52 um2.
        Both pass drc, lvs, pex, lef, original and abutment, and both are less imbalanced than hd's
-       in the balance bench (reports/balance.md). Their area and their mean delay stay on the
-       pending list (adsel:area:*, adsel:delay:*). Placement: step 5.
+       in the balance bench (reports/balance.md). Their area is within the 1.25 allowance; their
+       mean delay stays on the pending list (adsel:delay:*). Placement: step 5.
    * - RR2
      - The skew at D is not the sampling limit: the hd inverter alone gives 75.1 against 52.1 ps by
        edge, dfxtp_1's setup 71.8 against 142.9 ps, and clock arrivals differ after CTS.
