@@ -246,6 +246,8 @@ class CellDrawer:
                 if (n_row in rows) == (p_row in rows):
                     continue  # poly crosses the gap or stays clear of it
                 side = "n" if n_row in rows else "p"
+                if self._reaches_across(u, net, gap, side):
+                    continue  # poly crosses the gap to the far level
                 touching = [i for i in items if i.net == net and i.kind in ("bar", "pad") and i.at[-1] == side
                             and min(i.u, i.u2) <= u <= max(i.u, i.u2)]
                 ext = max([reach[side]["bar"] for i in touching if i.kind == "bar"]
@@ -463,12 +465,26 @@ class CellDrawer:
         self.contact_li1[(band, u)] = li
         self.out.add("li1", li)
 
+    def _reaches_across(self, u, net, gap, side):
+        """Whether gate column u's segment facing a gap from one side meets a bar or pad of its net at
+        the far level, which it may where the far row has no gate in that column."""
+        far = "p" if side == "n" else "n"
+        if self._segment_facing(u, gap, far) is not None:
+            return False
+        return any(item.net == net and item.at == f"{gap}.{far}" and item.kind in ("bar", "pad")
+                   and min(item.u, item.u2) <= u <= max(item.u, item.u2) for item in self.topo.items)
+
     def _poly_reach(self, u, net, gap, side):
-        """y spans of this net's bars and pads on one side of a gap that touch gate column u."""
+        """y spans of this net's bars and pads in a gap that touch gate column u: those on its side,
+        and those at the far level where the far row has no gate in that column."""
         d = self.dim
         spans = []
+        far = "p" if side == "n" else "n"
+        levels = {f"{gap}.{side}"}
+        if self._segment_facing(u, gap, far) is None:
+            levels.add(f"{gap}.{far}")
         for item in self.topo.items:
-            if item.net != net or item.at != f"{gap}.{side}":
+            if item.net != net or item.at not in levels:
                 continue
             if item.kind == "bar" and min(item.u, item.u2) <= u <= max(item.u, item.u2):
                 spans.append(self.bar_y(item.at))

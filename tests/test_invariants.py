@@ -993,11 +993,14 @@ def p_diffusion_past_cell_side(top, width):
     top.add(rectangle_on("psdm", to_x - 0.125, y0 - 0.125, x0 + 0.005, y1 + 0.125))
 
 
+# psdm grows with the diffusion, as the drawer would draw it, so that a strip's gates stay pfets.
 def p_diffusion_toward_nwell_bottom(top, width):
     pdiff = gdstk.boolean(layer_of(top, "diff"), layer_of(top, "psdm"), "and")
     piece = min(pdiff, key=lambda p: (p.bounding_box()[0][1], p.bounding_box()[0][0]))
     (x0, y0), (x1, _) = piece.bounding_box()
-    top.add(rectangle_on("diff", x0, T["nwell_lo"] + WELL_COVER - 0.005, x1, y0 + 0.005))
+    to_y = T["nwell_lo"] + WELL_COVER - 0.005
+    top.add(rectangle_on("diff", x0, to_y, x1, y0 + 0.005))
+    top.add(rectangle_on("psdm", x0 - 0.125, to_y - 0.125, x1 + 0.125, y0 + 0.005))
 
 
 # psdm grows over the width of the poly contact nearest it to one step short of licon.9.
@@ -1083,8 +1086,22 @@ MUTATIONS = {
 }
 
 
-@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
-@pytest.mark.parametrize("cell", CELLS)
+def has_lower_pmos_row(cell):
+    text = (ROOT / "cells" / cell / "topology.csv").read_text()
+    return any(line.split(",")[:1] == ["device"] and line.split(",")[2] == "pl" for line in text.splitlines())
+
+
+# A cell whose pmos are all strips has no lower pmos row to grow: the nwell mutations hold its strips.
+APPLIES = {"lower_pmos_toward_rail": has_lower_pmos_row}
+CASES = [(cell, mutation) for mutation in sorted(MUTATIONS) for cell in CELLS
+         if APPLIES.get(mutation, lambda cell: True)(cell)]
+
+
+def test_every_mutation_runs_on_a_built_cell():
+    assert {mutation for _, mutation in CASES} == set(MUTATIONS)
+
+
+@pytest.mark.parametrize("cell, mutation", CASES)
 def test_built_cell_one_step_past_a_limit(tmp_path, cell, mutation):
     top, width = built(cell)
     mutate, words = MUTATIONS[mutation]

@@ -7,7 +7,7 @@ from adsel.area import AreaError, macro_size
 from adsel.draw import CellDrawer, DrawError
 from adsel.lef import cell_lef, rectangles
 from adsel.rules import load_rules
-from adsel.template import load_template
+from adsel.template import load_layers, load_template
 from adsel.topology import load_topology
 from adsel.verilog import model, verilog_expression
 from adsel.cells import load_cells
@@ -180,7 +180,8 @@ def test_lef_names_every_pin_of_the_cell_table(cell):
     info = load_cells()[cell]
     for pin in (*info.inputs, info.output, "VPWR", "VGND", "VPB", "VNB"):
         assert f"  PIN {pin}\n" in text
-    assert "SITE adsel_dh ;" in text and "DIRECTION OUTPUT TRISTATE ;" in text
+    direction = "OUTPUT TRISTATE" if info.three_state else "OUTPUT"
+    assert "SITE adsel_dh ;" in text and f"  PIN {info.output}\n    DIRECTION {direction} ;" in text
 
 
 def signal_pin_rects(text, pin):
@@ -195,14 +196,29 @@ def signal_pin_rects(text, pin):
     return rects
 
 
+def drawn_on(cell, layer):
+    """The built cell's shapes on li1 or met1, merged."""
+    gds = gdstk.read_gds(str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    number = load_layers()[layer]
+    top = next(c for c in gds.cells if c.name == cell)
+    return gdstk.boolean([p for p in top.polygons if (p.layer, p.datatype) == number], [], "or", precision=1e-4)
+
+
+# A pin reaches the router on li1. met1 of the same net, where li1 can't cross a gap, joins its PORT.
 @pytest.mark.parametrize("cell", sorted(load_cells()))
-def test_signal_pin_rects_sit_under_li1(cell):
+def test_signal_pin_rects_sit_on_their_layer_and_li1_first(cell):
     text = lef_of_built(cell)
     info = load_cells()[cell]
+    drawn = {layer: drawn_on(cell, layer) for layer in ("li1", "met1")}
     for pin in info.pins:
         rects = signal_pin_rects(text, pin)
         assert rects, f"PIN {pin} has no RECT"
-        assert [rect for layer, rect in rects if layer != "li1"] == [], pin
+        assert any(layer == "li1" for layer, _ in rects), f"PIN {pin} has no li1"
+        for layer, rect in rects:
+            assert layer in drawn, (pin, layer, rect)
+            x0, y0, x1, y1 = (float(v) for v in rect.split()[1:5])
+            outside = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), drawn[layer], "not", precision=1e-4)
+            assert not outside, f"PIN {pin}: {rect} under LAYER {layer} is not drawn on {layer}"
 
 
 def test_macro_size_reads_and_refuses():
