@@ -278,3 +278,29 @@ def test_li1_rows_stack_with_li1_spacing():
     row_n = GapFeature("li1", 0, 2000, 360, "TE")
     row_p = GapFeature("li1", 500, 900, 405, "A")
     assert gap_height(d, [row_n], [row_p], True) == 360 + 170 + 405
+
+
+# A strip's gate with no nmos gate below it in the column reaches down to a bar of its net at the
+# nmos level, as in the transmission gates of mux2i_2.
+FAR_REACH = ("device,B,nb,1,,,,VGND,Y,0.5\ndevice,C,p,1,,,,VPWR,Y,1.6\ndevice,B,p,3,,,,Y,VPWR,1.6\n"
+             "pad,B,,1,gb.n,,,,,\npad,C,,1,gt.p,,,,,\n")
+
+
+def test_gate_reaches_a_far_level_bar_of_its_net_where_the_far_row_is_empty(tmp_path):
+    d = drawer(tmp_path, FAR_REACH + "bar,B,,1,gb.n,3,,,,\n")
+    layout = d.draw()
+    bar_lo, _ = d.bar_y("gb.n")
+    assert min(lo for lo, _ in poly_spans(layout, d.x(3))) == bar_lo
+
+
+def test_gate_without_a_far_level_bar_keeps_its_end_cap(tmp_path):
+    d = drawer(tmp_path, FAR_REACH)
+    layout = d.draw()
+    assert min(lo for lo, _ in poly_spans(layout, d.x(3))) == d.rows_y["p"][0] - d.dim.endcap
+
+
+def test_far_level_bar_under_a_gate_of_another_net_is_refused(tmp_path):
+    rows = FAR_REACH.replace("device,B,nb,1,,,,VGND,Y,0.5\n",
+                             "device,B,nb,1,,,,VGND,Y,0.5\ndevice,D,nb,3,,,,Y,VGND,0.5\n")
+    with pytest.raises(DrawError, match="bar B at gb.n touches the D gate at u 3"):
+        drawer(tmp_path, rows + "bar,B,,1,gb.n,3,,,,\n").draw()
