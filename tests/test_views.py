@@ -7,7 +7,7 @@ from adsel.area import AreaError, macro_size
 from adsel.draw import CellDrawer, DrawError
 from adsel.lef import cell_lef, rectangles
 from adsel.rules import load_rules
-from adsel.template import load_template
+from adsel.template import load_layers, load_template
 from adsel.topology import load_topology
 from adsel.verilog import model, verilog_expression
 from adsel.cells import load_cells
@@ -180,7 +180,8 @@ def test_lef_names_every_pin_of_the_cell_table(cell):
     info = load_cells()[cell]
     for pin in (*info.inputs, info.output, "VPWR", "VGND", "VPB", "VNB"):
         assert f"  PIN {pin}\n" in text
-    assert "SITE adsel_dh ;" in text and "DIRECTION OUTPUT TRISTATE ;" in text
+    direction = "OUTPUT TRISTATE" if info.three_state else "OUTPUT"
+    assert "SITE adsel_dh ;" in text and f"  PIN {info.output}\n    DIRECTION {direction} ;" in text
 
 
 def signal_pin_rects(text, pin):
@@ -195,14 +196,29 @@ def signal_pin_rects(text, pin):
     return rects
 
 
+def drawn_on(cell, layer):
+    """The built cell's shapes on li1 or met1, merged."""
+    gds = gdstk.read_gds(str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    number = load_layers()[layer]
+    top = next(c for c in gds.cells if c.name == cell)
+    return gdstk.boolean([p for p in top.polygons if (p.layer, p.datatype) == number], [], "or", precision=1e-4)
+
+
+# A pin reaches the router on li1. met1 of the same net, where li1 can't cross a gap, joins its PORT.
 @pytest.mark.parametrize("cell", sorted(load_cells()))
-def test_signal_pin_rects_sit_under_li1(cell):
+def test_signal_pin_rects_sit_on_their_layer_and_li1_first(cell):
     text = lef_of_built(cell)
     info = load_cells()[cell]
+    drawn = {layer: drawn_on(cell, layer) for layer in ("li1", "met1")}
     for pin in info.pins:
         rects = signal_pin_rects(text, pin)
         assert rects, f"PIN {pin} has no RECT"
-        assert [rect for layer, rect in rects if layer != "li1"] == [], pin
+        assert any(layer == "li1" for layer, _ in rects), f"PIN {pin} has no li1"
+        for layer, rect in rects:
+            assert layer in drawn, (pin, layer, rect)
+            x0, y0, x1, y1 = (float(v) for v in rect.split()[1:5])
+            outside = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), drawn[layer], "not", precision=1e-4)
+            assert not outside, f"PIN {pin}: {rect} under LAYER {layer} is not drawn on {layer}"
 
 
 def test_macro_size_reads_and_refuses():
@@ -262,3 +278,29 @@ def test_li1_rows_stack_with_li1_spacing():
     row_n = GapFeature("li1", 0, 2000, 360, "TE")
     row_p = GapFeature("li1", 500, 900, 405, "A")
     assert gap_height(d, [row_n], [row_p], True) == 360 + 170 + 405
+
+
+# A strip's gate with no nmos gate below it in the column reaches down to a bar of its net at the
+# nmos level, as in the transmission gates of mux2i_2.
+FAR_REACH = ("device,B,nb,1,,,,VGND,Y,0.5\ndevice,C,p,1,,,,VPWR,Y,1.6\ndevice,B,p,3,,,,Y,VPWR,1.6\n"
+             "pad,B,,1,gb.n,,,,,\npad,C,,1,gt.p,,,,,\n")
+
+
+def test_gate_reaches_a_far_level_bar_of_its_net_where_the_far_row_is_empty(tmp_path):
+    d = drawer(tmp_path, FAR_REACH + "bar,B,,1,gb.n,3,,,,\n")
+    layout = d.draw()
+    bar_lo, _ = d.bar_y("gb.n")
+    assert min(lo for lo, _ in poly_spans(layout, d.x(3))) == bar_lo
+
+
+def test_gate_without_a_far_level_bar_keeps_its_end_cap(tmp_path):
+    d = drawer(tmp_path, FAR_REACH)
+    layout = d.draw()
+    assert min(lo for lo, _ in poly_spans(layout, d.x(3))) == d.rows_y["p"][0] - d.dim.endcap
+
+
+def test_far_level_bar_under_a_gate_of_another_net_is_refused(tmp_path):
+    rows = FAR_REACH.replace("device,B,nb,1,,,,VGND,Y,0.5\n",
+                             "device,B,nb,1,,,,VGND,Y,0.5\ndevice,D,nb,3,,,,Y,VGND,0.5\n")
+    with pytest.raises(DrawError, match="bar B at gb.n touches the D gate at u 3"):
+        drawer(tmp_path, rows + "bar,B,,1,gb.n,3,,,,\n").draw()
