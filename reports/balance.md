@@ -2,7 +2,7 @@
 
 # Rise and fall balance beside hd
 
-Made by `make balance` at commit c143969, in 33 s. Its last step is `python -m adsel.balance --jobs 2`.
+Made by `make balance` at commit 3fd89ac, in 35 s. Its last step is `python -m adsel.balance --jobs 2`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 with ngspice and the kit's combined models at tt, 25 C, 1.8 V, one process a cell, in
@@ -32,8 +32,10 @@ tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).
 | sky130_fd_sc_hd__einvp_4 | A | TE=1 | - | 137.5 | 71.5 | 104.5 | 66.0 | 63.1 | - | A | 104.5 | - |
 | adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.0 | 110.5 | 143.7 | 66.6 | 46.3 | +17.0 | A | 143.7 | 1.386 |
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 | - | A | 103.8 | - |
+| adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 | +60.3 | A1, others high | 136.7 | 1.051 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | high | 179.6 | 80.5 | 130.1 | 99.1 | 76.2 | - | A0, others high | 130.1 | - |
 
-Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__mux2i_2, adsel_sc_dh__tmux2i_2, adsel_sc_dh__mux4_4.
+Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__tmux2i_2, adsel_sc_dh__mux4_4.
 
 ## hd cells against their Liberty
 
@@ -54,6 +56,10 @@ Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__mux2i_
 |---|---|---|---|---|---|---|---|---|
 | adsel_sc_dh__einvp_4 | A | TE=1 | - | 176.5 | 101.6 | 139.0 | 74.8 | 53.8 |
 | adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.0 | 110.5 | 143.7 | 66.6 | 46.3 |
+| adsel_sc_dh__mux2i_2 | A0 | S=0 | low | 145.8 | 126.8 | 136.3 | 19.1 | 14.0 |
+| adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 |
+| adsel_sc_dh__mux2i_2 | A0 | S=0 | high | 145.8 | 126.8 | 136.3 | 19.1 | 14.0 |
+| adsel_sc_dh__mux2i_2 | A1 | S=1 | high | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 |
 | sky130_fd_sc_hd__einvp_4 | A | TE=1 | - | 137.5 | 71.5 | 104.5 | 66.0 | 63.1 |
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | low | 154.5 | 91.0 | 122.7 | 63.5 | 51.8 |
@@ -71,5 +77,5 @@ Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__mux2i_
 
 ## On signoff/pending
 
-- adsel:delay:einvp_4: mean delay 139.0 ps against 104.5 for sky130_fd_sc_hd__einvp_4 (`make balance` at 3157c28: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7621 fF on Z): rise 176.5 and fall 101.6 ps against 137.5 and 71.5. The 6-site cell gives 13 device places to enables and A devices against hd's 16, and each row's single enable feeds two A devices
-- adsel:delay:einvn_4: mean delay 143.9 ps against 103.8 for sky130_fd_sc_hd__einvn_4 (`make balance` at 53f10be: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7621 fF on Z): rise 177.2 and fall 110.5 ps against 136.7 and 70.9. As einvp_4, with the nmos rows at 0.46 and 0.42 um, the most their tei contact gaps leave
+- adsel:delay:einvp_4: mean delay 139.0 ps against 104.5 for sky130_fd_sc_hd__einvp_4, 1.33 times, over the 1.25 allowance (`make balance BALANCE_JOBS=2` at c143969: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7621 fF on Z): rise 176.5 and fall 101.6 ps against 137.5 and 71.5. The 6-site cell gives 13 device places to enables and A devices against hd's 16, and each row's single enable feeds two A devices
+- adsel:delay:einvn_4: mean delay 143.7 ps against 103.8 for sky130_fd_sc_hd__einvn_4, 1.39 times, over the 1.25 allowance (same run: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7354 fF on Z): rise 177.0 and fall 110.5 ps against 136.6 and 70.9. As einvp_4, with the nmos rows at 0.46 and 0.42 um, the most their tei contact gaps leave
