@@ -242,9 +242,12 @@ Second review
        once with the other data inputs low and once high, and takes each cell's worst case before
        the margin. tests/test_balance.py picks the worst on A0 and on A3 of four unequal inputs.
        At commit c143969 (``make balance BALANCE_JOBS=2``, tt, 122.474 ps) hd's mux2i_2 and mux4_4
-       ran through the bench, their slowest rise and fall within 12 % of their Liberty. Our mux
-       cells join when they are listed. The imbalance study inside signoff at tt and ss: step 6
-       (adsel:study:imbalance).
+       ran through the bench, their slowest rise and fall within 12 % of their Liberty. At commit
+       3fd89ac (``make reports BALANCE_JOBS=2``, 7.3499 fF on Y) mux2i_2's worst case is A1 with
+       S=1, 15.9 % (147.6 and 125.8 ps), against hd's mux2i_2 at 76.2 % on A0 with S=0 and A1
+       high, a margin of +60.3 points. With A1 low hd's A0 gives 51.8 %, so the side state sets
+       hd's worst. tmux2i_2 and mux4_4 join when they are listed. The imbalance study inside
+       signoff at tt and ss: step 6 (adsel:study:imbalance).
    * - SR5
      - Delay, area and energy were never compared with hd, so a cell twice as slow could score a
        better imbalance.
