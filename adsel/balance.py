@@ -43,7 +43,7 @@ EDGES_PS = (2000.0, 4000.0)
 LONGEST_DELAY_PS = EDGES_PS[1] - EDGES_PS[0]
 # a printed level within 10 % of the supply of the level the deck should hold
 LEVEL_LIMIT = 0.1
-# 20 to 80 % of a straight ramp
+# a straight ramp takes slew / 0.6 from 0 to 100 %, the slew being 20 to 80 %
 RAMP_PER_SLEW = 1 / 0.6
 
 # BENCHES
