@@ -30,7 +30,7 @@ command.
 |---|---|---|---|---|
 | adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
 | adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
-| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
+| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn with pmos strips, 7 sites: GDS, LEF, functional Verilog |
 | adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | an inverter on each data input, a transmission-gate tree, output inverter 4x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
 | adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
 | adsel_sc_dh__mux2i_4 | as mux2i_2 | 4x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
