@@ -2,7 +2,7 @@
 
 # Rise and fall balance beside hd
 
-Made by `make balance` at commit 3fd89ac, in 35 s. Its last step is `python -m adsel.balance --jobs 2`.
+Made by `make balance` at commit ccbe986, in 39 s. Its last step is `python -m adsel.balance --jobs 2`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 with ngspice and the kit's combined models at tt, 25 C, 1.8 V, one process a cell, in
@@ -34,8 +34,10 @@ tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 | - | A | 103.8 | - |
 | adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 | +60.3 | A1, others high | 136.7 | 1.051 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | high | 179.6 | 80.5 | 130.1 | 99.1 | 76.2 | - | A0, others high | 130.1 | - |
+| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.2 | +45.0 | A0, others low | 182.6 | 1.404 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | high | 179.6 | 80.5 | 130.1 | 99.1 | 76.2 | - | A0, others high | 130.1 | - |
 
-Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__tmux2i_2, adsel_sc_dh__mux4_4.
+Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__mux4_4.
 
 ## hd cells against their Liberty
 
@@ -60,6 +62,10 @@ Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__tmux2i
 | adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 |
 | adsel_sc_dh__mux2i_2 | A0 | S=0 | high | 145.8 | 126.8 | 136.3 | 19.1 | 14.0 |
 | adsel_sc_dh__mux2i_2 | A1 | S=1 | high | 147.6 | 125.8 | 136.7 | 21.7 | 15.9 |
+| adsel_sc_dh__tmux2i_2 | A0 | S=0 | low | 189.7 | 175.5 | 182.6 | 14.2 | 7.8 |
+| adsel_sc_dh__tmux2i_2 | A1 | S=1 | low | 189.3 | 175.5 | 182.4 | 13.8 | 7.6 |
+| adsel_sc_dh__tmux2i_2 | A0 | S=0 | high | 201.6 | 147.2 | 174.4 | 54.4 | 31.2 |
+| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.2 |
 | sky130_fd_sc_hd__einvp_4 | A | TE=1 | - | 137.5 | 71.5 | 104.5 | 66.0 | 63.1 |
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | low | 154.5 | 91.0 | 122.7 | 63.5 | 51.8 |
@@ -79,3 +85,4 @@ Not in cells/cells.csv yet, so only their hd neighbours ran: adsel_sc_dh__tmux2i
 
 - adsel:delay:einvp_4: mean delay 139.0 ps against 104.5 for sky130_fd_sc_hd__einvp_4, 1.33 times, over the 1.25 allowance (`make balance BALANCE_JOBS=2` at c143969: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7621 fF on Z): rise 176.5 and fall 101.6 ps against 137.5 and 71.5. The 6-site cell gives 13 device places to enables and A devices against hd's 16, and each row's single enable feeds two A devices
 - adsel:delay:einvn_4: mean delay 143.7 ps against 103.8 for sky130_fd_sc_hd__einvn_4, 1.39 times, over the 1.25 allowance (same run: tt, 25 C, 1.8 V, slew 122.474 ps, 15.7354 fF on Z): rise 177.0 and fall 110.5 ps against 136.6 and 70.9. As einvp_4, with the nmos rows at 0.46 and 0.42 um, the most their tei contact gaps leave
+- adsel:delay:tmux2i_2: mean delay 182.6 ps on A0 (S=0, A1 low) against 130.1 on A0 (S=0, A1 high) for sky130_fd_sc_hd__mux2i_2, 1.40 times, over the 1.25 allowance (`make balance BALANCE_JOBS=2` at 50ce35a: tt, 25 C, 1.8 V, slew 122.474 ps, 7.3499 fF on Y): rise 189.7 and fall 175.5 ps against 179.6 and 80.5. Its worst imbalance is 31.2 % on A1 with A0 high against hd's 76.2 %, and its area 1.09 times hd's
