@@ -246,8 +246,10 @@ Second review
        3fd89ac (``make reports BALANCE_JOBS=2``, 7.3499 fF on Y) mux2i_2's worst case is A1 with
        S=1, 15.9 % (147.6 and 125.8 ps), against hd's mux2i_2 at 76.2 % on A0 with S=0 and A1
        high, a margin of +60.3 points. With A1 low hd's A0 gives 51.8 %, so the side state sets
-       hd's worst. tmux2i_2 and mux4_4 join when they are listed. The imbalance study inside
-       signoff at tt and ss: step 6 (adsel:study:imbalance).
+       hd's worst. At commit ccbe986 (same command) tmux2i_2's worst case is A1 with S=1 and A0
+       high, 31.2 % (201.3 and 146.9 ps), a margin of +45.0 points. With A0 low it gives 7.6 %.
+       mux4_4 joins when it is listed. The imbalance study inside signoff at tt and ss: step 6
+       (adsel:study:imbalance).
    * - SR5
      - Delay, area and energy were never compared with hd, so a cell twice as slow could score a
        better imbalance.
@@ -263,8 +265,11 @@ Second review
        13.76 um2 (5.06 x 2.72 um) for hd's, 1.09 times, within, so their area rows went.
        ``make balance BALANCE_JOBS=2`` at commit c143969 gives mean delays of 139.0 and 143.7 ps
        against hd's 104.5 and 103.8 ps (1.33 and 1.39 times) at tt, 122.474 ps slew and hd's middle
-       loads of 15.7621 and 15.7354 fF, so adsel:delay:* stay. Energy and pin capacitance are
-       steps 6 and 8 (adsel:study:hd_comparison).
+       loads of 15.7621 and 15.7354 fF, so adsel:delay:* stay. The same runs at commit ccbe986
+       give mux2i_2 1.27 times hd's mux2i_2 in area (17.52 um2, adsel:area:mux2i_2) and 1.05 times
+       in mean delay, and tmux2i_2 1.09 times in area and 1.40 times in mean delay (182.6 against
+       130.1 ps at 7.3499 fF, adsel:delay:tmux2i_2). Energy and pin capacitance are steps 6 and 8
+       (adsel:study:hd_comparison).
 
 Review of the revised plan
 --------------------------
