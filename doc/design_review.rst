@@ -265,11 +265,11 @@ Second review
        13.76 um2 (5.06 x 2.72 um) for hd's, 1.09 times, within, so their area rows went.
        ``make balance BALANCE_JOBS=2`` at commit c143969 gives mean delays of 139.0 and 143.7 ps
        against hd's 104.5 and 103.8 ps (1.33 and 1.39 times) at tt, 122.474 ps slew and hd's middle
-       loads of 15.7621 and 15.7354 fF, so adsel:delay:* stay. ``make test BALANCE_JOBS=2`` at
-       commit 7c05853, whose area and balance steps are the same two commands, gives mux2i_2 1.27
-       times hd's mux2i_2 in area (17.52 um2, adsel:area:mux2i_2) and 1.05 times in mean delay, and
-       tmux2i_2 1.09 times in area and 1.40 times in mean delay (182.6 against 130.1 ps at
-       7.3499 fF, adsel:delay:tmux2i_2). Energy and pin capacitance are steps 6 and 8
+       loads of 15.7621 and 15.7354 fF, so adsel:delay:* stay. ``make area`` inside ``make test``
+       at commit 7c05853 gives mux2i_2 1.27 times hd's mux2i_2 in area (17.52 um2,
+       adsel:area:mux2i_2) and tmux2i_2 1.09 times. ``make reports BALANCE_JOBS=2`` at commit
+       ccbe986 gives mux2i_2 1.05 times hd's mean delay and tmux2i_2 1.40 times (182.6 against
+       130.1 ps at 7.3499 fF, adsel:delay:tmux2i_2). Energy and pin capacitance are steps 6 and 8
        (adsel:study:hd_comparison).
 
 Review of the revised plan
