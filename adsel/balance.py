@@ -1,8 +1,6 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from adsel import ngspice
 from adsel.kit import KitError, kit_root
 from adsel.runs import commit_name, read_pending
 from adsel.template import ROOT
@@ -60,18 +59,6 @@ class BalanceError(RuntimeError):
     pass
 
 
-# NUMBERS
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def spice_number(text):
-    match = re.fullmatch(rf"\s*({NUMBER})([fpnum]?)\s*", text, re.I)
-    if not match:
-        raise BalanceError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
-
-
 def imbalance_percent(rise, fall):
     return 100.0 * abs(rise - fall) / ((rise + fall) / 2.0)
 
@@ -108,34 +95,22 @@ def deck_point(text):
 
 
 # NGSPICE LOG
-ERROR_LINE = re.compile(r"\berror\b", re.I)
-FAILED_MEASURE = re.compile(r"\bmeas(?:ure)?\b.*\bfailed\b", re.I)
+def spice_number(text):
+    try:
+        return ngspice.spice_number(text)
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
 
 
 def parse_figures(text, names=FIGURES):
     """Each name once as 'name = number' in ngspice's log. An error, a failed measure or a garbled line fails."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if ERROR_LINE.search(stripped):
-            raise BalanceError(f"line {number}: ngspice error: {stripped}")
-        if FAILED_MEASURE.search(stripped):
-            raise BalanceError(f"line {number}: failed measure: {stripped}")
-        for name in names:
-            if not re.match(rf"{name}\s*=", stripped):
-                continue
-            match = re.fullmatch(rf"{name}\s*=\s*({NUMBER})", stripped)
-            if not match:
-                raise BalanceError(f"line {number}: figure not understood: {stripped}")
-            if name in figures:
-                raise BalanceError(f"line {number}: {name} printed twice")
-            value = float(match.group(1))
-            if not math.isfinite(value) or value <= 0:
-                raise BalanceError(f"line {number}: {name} is not a delay: {stripped}")
-            figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BalanceError(f"no figure {', '.join(missing)} in the log")
+    try:
+        figures = ngspice.read_figures(text, names)
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
+    for name, value in figures.items():
+        if value <= 0:
+            raise BalanceError(f"{name} is not a delay: {value}")
     return figures
 
 
@@ -292,39 +267,18 @@ def check_netlist(cell, ports, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
 
 def models_path():
     try:
-        path = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    except KitError as error:
+        return ngspice.models_path()
+    except ngspice.NgspiceError as error:
         raise BalanceError(str(error)) from None
-    if not path.is_file():
-        raise BalanceError(f"{path}: no model library")
-    return path
-
-
-# The kit's models need ngspice's hsa mode, which takes effect only before the deck is read.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def simulate(cell, deck_text, folder, timeout=TIMEOUT_SECONDS):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck_text)
-    log = folder / "run.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with log.open("w") as handle:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-    except FileNotFoundError:
-        raise BalanceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BalanceError(f"{cell}: ngspice ran past {timeout} s ({log})") from None
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BalanceError(f"{cell}: ngspice exited {done.returncode} ({log})")
-    try:
-        return parse_figures(text)
+        return parse_figures(ngspice.simulate(cell, deck_text, folder, timeout))
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
     except BalanceError as error:
-        raise BalanceError(f"{cell}: {log}: {error}") from None
+        raise BalanceError(f"{cell}: {Path(folder) / 'run.log'}: {error}") from None
 
 
 def run_all(jobs, timeout):
