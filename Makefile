@@ -14,6 +14,7 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 SITE_LEF := build/lef/adsel_dh_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
+BENCH_DECK := build/benches/disturbance.sp
 
 # unit tests rerun only when an input is newer
 UNIT_STAMP  := build/unit.passed
@@ -29,6 +30,11 @@ PROOF_INPUTS := $(PACKAGE) rules/sky130.csv tech/layers.csv signoff/proof.toml s
 # the balance bench reruns when a layout, the deck, the package or the pending list changes
 BALANCE_STAMP  := build/balance/passed
 BALANCE_INPUTS := $(GDS) $(PACKAGE) tests/cases/einv_balance.sp signoff/pending
+
+# the disturbance method check and its second way rerun when the package, their cases or the lock change
+DISTURBANCE_STAMP  := build/disturbance/passed
+DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice tests/cases/disturbance_charge.sp \
+                      signoff/adsel_sc_dh.limits.toml
 
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed
@@ -46,7 +52,7 @@ endif
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance route unit proof reports signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells views-built views area balance disturbance route unit proof reports signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test reports
 
 # signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
@@ -80,13 +86,17 @@ $(SITE_LEF): $(TABLES) $(PACKAGE) | $(VENV)
 $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/verilog/CELL.v: one cell's Verilog
 	$(PY) -m adsel.verilog $*
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every listed cell under build/, less the views of cells no longer listed
+$(BENCH_DECK): $(PACKAGE) | $(VENV)
+	$(PY) -m adsel.disturbance deck
+
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
 	$(PY) -m adsel.cells prune
 
-views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells, less those of cells no longer listed (CI never runs it)
+views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
 	$(PY) -m adsel.cells prune-copies
 	cp $(SITE_LEF) $(CELL_LEF) lef/
 	cp $(VERILOG) verilog/
+	cp $(BENCH_DECK) benches/
 
 area: views-built  ## each cell's area beside its hd neighbour's (adsel.area)
 	$(PY) -m adsel.area
@@ -104,6 +114,17 @@ balance: views-built  ## rise and fall delay of einvp_4 and einvn_4 beside hd's 
 
 $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
 	$(RUN_BALANCE)
+
+define RUN_DISTURBANCE
+	$(PY) -m adsel.disturbance check
+	@mkdir -p $(dir $(DISTURBANCE_STAMP)) && touch $(DISTURBANCE_STAMP)
+endef
+
+disturbance: | $(VENV)  ## the source disturbance bench's method check (mux2i_2 with no input inverters, at each corner) and its second way, into build/reports/disturbance.md (adsel.disturbance)
+	$(RUN_DISTURBANCE)
+
+$(DISTURBANCE_STAMP): $(DISTURBANCE_INPUTS) | $(VENV)
+	$(RUN_DISTURBANCE)
 
 define RUN_ROUTE
 	$(PY) -m adsel.route
@@ -142,13 +163,13 @@ $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 	$(RUN_PROOF)
 
 # Both runs come before the copy: a report copied early would mark the next run's commit as changed.
-reports: proof balance  ## fresh `make proof` and `make balance`, then their reports copied from build/reports/ to the committed reports/
-	cp build/reports/rule-proof.md build/reports/balance.md reports/
+reports: proof balance disturbance  ## fresh `make proof`, `make balance` and `make disturbance`, then their reports copied from build/reports/ to the committed reports/
+	cp build/reports/rule-proof.md build/reports/balance.md build/reports/disturbance.md reports/
 
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(ROUTE_STAMP) area  ## unit tests, rule proof, balance bench and routing test (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) area  ## unit tests, rule proof, balance bench, disturbance method check and routing test (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
 	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list

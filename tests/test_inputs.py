@@ -23,7 +23,7 @@ EINVN = "adsel_sc_dh__einvn_4"
 # Each test runs the real entry points on its own copy, so ROOT, cells/ and build/ are the copy's.
 @pytest.fixture
 def copy(tmp_path):
-    for folder in ("adsel", "cells", "rules", "tech", "lef", "verilog"):
+    for folder in ("adsel", "benches", "cells", "rules", "tech", "lef", "verilog"):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / name, tmp_path / name)

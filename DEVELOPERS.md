@@ -74,8 +74,9 @@ cells for SKY130"; a rule below cites its section there.
 - A generated file says so in its header: which program wrote it and the command that rebuilds it.
   It is committed in the same commit as its generator.
 - `make views` copies the LEF and Verilog of each cell of cells/cells.csv and the site LEF from
-  build/ to lef/ and verilog/, and removes the copies of cells no longer listed. A developer runs
-  it and commits the copies. CI never runs it; signoff's rebuilt check holds each committed view
+  build/ to lef/ and verilog/, and removes the copies of cells no longer listed. It copies the
+  source disturbance bench's deck from build/benches/ to benches/ too. A developer runs it and
+  commits the copies. CI never runs it; signoff's rebuilt check holds each committed view
   equal to the one just built.
 
 ## Writing

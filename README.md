@@ -48,11 +48,12 @@ doc/datasheets/.
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # the tests: unit tests, rule proof, balance bench, routing test, area print, signoff/pending, `signoff run` whole; CI runs it
+    make test     # the tests: unit tests, rule proof, balance bench, disturbance method check, routing test, area print, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # einvp_4 and einvn_4 rise and fall beside hd's after extraction, into build/reports/balance.md
+    make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
     make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, access points per pin printed
-    make reports  # fresh proof and balance runs, then their reports copied to the committed reports/
+    make reports  # fresh proof, balance and disturbance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
     make clean    # removes build/ and adsel.egg-info/
 
@@ -91,16 +92,23 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   and a folder, and make stops naming the file and line where one lacks the other. `make` and
   `make views` remove the built views and committed copies of a cell that is no longer listed.
 - `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
-  adsel.area, adsel.balance (the balance bench's runner), adsel.route (the routing test), and the
-  checks the project writes itself.
+  adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
+  thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
+  disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
+  test), and the checks the project writes itself.
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
   floorplan (see "Using the library in a block").
 - `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
   signoff holds each equal to the one just built.
+- `benches/`: the committed copy of the source disturbance bench's deck, `disturbance.sp`, which
+  adsel.disturbance writes to build/benches/ and `make views` copies. signoff runs it as the
+  [[bench]] `disturbance` at each corner on the extracted cells, and its post step
+  (`python3 -m adsel.disturbance post`) prints `worst_pct`, which the locked row
+  `source_disturbance` judges. signoff holds the copy equal to the one just built.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
   `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
-- `reports/`: the committed copies of two generated reports, refreshed by `make reports`.
+- `reports/`: the committed copies of three generated reports, refreshed by `make reports`.
   `rule-proof.md` is the rule proof: for each row of the rule table, a shape at the rule that both
   decks must pass and one 0.005 um past it that each deck the table claims must flag under that
   rule. A row whose shapes hold diffusion is drawn in the periphery and again as each device of the
@@ -109,14 +117,20 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   of einvp_4 and einvn_4 and of hd's, simulated by ngspice in tests/cases/einv_balance.sp at the
   middle of hd's tt table. `make balance` writes it to build/reports/ and fails where ours is more
   imbalanced than hd's and signoff/pending does not list it, or where hd's simulated delays leave
-  its Liberty by more than 20 %. Each report names the commit of its run.
+  its Liberty by more than 20 %. `disturbance.md` is the source disturbance bench's method check:
+  the bench's deck run by adsel.ngspice on a mux2i_2 with no input inverters
+  (tests/cases/mux2i_2_no_input_inverters.spice) at each corner, which must reach twice the limit,
+  and a second way to its figure at one point, a charge-sharing estimate from two capacitances
+  (tests/cases/disturbance_charge.sp), which the bench must meet within a factor of 1.5. `make
+  disturbance` writes it to build/reports/ and fails where either does not hold. Each report names
+  the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
   the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
-- `build/`: everything built (venv, GDS, LEF, Verilog, signoff's reports, the proof and balance
-  reports of the last run). Not committed.
+- `build/`: everything built (venv, GDS, LEF, Verilog, the bench's deck, signoff's reports, the
+  proof, balance and disturbance reports of the last run). Not committed.
 
 ## Using the library in a block
 
