@@ -212,9 +212,12 @@ Second review
      - Every mux's data pins see gates only: an inverter on each data input, polarity restored after
        the gates.
      - The ``source_disturbance`` bench with hd drivers on opposite data pins, judged by the locked
-       spec row (at most 10 % of VDD).
-     - Step 3 (adsel:cell:mux2i_2, adsel:cell:mux4_4, adsel:study:source_disturbance). The locked
-       row is on the pending list until its bench exists.
+       spec row (at most 10 % of VDD). Its method check runs the same deck on a mux2i_2 with no input
+       inverters, which must reach twice the limit, and a charge-sharing estimate stands beside it at
+       one point (``make disturbance``, in ``make test``).
+     - Step 3 (adsel:cell:mux2i_2, adsel:cell:mux4_4, adsel:study:source_disturbance). The bench,
+       its method check and second way run, with their figures and run in reports/disturbance.md.
+       The locked row stays on the pending list until the bench passes on the drawn cells.
    * - SR2
      - One worst arrival per bit hides rise and fall and per-source skew: bit 0 rising and bit 3
        falling can be 65 ps apart where the per-bit worst gives 5 ps.
