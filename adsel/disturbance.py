@@ -461,8 +461,8 @@ def method_problems(corner, excursions, limit, margin=METHOD_MARGIN):
 
 # SECOND WAY
 # At S's sharp rising edge the gate onto A1 opens faster than buf_1 can answer, so A1 shares its
-# charge with node m, which A0 held low: A1 falls by VDD times the share of m in the joined
-# capacitance. The driver gives some charge back during the edge, so the bench reads a little less.
+# charge with Y and its load, which A0 held low: A1 falls by VDD times the share of Y in the joined
+# capacitance. The driver gives some charge back during the edge, so the bench reads less.
 POINT = {"levels": (0, 1), "pin": "A1", "select": "S", "rising": True, "speed": "sharp"}
 AGREEMENT_FACTOR = 1.5
 
@@ -530,9 +530,10 @@ def write_markdown(corners, limit, method, charge, point, problems, command, com
         "",
         "## Method check",
         "",
-        f"The same deck runs mux2i_2 alone on {METHOD_CELL.relative_to(ROOT)}: transmission gates straight on the",
-        "data pins, the select inverter kept. adsel.ngspice runs it with the kit's schematic of buf_1 and the",
-        f"kit's combined models. Its worst must reach {METHOD_MARGIN:g} times the limit, {METHOD_MARGIN * limit:g} % of VDD.",
+        f"The same deck runs mux2i_2 alone on {METHOD_CELL.relative_to(ROOT)}: transmission",
+        "gates straight on the data pins and meeting at Y, the select inverter kept. adsel.ngspice runs it",
+        "with the kit's schematic of buf_1 and the kit's combined models. Its worst must reach",
+        f"{METHOD_MARGIN:g} times the limit, {METHOD_MARGIN * limit:g} % of VDD.",
         "",
         "| corner | worst % of VDD | where | sharp worst % | slow worst % |",
         "|---|---|---|---|---|",
@@ -552,11 +553,12 @@ def write_markdown(corners, limit, method, charge, point, problems, command, com
             "## Second way",
             "",
             f"At the method check's {POINT['pin']} with A0 low and A1 high, {POINT['select']} rising sharp, the gate",
-            "onto A1 opens faster than buf_1 answers, so A1 shares its charge with node m, which A0 held low.",
-            f"{CHARGE_DECK.relative_to(ROOT)} reads two capacitances at 1 GHz: A1 with S low (`c_pin_ff`) and A1",
-            "joined to m with S high (`c_joined_ff`). The estimate is 100 (1 - c_pin / c_joined) % of VDD. It",
-            "leaves out the charge that buf_1 gives back during the edge, so the bench reads less. The bench",
-            f"must lie within a factor {AGREEMENT_FACTOR:g} of it either way, so a figure off by 2 fails.",
+            "onto A1 opens faster than buf_1 answers, so A1 shares its charge with Y and its load, which A0",
+            f"held low. {CHARGE_DECK.relative_to(ROOT)} reads two capacitances at 1 GHz: A1 with S low",
+            "(`c_pin_ff`) and A1 joined to Y with S high (`c_joined_ff`). The estimate is",
+            "100 (1 - c_pin / c_joined) % of VDD. It leaves out the charge that buf_1 gives back during the",
+            f"edge, so the bench reads less. The bench must lie within a factor {AGREEMENT_FACTOR:g} of it either way,",
+            "so a figure off by 2 fails.",
             "",
             "| corner | c_pin fF | c_joined fF | estimate % of VDD | bench % of VDD | bench / estimate |",
             "|---|---|---|---|---|---|",

@@ -1,9 +1,9 @@
 * source disturbance, second way: the capacitances that share charge at S's sharp rising edge
 
 * The method check's mux2i_2 with A0 low and A1 high, twice: S held low, where the meter sees A1's own
-* net, and S held high, where it sees A1 joined to m. The supplies are ideal, so at AC the two copies
-* are apart and each meter moves its own copy alone. At 1 GHz the gates' on-resistance hides none of
-* m's capacitance, and the imaginary part leaves out buf_1's output conductance.
+* net, and S held high, where it sees A1 joined to Y and its load. The supplies are ideal, so at AC the
+* two copies are apart and each meter moves its own copy alone. At 1 GHz the gate's on-resistance
+* hides none of Y's capacitance, and the imaginary part leaves out buf_1's output conductance.
 vvpwr vpwr 0 {vdd}
 vvgnd vgnd 0 0
 
