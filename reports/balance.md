@@ -2,7 +2,7 @@
 
 # Rise and fall balance of the tri-state inverters
 
-Made by `make balance` at commit 7eb2c53, in 6 s. Its last step is `python -m adsel.balance`.
+Made by `make balance` at commit c79583b, in 8 s. Its last step is `python -m adsel.balance`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 in tests/cases/einv_balance.sp with ngspice and the kit's combined models.

@@ -2,7 +2,7 @@
 
 # Source disturbance: the bench, its method check and a second way
 
-Made by `make disturbance` at commit 7eb2c53, in 11 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
+Made by `make disturbance` at commit c79583b, in 11 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
 
 ## The bench
 
@@ -22,24 +22,26 @@ each speed, with the edge that set it.
 
 ## Method check
 
-The same deck runs mux2i_2 alone on tests/cases/mux2i_2_no_input_inverters.spice: transmission gates straight on the
-data pins, the select inverter kept. adsel.ngspice runs it with the kit's schematic of buf_1 and the
-kit's combined models. Its worst must reach 2 times the limit, 20 % of VDD.
+The same deck runs mux2i_2 alone on tests/cases/mux2i_2_no_input_inverters.spice: transmission
+gates straight on the data pins and meeting at Y, the select inverter kept. adsel.ngspice runs it
+with the kit's schematic of buf_1 and the kit's combined models. Its worst must reach
+2 times the limit, 20 % of VDD.
 
 | corner | worst % of VDD | where | sharp worst % | slow worst % |
 |---|---|---|---|---|
-| tt_025C_1v80 | 58.89 | A1, A0=0 A1=1, S rising sharp (10 ps) | 58.89 | 15.37 |
-| ss_100C_1v60 | 48.19 | A1, A0=0 A1=1, S rising sharp (10 ps) | 48.19 | 14.73 |
+| tt_025C_1v80 | 69.81 | A1, A0=0 A1=1, S rising sharp (10 ps) | 69.81 | 23.68 |
+| ss_100C_1v60 | 63.83 | A1, A0=0 A1=1, S rising sharp (10 ps) | 63.83 | 22.39 |
 
 ## Second way
 
 At the method check's A1 with A0 low and A1 high, S rising sharp, the gate
-onto A1 opens faster than buf_1 answers, so A1 shares its charge with node m, which A0 held low.
-tests/cases/disturbance_charge.sp reads two capacitances at 1 GHz: A1 with S low (`c_pin_ff`) and A1
-joined to m with S high (`c_joined_ff`). The estimate is 100 (1 - c_pin / c_joined) % of VDD. It
-leaves out the charge that buf_1 gives back during the edge, so the bench reads less. The bench
-must lie within a factor 1.5 of it either way, so a figure off by 2 fails.
+onto A1 opens faster than buf_1 answers, so A1 shares its charge with Y and its load, which A0
+held low. tests/cases/disturbance_charge.sp reads two capacitances at 1 GHz: A1 with S low
+(`c_pin_ff`) and A1 joined to Y with S high (`c_joined_ff`). The estimate is
+100 (1 - c_pin / c_joined) % of VDD. It leaves out the charge that buf_1 gives back during the
+edge, so the bench reads less. The bench must lie within a factor 1.5 of it either way,
+so a figure off by 2 fails.
 
 | corner | c_pin fF | c_joined fF | estimate % of VDD | bench % of VDD | bench / estimate |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.540 | 5.648 | 72.74 | 58.89 | 0.81 |
+| tt_025C_1v80 | 1.785 | 13.107 | 86.38 | 69.81 | 0.81 |
