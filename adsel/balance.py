@@ -1,8 +1,5 @@
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from adsel import ngspice
 from adsel.cells import CellTableError, load_cells
 from adsel.kit import KitError, kit_root
 from adsel.runs import commit_name, over_limit, pending_problems, read_pending
@@ -156,17 +154,6 @@ def cells_to_run(listed, pairs=PAIRS):
 
 
 # NUMBERS
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def spice_number(text):
-    match = re.fullmatch(rf"\s*({NUMBER})([fpnum]?)\s*", text, re.I)
-    if not match:
-        raise BalanceError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
-
-
 def imbalance_percent(rise, fall):
     return 100.0 * abs(rise - fall) / ((rise + fall) / 2.0)
 
@@ -196,7 +183,10 @@ def deck_vdd(text):
     match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M | re.I)
     if not match:
         raise BalanceError("the deck has no '.param vdd = VALUE' line")
-    vdd = spice_number(match.group(1))
+    try:
+        vdd = ngspice.spice_number(match.group(1))
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
     if not vdd > 0:
         raise BalanceError(f"the deck's vdd is {vdd}")
     return vdd
@@ -298,10 +288,6 @@ def deck_text(template, bench, cell, netlist, models, point):
 
 
 # NGSPICE LOG
-ERROR_LINE = re.compile(r"\berror\b", re.I)
-FAILED_MEASURE = re.compile(r"\bmeas(?:ure)?\b.*\bfailed\b", re.I)
-
-
 def log_names(bench):
     delays = [f"{edge}_w{index}_ps" for index in range(len(bench.cases)) for edge in ("rise", "fall")]
     levels = [probe.name for index in range(len(bench.cases)) for probe in probes(bench, index)]
@@ -311,29 +297,13 @@ def log_names(bench):
 def parse_figures(text, delays, levels=()):
     """Each name once as 'name = number' in ngspice's log, a delay above 0, a level any finite number.
     An error, a failed measure or a garbled line fails."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if ERROR_LINE.search(stripped):
-            raise BalanceError(f"line {number}: ngspice error: {stripped}")
-        if FAILED_MEASURE.search(stripped):
-            raise BalanceError(f"line {number}: failed measure: {stripped}")
-        for name in (*delays, *levels):
-            if not re.match(rf"{name}\s*=", stripped):
-                continue
-            match = re.fullmatch(rf"{name}\s*=\s*({NUMBER})", stripped)
-            if not match:
-                raise BalanceError(f"line {number}: figure not understood: {stripped}")
-            if name in figures:
-                raise BalanceError(f"line {number}: {name} printed twice")
-            value = float(match.group(1))
-            if not math.isfinite(value) or (name in delays and value <= 0):
-                raise BalanceError(f"line {number}: {name} is not a {'delay' if name in delays else 'level'}: "
-                                   f"{stripped}")
-            figures[name] = value
-    missing = [name for name in (*delays, *levels) if name not in figures]
-    if missing:
-        raise BalanceError(f"no figure {', '.join(missing)} in the log")
+    try:
+        figures = ngspice.read_figures(text, [*delays, *levels])
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
+    for name in delays:
+        if figures[name] <= 0:
+            raise BalanceError(f"{name} is not a delay: {figures[name]}")
     return figures
 
 
@@ -576,39 +546,22 @@ def check_netlist(cell, ports, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
 
 def models_path():
     try:
-        path = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    except KitError as error:
+        return ngspice.models_path()
+    except ngspice.NgspiceError as error:
         raise BalanceError(str(error)) from None
-    if not path.is_file():
-        raise BalanceError(f"{path}: no model library")
-    return path
-
-
-# The kit's models need ngspice's hsa mode, which takes effect only before the deck is read.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def simulate(cell, bench, text, vdd, folder, timeout=TIMEOUT_SECONDS):
     """One ngspice process for every case of the cell; its arcs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    log = folder / "run.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with log.open("w") as handle:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-    except FileNotFoundError:
-        raise BalanceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BalanceError(f"{cell}: ngspice ran past {timeout} s ({log})") from None
-    if done.returncode != 0:
-        raise BalanceError(f"{cell}: ngspice exited {done.returncode} ({log})")
+        log = ngspice.simulate(cell, text, folder, timeout)
+    except ngspice.NgspiceError as error:
+        raise BalanceError(str(error)) from None
     try:
-        return arcs_of(bench, parse_figures(log.read_text(errors="replace"), *log_names(bench)), vdd)
+        return arcs_of(bench, parse_figures(log, *log_names(bench)), vdd)
     except BalanceError as error:
-        raise BalanceError("\n".join(f"{cell}: {log}: {line}" for line in str(error).splitlines())) from None
+        run_log = Path(folder) / "run.log"
+        raise BalanceError("\n".join(f"{cell}: {run_log}: {line}" for line in str(error).splitlines())) from None
 
 
 def run_all(runs, template, points, jobs, timeout):

@@ -53,11 +53,11 @@ def test_garbled_figure_fails(line):
         parse_figures(text, *NAMES)
 
 
-@pytest.mark.parametrize("line, kind", [("fall_w0_ps = -7.1e+01", "delay"), ("level_te_w0 = 1e999", "level")])
+@pytest.mark.parametrize("line, kind", [("fall_w0_ps = -7.1e+01", "a delay"), ("level_te_w0 = 1e999", "finite")])
 def test_figure_out_of_kind_fails(line, kind):
     name = line.split()[0]
     text = re.sub(rf"^{name} = .*$", line, LOG, flags=re.M)
-    with pytest.raises(BalanceError, match=f"not a {kind}"):
+    with pytest.raises(BalanceError, match=f"not {kind}"):
         parse_figures(text, *NAMES)
 
 
