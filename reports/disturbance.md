@@ -2,7 +2,7 @@
 
 # Source disturbance: the bench, its method check and a second way
 
-Made by `make disturbance` at commit 1a83537, in 11 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
+Made by `make disturbance` at commit 7422b3d, in 12 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
 
 ## The bench
 

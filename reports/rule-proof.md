@@ -2,7 +2,7 @@
 
 # Rule proof of rules/sky130.csv
 
-Made by `make proof` at commit 1a83537, in 7 s.
+Made by `make proof` at commit 7422b3d, in 6 s.
 
 Each rule has a shape drawn at the rule and one drawn 0.005 um past it (an exact size both
 0.005 um below and above). Magic and KLayout check them through signoff's drc. A rule is
@@ -126,20 +126,20 @@ drawn in those device contexts only, and there it takes the place of the periphe
 Each miss whose signoff/pending row starts with 'tool:' is measured instead by a check of
 adsel/invariants.py on every built cell of cells/cells.csv, from build/gds at this run.
 
-| pending row | check | adsel_sc_dh__einvn_4 | adsel_sc_dh__einvp_4 | adsel_sc_dh__mux2i_2 | adsel_sc_dh__tmux2i_2 |
-|---|---|---|---|---|---|
-| adsel:proof:poly.7:pfet_01v8_hvt | check_diffusion_past_gates | passes | passes | passes | passes |
-| adsel:proof:licon.1 | check_cut_sizes | passes | passes | passes | passes |
-| adsel:proof:licon.1:nfet_01v8 | check_cut_sizes | passes | passes | passes | passes |
-| adsel:proof:licon.1:pfet_01v8_hvt | check_cut_sizes | passes | passes | passes | passes |
-| adsel:proof:licon.9 | check_poly_contacts_off_psdm | passes | passes | passes | passes |
-| adsel:proof:licon.9:pfet_01v8_hvt | check_poly_contacts_off_psdm | passes | passes | passes | passes |
-| adsel:proof:licon.6 | check_npc_around_poly_contacts | passes | passes | passes | passes |
-| adsel:proof:nsd.5a | check_implants_around_diffusion | passes | passes | passes | passes |
-| adsel:proof:nsd.5a:nfet_01v8 | check_implants_around_diffusion | passes | passes | passes | passes |
-| adsel:proof:psd.5a | check_implants_around_diffusion | passes | passes | passes | passes |
-| adsel:proof:psd.5a:pfet_01v8_hvt | check_implants_around_diffusion | passes | passes | passes | passes |
-| adsel:proof:ct.1 | check_cut_sizes | passes | passes | passes | passes |
+| pending row | check | adsel_sc_dh__einvn_4 | adsel_sc_dh__einvp_4 | adsel_sc_dh__mux2i_2 | adsel_sc_dh__mux4_4 | adsel_sc_dh__tmux2i_2 |
+|---|---|---|---|---|---|---|
+| adsel:proof:poly.7:pfet_01v8_hvt | check_diffusion_past_gates | passes | passes | passes | passes | passes |
+| adsel:proof:licon.1 | check_cut_sizes | passes | passes | passes | passes | passes |
+| adsel:proof:licon.1:nfet_01v8 | check_cut_sizes | passes | passes | passes | passes | passes |
+| adsel:proof:licon.1:pfet_01v8_hvt | check_cut_sizes | passes | passes | passes | passes | passes |
+| adsel:proof:licon.9 | check_poly_contacts_off_psdm | passes | passes | passes | passes | passes |
+| adsel:proof:licon.9:pfet_01v8_hvt | check_poly_contacts_off_psdm | passes | passes | passes | passes | passes |
+| adsel:proof:licon.6 | check_npc_around_poly_contacts | passes | passes | passes | passes | passes |
+| adsel:proof:nsd.5a | check_implants_around_diffusion | passes | passes | passes | passes | passes |
+| adsel:proof:nsd.5a:nfet_01v8 | check_implants_around_diffusion | passes | passes | passes | passes | passes |
+| adsel:proof:psd.5a | check_implants_around_diffusion | passes | passes | passes | passes | passes |
+| adsel:proof:psd.5a:pfet_01v8_hvt | check_implants_around_diffusion | passes | passes | passes | passes | passes |
+| adsel:proof:ct.1 | check_cut_sizes | passes | passes | passes | passes | passes |
 
 ## Layers with no rule in the table
 
