@@ -215,9 +215,12 @@ Second review
        spec row (at most 10 % of VDD). Its method check runs the same deck on a mux2i_2 with no input
        inverters, which must reach twice the limit, and a charge-sharing estimate stands beside it at
        one point (``make disturbance``, in ``make test``).
-     - Step 3 (adsel:cell:mux2i_2, adsel:cell:mux4_4, adsel:study:source_disturbance). The bench,
-       its method check and second way run, with their figures and run in reports/disturbance.md.
-       The locked row stays on the pending list until the bench passes on the drawn cells.
+     - Done in run G. mux2i_2, tmux2i_2 and mux4_4 put an inverter on each data input. The bench
+       gives a worst excursion of 4.00 % of VDD at tt_025C_1v80 (tmux2i_2 A0 held at 0, S falling
+       in 10 ps) and 4.38 % at ss_100C_1v60 (mux4_4 A1 held at 1, S0 rising in 10 ps, S1 at 1),
+       against the limit of 10 %, on the extracted cells with 7.3499 fF on Y and 16.5592 fF on X.
+       The method check gives 69.8 % at tt and 63.8 % at ss, and the second way 86.4 % against the
+       bench's 69.8 % at one point (reports/disturbance.md). Both pending rows went.
    * - SR2
      - One worst arrival per bit hides rise and fall and per-source skew: bit 0 rising and bit 3
        falling can be 65 ps apart where the per-bit worst gives 5 ps.
@@ -272,8 +275,11 @@ Second review
        at commit 7c05853 gives mux2i_2 1.27 times hd's mux2i_2 in area (17.52 um2,
        adsel:area:mux2i_2) and tmux2i_2 1.09 times. ``make reports BALANCE_JOBS=2`` at commit
        ccbe986 gives mux2i_2 1.05 times hd's mean delay and tmux2i_2 1.40 times (182.6 against
-       130.1 ps at 7.3499 fF, adsel:delay:tmux2i_2). Energy and pin capacitance are steps 6 and 8
-       (adsel:study:hd_comparison).
+       130.1 ps at 7.3499 fF, adsel:delay:tmux2i_2). In run G, ``make area`` gives mux4_4 2.10 times
+       hd's mux4_4 (adsel:area:mux4_4), and ``make balance`` gives mux4_4 a slowest mean delay of
+       329.3 ps on A0 against hd's 522.2 ps on A3 (0.63 times) at tt, 122.474 ps slew and
+       16.5592 fF on X, with a worst imbalance of 1.8 % against hd's 72.4 %. Energy and pin
+       capacitance are steps 6 and 8 (adsel:study:hd_comparison).
 
 Review of the revised plan
 --------------------------
@@ -301,7 +307,15 @@ Review of the revised plan
        (2.76 x 5.44 um) against 13.76 um2 for hd's, 1.09 times, down from 7 sites and 17.52 um2.
        Both pass drc, lvs, pex, lef, original and abutment, and both are less imbalanced than hd's
        in the balance bench (reports/balance.md). Their area is within the 1.25 allowance; their
-       mean delay stays on the pending list (adsel:delay:*). Placement: step 5.
+       mean delay stays on the pending list (adsel:delay:*). In run G, tmux2i_2 takes 6 sites on
+       the split rows (15.01 um2, 1.09 times hd's mux2i_2). mux2i_2 draws its pmos as strips in 7
+       sites (17.52 um2, 1.27 times, adsel:area:mux2i_2). mux4_4 takes 21 sites (52.55 um2, 2.10
+       times hd's 25.02, adsel:area:mux4_4): every transmission gate needs both of its select nets
+       in the gaps, and a continuous pmos row of its devices has four odd nodes (s0b, s1b, m01,
+       m23), so the second-level gates sit between two row breaks of two empty columns each. The
+       plan's 14 strips in 16 sites counted no row break: with one finger of each device the strip
+       row has four odd nodes and needs at least one break. The split rows did not shorten mux4_4
+       in this template. Placement: step 5.
    * - RR2
      - The skew at D is not the sampling limit: the hd inverter alone gives 75.1 against 52.1 ps by
        edge, dfxtp_1's setup 71.8 against 142.9 ps, and clock arrivals differ after CTS.
@@ -581,6 +595,21 @@ Notes on the drawn template
 - npc is drawn around each poly licon1 only, at least 0.27 um from the cell's sides, so that it
   never meets an hd neighbour's npc strip.
 - The GDS is written with a fixed timestamp, so that a rebuild is byte-equal to the last one.
+- A transmission gate's two gates are different nets in one column, and a 0.6 um gap can't hold a
+  poly contact of each. The mux cells put a gate's nfet in one nmos row only and leave the other
+  nmos row empty in that column. The pmos gate then reaches across the gap whose nmos row is empty
+  to a poly bar of its net from the neighbouring gate's nfet (adsel.draw draws the reach only where
+  that row is empty, tests/test_views.py). So each gap holds one contact per select net.
+- mux2i_2 draws its pmos as strips of 1.8 um with nmos rows of 0.6 um, which leaves 0.945 um gaps
+  for a li1 row at each level. Its nodes cross the gaps in met1, clear of the select rows in li1.
+- tmux2i_2 keeps the split rows with 0.42 um nfets and 0.90 um pfets: its select inverter sits in
+  the first column, the enable pair in the second, and sb crosses the bottom gap in met1.
+- mux4_4 chains two mux2i_2 cores on S0, mirrored about their shared s0b node, then the S1
+  inverter, the second-level gates and the output inverter. The second-level gates' nodes m01, xb
+  and m23 share no rail with a neighbour, so the rows break for two empty columns on each side of
+  them. m01 and m23 reach them along the pmos-side li1 rows of the two gaps, and xb leaves its nmos
+  contact through the empty nmos place beside it. The strips are 1.7 um so that a pin on track
+  y = 4.25 um keeps li.3 from the li1 row under it.
 
 The template check
 ------------------
