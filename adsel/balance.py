@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from adsel import ngspice
 from adsel.cells import CellTableError, load_cells
 from adsel.kit import KitError, kit_root
-from adsel.runs import commit_name, over_limit, pending_problems, read_pending
+from adsel.runs import commit_name, over_limit, pending_problems, read_pending, write_report
 from adsel.template import ROOT
 
 DECK = ROOT / "tests" / "cases" / "balance.sp"
@@ -677,12 +677,7 @@ def write_markdown(judgements, arcs, points, unlisted, pending, problems, comman
     if past:
         lines += ["", "## On signoff/pending", ""]
         lines += [f"- {key}: {pending.get(key) or 'not on signoff/pending.'}" for key in past]
-    if problems:
-        lines += ["", "## Failures", ""]
-        lines += [f"- {text}" for text in problems]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_report(path, lines, problems)
 
 
 # COMMAND LINE

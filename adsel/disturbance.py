@@ -10,7 +10,7 @@ from pathlib import Path
 
 from adsel import ngspice
 from adsel.kit import KitError, kit_root
-from adsel.runs import commit_name
+from adsel.runs import commit_name, write_report
 from adsel.template import ROOT
 
 BUILT_DECK = ROOT / "build" / "benches" / "disturbance.sp"
@@ -565,12 +565,7 @@ def write_markdown(corners, limit, method, charge, point, problems, command, com
             f"| {corner} | {figures['c_pin_ff']:.3f} | {figures['c_joined_ff']:.3f} | {estimate:.2f} | "
             f"{point.percent:.2f} | {ratio:.2f} |",
         ]
-    if problems:
-        lines += ["", "## Failures", ""]
-        lines += [f"- {text}" for text in problems]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_report(path, lines, problems)
 
 
 # COMMAND LINE

@@ -54,3 +54,12 @@ def pending_problems(prefix, judged, rows):
         if key.startswith(prefix) and key[len(prefix):] not in judged:
             problems.append(f"{key}: on signoff/pending but names no cell of this run")
     return problems
+
+
+def write_report(path, lines, problems):
+    """Writes a Markdown report, with a Failures section where there are problems."""
+    if problems:
+        lines = lines + ["", "## Failures", ""] + [f"- {text}" for text in problems]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
