@@ -53,6 +53,15 @@ The runs cited below:
   SIGNOFF OPEN with rebuilt, original, lvs, pex, lef, logic, drc, abutment and faults passing
   (faults 3 of 3, the rule-table fault among them), and lock not applicable (the clone has no
   ../shared/lock beside it). CI exited 0.
+- *run G*: the same command on a clean clone of commit b8864b3, on 8 cores, in 160 s. The unit
+  tests gave 697 passed and 2 expected failures. ``make balance`` took 35 s, ``make disturbance``
+  12 s and ``make route`` 10 s, with 20 of 20 placements of the five cells routed clean.
+  ``signoff run signoff/adsel_sc_dh.toml`` ended SIGNOFF OPEN with original, pex, lvs, rebuilt,
+  lef, drc, abutment, logic and faults passing (faults 5 of 5, both mux faults among them), spec
+  open on the rows on signoff/pending only, the row ``source_disturbance`` met at both corners,
+  and lock and goals not applicable (no ../shared/lock beside the clone, no bound on a goal). The
+  bench's figures stand in build/signoff/adsel_sc_dh/spec/disturbance/CORNER/post.log of the
+  clone. CI exited 0.
 
 Round 1
 -------
