@@ -4,6 +4,8 @@ import re
 import pytest
 
 from adsel import disturbance
+from adsel.balance import cell_text, liberty_path, liberty_point
+from adsel.cells import load_cells
 from adsel.disturbance import (CELLS, COMMITTED_DECK, METHOD_CELL, POINT, REPORT_MD, SPEEDS, Corner,
                                DisturbanceError, agreement_problems, assemble, cell_named, charge_estimate,
                                deck_text, figure_lines, kit_cell, level_patterns, method_netlists, method_problems,
@@ -330,3 +332,21 @@ def test_report_is_written_under_build_not_over_the_committed_copy(tmp_path):
     assert lines[4].startswith("Made by `make disturbance` at commit abc1234, in 15 s.")
     assert "| tt_025C_1v80 | 58.90 | A1, A0=0 A1=1, S rising sharp (10 ps) | 58.90 | 1.00 |" in lines
     assert "## Failures" not in lines
+
+
+# PORTS
+# The deck wires each cell by position, so a port order other than the hand-kept schematic's would
+# connect the drivers to the wrong pins with no ngspice error.
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_bench_ports_follow_the_schematic(cell):
+    schematic = disturbance.ROOT / "cells" / cell.name / f"{cell.name}.cdl"
+    assert subcircuit_ports(schematic.read_text(), cell.name) == cell.ports
+
+
+# The deck carries the hd neighbours' middle loads as numbers, which the balance bench reads from
+# hd's Liberty, so the two are held equal here.
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+def test_bench_loads_are_the_hd_neighbours_middle_loads(cell):
+    hd = load_cells()[cell.name].hd_neighbour
+    point = liberty_point(cell_text(liberty_path(), hd), hd, cell.output, cell.data[0])
+    assert cell.load_ff == pytest.approx(point.load_pf * 1e3, abs=1e-4)
