@@ -52,6 +52,10 @@ $(error $(INPUT_PROBLEM))
 endif
 endif
 
+# STAGE MARKERS
+# .ci/run times `make test` from these lines: each stage lasts from its marker to the next one.
+STAGE = @echo "== make stage: $(1)"
+
 # TARGETS
 .DEFAULT_GOAL := all
 .PHONY: all venv cells views-built views area balance disturbance route unit proof reports signoff test list clean lib block imbalance skew datasheets
@@ -59,6 +63,7 @@ endif
 
 # signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
 define PENDING_THEN_SIGNOFF
+	$(call STAGE,signoff run whole)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -101,11 +106,13 @@ views: views-built  ## views-built, then the committed copies in lef/ and verilo
 	cp $(BENCH_DECK) benches/
 
 area: views-built  ## each cell's area beside its hd neighbour's, failing where one over 1.25 times hd's has no adsel:area row on signoff/pending or a row is stale (adsel.area)
+	$(call STAGE,area check)
 	$(PY) -m adsel.area
 
 # signoff extract empties its --out folder, so it gets its own and leaves signoff run's report alone.
 # The bench names the cells to extract: each listed cell it has a pair for, and every hd neighbour.
 define RUN_BALANCE
+	$(call STAGE,balance bench)
 	cells=$$($(PY) -m adsel.balance --netlists) && \
 		signoff extract $(CONFIG) $$cells -j $(BALANCE_JOBS) --out build/balance/extract
 	$(PY) -m adsel.balance --jobs $(BALANCE_JOBS)
@@ -119,6 +126,7 @@ $(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
 	$(RUN_BALANCE)
 
 define RUN_DISTURBANCE
+	$(call STAGE,disturbance method check)
 	$(PY) -m adsel.disturbance check
 	@mkdir -p $(dir $(DISTURBANCE_STAMP)) && touch $(DISTURBANCE_STAMP)
 endef
@@ -130,6 +138,7 @@ $(DISTURBANCE_STAMP): $(DISTURBANCE_INPUTS) | $(VENV)
 	$(RUN_DISTURBANCE)
 
 define RUN_ROUTE
+	$(call STAGE,routing test)
 	$(PY) -m adsel.route
 	@mkdir -p $(dir $(ROUTE_STAMP)) && touch $(ROUTE_STAMP)
 endef
@@ -144,13 +153,16 @@ unit: views-built | $(VENV)  ## unit tests over tests/, after the views they rea
 	$(PYTEST)
 	@touch $(UNIT_STAMP)
 
-$(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) | $(VENV)
+# The tests read back every built view: GDS, both LEFs, Verilog and the bench's deck.
+$(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK) | $(VENV)
+	$(call STAGE,unit tests)
 	$(PYTEST)
 	@touch $@
 
 # Every past-rule cell fails DRC by design, so signoff's FAIL (exit 1) is the normal outcome here.
 # Exit 2 is a configuration it could not read.
 define RUN_PROOF
+	$(call STAGE,rule proof)
 	$(PY) -m adsel.proof draw
 	@echo "make proof: the past-rule cells fail drc by design; adsel.proof judges the report"
 	@start=$$(date +%s); status=0; signoff run signoff/proof.toml --only drc || status=$$?; \

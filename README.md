@@ -48,7 +48,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # the tests: unit tests, rule proof, balance bench, disturbance method check, routing test, area check, signoff/pending, `signoff run` whole; CI runs it
+    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, area check, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
@@ -61,7 +61,8 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
 A fresh machine needs nothing else. `make` creates build/venv and installs the Python packages the
 project imports: gdstk, liberty-parser (which reads hd's Liberty in the balance bench) and pytest.
 `make` and `make test` print signoff/pending before `signoff run`, so that their last line is
-signoff's verdict.
+signoff's verdict. `make test` needs no other target first: `.ci/run` runs it alone on its clean
+clone, after `make venv`, and takes each stage's time from the `== make stage:` lines it prints.
 
 A run leaves a clean checkout clean. Its outputs go under build/, apart from adsel.egg-info/ from
 the editable install and Python's caches, which .gitignore covers. The committed copies in reports/
