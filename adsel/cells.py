@@ -1,12 +1,19 @@
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from adsel.kit import KitError, kit_file
 from adsel.template import ROOT, display_path
 
 COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "phase"]
+# the phases of the cell list, in the order the cells are drawn
+PHASES = ("central", "full set", "release")
+# a Liberty expression: pin names, the constants 0 and 1, ! ' & * | + ^ and brackets
+EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
+HD_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 CELLS_DIR = ROOT / "cells"
 # built views of one cell each, by folder under build/ and file suffix
 BUILT_VIEWS = (("gds", ".gds"), ("lef", ".lef"), ("verilog", ".v"))
@@ -56,8 +63,68 @@ def load_cells(path=CELLS_DIR / "cells.csv"):
             if info.name in cells:
                 raise CellTableError(f"{display_path(path)}:{reader.line_num}: {info.name} is listed twice "
                                      f"(line {cells[info.name].line})")
+            problem = row_problem(info)
+            if problem:
+                raise CellTableError(f"{display_path(path)}:{reader.line_num}: {info.name}: {problem}")
             cells[info.name] = info
     return cells
+
+
+# ROW CHECKS
+def expression_names(text):
+    """The pin names of a Liberty expression, refused (ValueError) where a character is none of its tokens."""
+    names, position, depth = [], 0, 0
+    text = text.rstrip()
+    while position < len(text):
+        match = EXPRESSION_TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"{text[position:].strip()[:1]!r} is not part of a Liberty expression")
+        name, _, operator = match.groups()
+        if name:
+            names.append(name)
+        depth += {"(": 1, ")": -1}.get(operator, 0)
+        if depth < 0:
+            raise ValueError("a ')' with no '(' before it")
+        position = match.end()
+    if depth:
+        raise ValueError("a '(' that is not closed")
+    return names
+
+
+def row_problem(info):
+    """Why a row of the cell list can't build, or None."""
+    if not info.output or not info.inputs:
+        return "needs an output and at least one input"
+    if len(set(info.pins)) != len(info.pins):
+        return f"a pin is named twice in {' '.join(info.pins)}"
+    for column in ("function", "three_state"):
+        text = getattr(info, column)
+        if column == "function" and not text:
+            return "no function"
+        try:
+            names = expression_names(text)
+        except ValueError as error:
+            return f"{column} {text!r}: {error}"
+        strangers = [name for name in dict.fromkeys(names) if name not in info.inputs]
+        if strangers:
+            return (f"{column} {text!r} names {', '.join(strangers)}, not an input of the cell "
+                    f"({' '.join(info.inputs)})")
+    if info.phase not in PHASES:
+        return f"phase {info.phase!r} is not one of {', '.join(PHASES)}"
+    if not info.hd_neighbour:
+        return "no hd_neighbour"
+    return None
+
+
+def kit_macros(lef=None):
+    """The MACRO names of the kit's hd cell LEF."""
+    lef = Path(lef) if lef else kit_file(*HD_LEF)
+    if not lef.is_file():
+        raise CellTableError(f"{lef}: no hd LEF")
+    macros = set(re.findall(r"^MACRO\s+(\S+)\s*$", lef.read_text(), re.M))
+    if not macros:
+        raise CellTableError(f"{lef}: no MACRO in the hd LEF")
+    return macros
 
 
 # FOLDERS AND ROWS
@@ -89,12 +156,19 @@ def cell_info(name, cells_dir=CELLS_DIR):
     return cells[name]
 
 
-def check_cells(cells_dir=CELLS_DIR):
-    """The cell list, each row with its folder and each folder with its row."""
+def check_cells(cells_dir=CELLS_DIR, hd_lef=None):
+    """The cell list, each row with its folder and an hd neighbour the kit has, and each folder with its row."""
     cells = load_cells(Path(cells_dir) / "cells.csv")
+    try:
+        macros = kit_macros(hd_lef)
+    except KitError as error:
+        raise CellTableError(str(error)) from None
     for info in cells.values():
         if not topology_path(info.name, cells_dir).is_file():
             raise _no_folder(info, cells_dir)
+        if info.hd_neighbour not in macros:
+            raise CellTableError(f"{display_path(Path(cells_dir) / 'cells.csv')}:{info.line}: {info.name}: "
+                                 f"hd_neighbour {info.hd_neighbour} is not a MACRO of the kit's hd LEF")
     for table in sorted(Path(cells_dir).glob("*/topology.csv")):
         if table.parent.name not in cells:
             raise _no_row(table.parent.name, cells_dir)

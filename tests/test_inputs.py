@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from adsel.cells import CellInfo, load_cells
+from adsel.cells import CellInfo, CellTableError, check_cells, load_cells
 from adsel.draw import CellDrawer, DrawError
 from adsel.kit import MISSING, KitError, kit_root
 from adsel.rules import load_rules
@@ -105,6 +105,68 @@ def test_cell_table_with_padded_fields_loads_the_same(tmp_path):
     same = [f.name for f in fields(CellInfo) if f.name not in ("line", "table")]
     table = lambda cells: {name: [getattr(info, f) for f in same] for name, info in cells.items()}
     assert table(load_cells(padded)) == table(load_cells())
+
+
+# WRONG ENTRIES OF THE CELL LIST
+def edit_row(copy, cell, column, value):
+    """cells.csv with one field of a cell's row replaced, and the line of that row."""
+    table = copy / "cells" / "cells.csv"
+    header, *rows = table.read_text().splitlines()
+    index = header.split(",").index(column)
+    for number, row in enumerate(rows, 2):
+        fields = row.split(",")
+        if fields[0] == cell:
+            fields[index] = value
+            rows[number - 2] = ",".join(fields)
+            table.write_text("\n".join([header, *rows]) + "\n")
+            return number
+    raise AssertionError(f"{cell} not in {table}")
+
+
+MUX2I = "adsel_sc_dh__mux2i_2"
+
+
+@pytest.mark.parametrize("column, value, reason", [
+    ("function", "!((A0&!SS)|(A1&S))",
+     "function '!((A0&!SS)|(A1&S))' names SS, not an input of the cell (A0 A1 S)"),
+    ("function", "!((A0&!S)|(A1&S)", "function '!((A0&!S)|(A1&S)': a '(' that is not closed"),
+    ("function", "A0 % S", "function 'A0 % S': '%' is not part of a Liberty expression"),
+    ("function", "", "no function"),
+    ("three_state", "!EN", "three_state '!EN' names EN, not an input of the cell (A0 A1 S)"),
+    ("output", "S", "a pin is named twice in A0 A1 S S"),
+    ("phase", "centrl", "phase 'centrl' is not one of central, full set, release"),
+])
+def test_wrong_cell_list_entry_is_refused_at_its_line(copy, column, value, reason):
+    line = edit_row(copy, MUX2I, column, value)
+    expected = f"cells/cells.csv:{line}: {MUX2I}: {reason}"
+    assert refused(python(copy, "adsel.cells", "check")) == expected
+    assert refused(python(copy, "adsel.verilog", MUX2I)) == expected
+    assert not (copy / "build" / "verilog" / f"{MUX2I}.v").exists()
+
+
+@pytest.mark.parametrize("phase", ["central", "full set", "release"])
+def test_every_listed_phase_loads(copy, phase):
+    edit_row(copy, MUX2I, "phase", phase)
+    assert load_cells(copy / "cells" / "cells.csv")[MUX2I].phase == phase
+
+
+def test_hd_neighbour_the_kit_lacks_is_refused_at_its_line(copy, kit):
+    line = edit_row(copy, EINVP, "hd_neighbour", "sky130_fd_sc_hd__einvp_44")
+    expected = (f"cells/cells.csv:{line}: {EINVP}: hd_neighbour sky130_fd_sc_hd__einvp_44 is not a MACRO "
+                f"of the kit's hd LEF")
+    assert refused(python(copy, "adsel.cells", "check")) == expected
+    result = make(copy, "-n", "area")
+    assert result.returncode == 2
+    assert expected in result.stderr
+
+
+def test_hd_lef_with_no_macro_is_refused(tmp_path, copy):
+    empty = tmp_path / "empty.lef"
+    empty.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(CellTableError, match="no MACRO in the hd LEF"):
+        check_cells(copy / "cells", hd_lef=empty)
+    with pytest.raises(CellTableError, match="no hd LEF"):
+        check_cells(copy / "cells", hd_lef=tmp_path / "missing.lef")
 
 
 # TOPOLOGY AGAINST THE CELL LIST

@@ -93,6 +93,7 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   neighbour. It decides what is built: a cell is drawn, checked and routed when it has a row there
   and a folder, and make stops naming the file and line where one lacks the other. `make` and
   `make views` remove the built views and committed copies of a cell that is no longer listed.
+  Its columns are below.
 - `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
   adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
@@ -136,6 +137,21 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, Verilog, the bench's deck, signoff's reports, the
   proof, balance and disturbance reports of the last run). Not committed.
+
+## The cell list
+
+`cells/cells.csv` has one row a cell. Every target but `make list` and `make clean` reads it
+first and stops at the first wrong row, naming the file and line.
+
+| column | holds | refused where |
+|---|---|---|
+| name | the cell name, `adsel_sc_dh__` and the function and drive | empty, or listed twice |
+| output | the output pin | empty, or also an input |
+| inputs | the input pins, separated by spaces | empty, or a pin named twice |
+| function | the output's Liberty expression (`!`, `&`, `\|`, `^`, brackets, 0 and 1) | empty, unbalanced brackets, a character outside the expression's syntax, or a name that is not one of the inputs |
+| three_state | the Liberty expression under which the output is high impedance, empty for a cell that always drives | as function, but it may be empty |
+| hd_neighbour | the hd cell it is compared with for delay, balance and area | not a MACRO of the kit's hd LEF |
+| phase | when the cell is drawn: `central`, `full set` or `release` | any other word |
 
 ## Using the library in a block
 
