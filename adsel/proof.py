@@ -722,20 +722,51 @@ def claimed_decks(decks):
     return {"both": DECKS, "none": ()}.get(decks, (decks,))
 
 
+# MESSAGES
+def row_name(rule):
+    """A table row as messages name it: file, line and kit rule."""
+    return f"{display_path(rule.source) if rule.source else 'rule table'}:{rule.line} ({rule.kit_rule})"
+
+
+def rows_named(rules):
+    """Several table rows, each once, in table order."""
+    unique = {(rule.source, rule.line): rule for rule in rules}
+    return ", ".join(row_name(unique[key]) for key in sorted(unique, key=lambda key: key[1]))
+
+
+def rules_of_marker(placed, cell, name):
+    """The rules drawn in cell that a deck's rule name stands for."""
+    terms = deck_rules(name)
+    return [item.rule for item in placed if item.cell == cell and item.rule.kit_rule.lower() in terms]
+
+
 def judge(placed, drc, cells):
     for cell in cells:
         if cell not in drc.clean and not any(m.cell == cell for m in drc.markers) \
                 and not any(k[0] == cell for k in drc.hidden):
-            raise ProofError(f"the report holds no drc item for cell {cell}")
+            raise ProofError(f"{rows_named(item.rule for item in placed if item.cell == cell)}: "
+                             f"the report holds no drc item for cell {cell}, which draws these rows")
+    given, stray = assign(placed, drc)
     for (cell, name, deck), count in sorted(drc.hidden.items()):
         if cell == AT_CELL:
-            raise ProofError(f"{count} {deck} marker(s) of {name} in {AT_CELL} are not placed by the report, "
-                             f"so the at-rule shape they flag can't be named")
-    given, stray = assign(placed, drc)
+            # the rows whose at-rule shapes hold the placed markers of the same rule and deck
+            rules = [item.rule for item in placed if item.cell == cell
+                     and any(m.rule == name and m.deck == deck for m in given[id(item)])]
+            why = "its placed markers of that rule fall on these rows' at-rule shapes"
+            if not rules:
+                rules = rules_of_marker(placed, cell, name)
+                why = f"these rows are {name}"
+            where = rows_named(rules) + ": " if rules else ""
+            raise ProofError(f"{where}{count} {deck} marker(s) of {name} in {AT_CELL} are not placed by the "
+                             f"report, so the at-rule shape they flag can't be named"
+                             + (f" ({why})" if rules else f" ({name} names no row of the rule table)"))
     if stray:
         first = stray[0]
-        raise ProofError(f"{len(stray)} marker(s) fall on no proof shape, the first {first.deck} "
-                         f"{first.rule} in {first.cell} at ({first.x / 1000}, {first.y / 1000})")
+        rules = rules_of_marker(placed, first.cell, first.rule)
+        where = rows_named(rules) + ": " if rules else ""
+        raise ProofError(f"{where}{len(stray)} marker(s) fall on no proof shape, the first {first.deck} "
+                         f"{first.rule} in {first.cell} at ({first.x / 1000}, {first.y / 1000})"
+                         + ("" if rules else f" ({first.rule} names no row drawn in {first.cell})"))
     results = []
     by_rule = {}
     for item in placed:
@@ -791,12 +822,26 @@ def pending_rows(path=PENDING):
 
 def compare_pending(results, unruled, rows):
     problems = []
+    by_name = {r.name: r.rule for r in results}
     missed = {r.name for r in results if r.misses and not r.errors} | set(unruled)
     for name in sorted(missed - rows.keys()):
-        problems.append(f"{name}: a miss not on signoff/pending ({PENDING_PREFIX}{name})")
+        where = row_name(by_name[name]) if name in by_name else f"layer {name}, no row of the rule table"
+        problems.append(f"{where}: a miss not on signoff/pending ({PENDING_PREFIX}{name})")
     for name in sorted(rows.keys() - missed):
-        problems.append(f"{PENDING_PREFIX}{name}: on signoff/pending but not a miss of this run")
+        where = f" ({row_name(by_name[name])} is proved)" if name in by_name else ""
+        problems.append(f"{PENDING_PREFIX}{name}: on signoff/pending but not a miss of this run{where}")
     return problems
+
+
+def summary(results, unruled, seconds):
+    """The proof's one-line count: pairs proved, missed and failed add up to the pairs drawn."""
+    proved = [r.name for r in results if r.proved]
+    missed = [r.name for r in results if r.misses and not r.errors]
+    failed = [r.name for r in results if r.errors]
+    return (f"proof: {len(results)} rule and context pairs: {len(proved)} proved, {len(missed)} listed misses"
+            f" ({', '.join(missed) or 'none'}), {len(failed)} failed ({', '.join(failed) or 'none'}); "
+            f"{len(unruled)} {'layer' if len(unruled) == 1 else 'layers'} with no rule, listed "
+            f"({', '.join(unruled) or 'none'}); drc {seconds:.0f} s")
 
 
 # STAND-INS
@@ -965,17 +1010,14 @@ def main(argv=None):
         return 1
     write_markdown(results, unruled, drc.hidden, "make proof", commit_name(), args.seconds, Path(args.markdown),
                    checks)
-    proved = sum(r.proved for r in results)
-    misses = [r.name for r in results if r.misses and not r.errors] + unruled
-    print(f"proof: {len(results)} rule and context pairs: {proved} proved, {len(misses)} listed misses"
-          f" ({', '.join(misses) or 'none'}), drc {args.seconds:.0f} s")
+    print(summary(results, unruled, args.seconds))
     failed = False
     for r in results:
         if r.errors:
             failed = True
             for text in r.errors:
-                print(f"proof: FAIL: {r.name} ({r.rule.layer} {r.rule.kind} {r.rule.other_layer or '-'} "
-                      f"{r.rule.value:.3f} um): {text}", file=sys.stderr)
+                print(f"proof: FAIL: {row_name(r.rule)}: {r.name} ({r.rule.layer} {r.rule.kind} "
+                      f"{r.rule.other_layer or '-'} {r.rule.value:.3f} um): {text}", file=sys.stderr)
     for text in problems:
         failed = True
         print(f"proof: FAIL: {text}", file=sys.stderr)

@@ -32,6 +32,7 @@ class Rule:
     decks: str
     line: int
     context: str = PERIPHERY
+    source: str = ""  # the table's path, for messages
 
     @property
     def key(self):
@@ -113,7 +114,7 @@ def parse_rule(row, path, line):
     kit_rule = row["kit_rule"].strip()
     if not kit_rule:
         _fail(path, line, "empty kit_rule")
-    return Rule(layer, kind, other, sides, float(value), kit_rule, decks, line, context)
+    return Rule(layer, kind, other, sides, float(value), kit_rule, decks, line, context, str(path))
 
 
 def load_rules(path=DEFAULT_TABLE):

@@ -132,7 +132,7 @@ def test_marker_at_the_zone_edge_and_one_nm_past_it(rules, x, owned):
 def test_stray_marker_fails_the_proof(rules):
     placed = shapes(rules)
     drc = DrcResult(markers=[Marker(AT_CELL, "li.1", "magic", 50000, 500)], clean=set(ALL_CELLS))
-    with pytest.raises(ProofError, match="fall on no proof shape"):
+    with pytest.raises(ProofError, match=r"^.*rules.csv:2 \(li.1\): 1 marker\(s\) fall on no proof shape"):
         judge(placed, drc, ALL_CELLS)
 
 
@@ -189,7 +189,24 @@ def test_places_beyond_the_third_are_counted_as_unplaced(tmp_path):
 def test_unplaced_marker_in_the_at_rule_cell_fails_the_proof(rules, tmp_path):
     # three li.1 markers on the li.1 shape, a fourth somewhere the report does not say
     items = clean(PAST, proof.cell_name("met1")) + [flagged(AT_CELL, "li.1", "Magic", [(0.5, 0.5)] * 3, more=1)]
-    with pytest.raises(ProofError, match="1 magic marker.* of li.1 in adsel_proof_at are not placed"):
+    table = proof.display_path(tmp_path / "rules.csv")
+    with pytest.raises(ProofError) as error:
+        verdicts(rules, tmp_path, items)
+    assert str(error.value).startswith(f"{table}:2 (li.1): 1 magic marker(s) of li.1 in adsel_proof_at are not placed")
+
+
+def test_unplaced_marker_with_no_placed_sibling_names_the_row_by_its_rule(rules, tmp_path):
+    # all four m1.2 markers unplaced: the row comes from the deck's rule name
+    items = clean(PAST, proof.cell_name("met1")) + [flagged(AT_CELL, "m1.2", "KLayout", [], more=4)]
+    table = proof.display_path(tmp_path / "rules.csv")
+    with pytest.raises(ProofError) as error:
+        verdicts(rules, tmp_path, items)
+    assert str(error.value).startswith(f"{table}:3 (m1.2): 4 klayout marker(s) of m1.2")
+
+
+def test_unplaced_marker_of_no_rule_says_so(rules, tmp_path):
+    items = clean(PAST, proof.cell_name("met1")) + [flagged(AT_CELL, "poly.2", "Magic", [], more=2)]
+    with pytest.raises(ProofError, match=r"^2 magic marker.*\(poly.2 names no row of the rule table\)$"):
         verdicts(rules, tmp_path, items)
 
 
@@ -242,8 +259,35 @@ def test_miss_not_on_the_pending_list_fails_and_a_stale_row_too(rules, tmp_path)
                               flagged(proof.cell_name("met1"), "m1.2", "KLayout", [(0.5, 0.5)])]
     results = list(verdicts(rules, tmp_path, items).values())
     problems = proof.compare_pending(results, [], {"m1.2": "stale"})
-    assert any(p.startswith("li.1: a miss not on") for p in problems)
-    assert any(p.startswith("adsel:proof:m1.2: on signoff/pending but not a miss") for p in problems)
+    table = proof.display_path(tmp_path / "rules.csv")
+    assert f"{table}:2 (li.1): a miss not on signoff/pending (adsel:proof:li.1)" in problems
+    assert any(p.startswith("adsel:proof:m1.2: on signoff/pending but not a miss") and p.endswith(
+        f"({table}:3 (m1.2) is proved)") for p in problems)
+
+
+def test_layer_miss_not_on_the_pending_list_names_the_layer(rules):
+    assert proof.compare_pending([], ["nwell"], {}) == [
+        "layer nwell, no row of the rule table: a miss not on signoff/pending (adsel:proof:nwell)"]
+
+
+# SUMMARY
+def result_of(rule, misses=(), errors=()):
+    return proof.RuleResult(rule, {}, {}, misses=list(misses), errors=list(errors))
+
+
+def test_summary_counts_add_up_to_the_pairs(rules):
+    li, m1 = list(rules)
+    results = [result_of(li), result_of(m1, misses=["klayout does not flag"]),
+               result_of(li, misses=["x"], errors=["at-rule shape flagged by magic: li.1"])]
+    line = proof.summary(results, ["nwell"], 3.0)
+    assert line == ("proof: 3 rule and context pairs: 1 proved, 1 listed misses (m1.2), 1 failed (li.1); "
+                    "1 layer with no rule, listed (nwell); drc 3 s")
+
+
+def test_summary_of_a_clean_proof_names_none(rules):
+    assert proof.summary([result_of(rule) for rule in rules], [], 0) == (
+        "proof: 2 rule and context pairs: 2 proved, 0 listed misses (none), 0 failed (none); "
+        "0 layers with no rule, listed (none); drc 0 s")
 
 
 def test_missing_pending_list_fails(tmp_path):
