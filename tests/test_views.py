@@ -6,7 +6,7 @@ import pytest
 from adsel.area import AreaError, macro_size
 from adsel.draw import CellDrawer, DrawError
 from adsel.lef import cell_lef, rectangles
-from adsel.rules import load_rules
+from adsel.rules import STANDARD_CELL, load_rules
 from adsel.template import load_layers, load_template
 from adsel.topology import load_topology
 from adsel.verilog import model, verilog_expression
@@ -28,6 +28,18 @@ def test_nmos_band_too_wide_for_the_hd_tap_is_refused(tmp_path):
     drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.61\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
     with pytest.raises(DrawError, match="nsdm above"):
         drawer(tmp_path, "device,A,nb,1,,,,VGND,Y,0.62\ndevice,A,p,1,,,,VPWR,Y,1.0\n")
+
+
+@pytest.mark.parametrize("left, right", [(0.42, 0.61), (0.61, 0.42)])
+def test_nsdm_reaches_the_widest_bottom_nmos_device(tmp_path, left, right):
+    d = drawer(tmp_path, f"device,A,nb,1,,,,Y,VGND,{left}\ndevice,B,nb,3,,,,VGND,Y,{right}\n"
+                         "device,A,p,1,,,,VPWR,Y,1.0\n")
+    layout = d.draw()
+    enclosure = round(load_rules().inside(STANDARD_CELL)("nsdm", "enclosure", "diff") * 1000)
+    top = max(b.y1 for b in layout.shapes["diff"] if b.y1 < d.dim.nwell_lo)
+    assert top == d.nb_lo + 610
+    bottom_nsdm = [b for b in layout.shapes["nsdm"] if b.y0 < 0]
+    assert bottom_nsdm and max(b.y1 for b in bottom_nsdm) >= top + enclosure
 
 
 NMOS = "device,A,nb,1,,,,VGND,Y,0.61\n"
@@ -278,6 +290,13 @@ def test_li1_rows_stack_with_li1_spacing():
     row_n = GapFeature("li1", 0, 2000, 360, "TE")
     row_p = GapFeature("li1", 500, 900, 405, "A")
     assert gap_height(d, [row_n], [row_p], True) == 360 + 170 + 405
+
+
+def test_li1_run_in_a_gap_reaches_half_its_width_past_each_end(tmp_path):
+    d = drawer(tmp_path, NMOS + "device,A,pl,1,,,,VPWR,Y,1.0\nli1,Y,,0,gb.n,2,gb.n,,,\n")
+    half = round(load_rules().inside(STANDARD_CELL)("li1", "width") * 1000) // 2
+    n_side, _, _ = d._gap_features("gb")
+    assert [(f.x0, f.x1) for f in n_side if f.layer == "li1"] == [(d.x(0) - half, d.x(2) + half)]
 
 
 # A strip's gate with no nmos gate below it in the column reaches down to a bar of its net at the
