@@ -6,7 +6,7 @@ import pytest
 from adsel import proof
 from adsel.proof import (AT_CELL, CELL_CONTEXTS, PERIPHERY_CONTEXT, SEPARATION, Dims, DrcResult, Marker, Placed,
                          ProofError, assign, contains, contexts_of, judge, read_report, unruled_layers, with_ptap)
-from adsel.rules import load_rules
+from adsel.rules import STANDARD_CELL, load_rules
 from adsel.template import ROOT, load_layers
 
 TABLE = """layer,kind,other_layer,sides,value_um,kit_rule,decks,context
@@ -346,6 +346,15 @@ def test_p_diffusion_gets_no_ptap_and_n_diffusion_one():
     assert [layer for layer, _ in added if layer in ("tap", "psdm")] == ["tap", "psdm"]
 
 
+@pytest.mark.parametrize("draw", ["ptap", "ntap"])
+def test_tap_is_three_licon1_tall(draw):
+    rules = load_rules()
+    dims = Dims(rules)
+    licon = round(rules("licon1", "exact") * 1000)
+    shapes = dims.ptap_below(dims.ndiff((0, 0, 150, 840))) if draw == "ptap" else dims.nwell(x0=0)
+    assert [box[3] - box[1] for layer, box in shapes if layer == "tap"] == [3 * licon]
+
+
 # DEVICE CONTEXTS
 CONTEXT_TABLE = TABLE + """diff,width,poly,all,0.42,difftap.2,magic,periphery
 diff,extension,poly,all,0.25,poly.7,magic,periphery
@@ -432,6 +441,21 @@ def test_standard_cell_shapes_lie_under_areaid_and_pfets_under_hvtp_in_their_nwe
                 grown = [proof.grow(d, enclosure) for d in diffusion]
                 assert all(any(contains(n, g) for n in shapes["nwell"]) for g in grown)
     assert seen == {"nfet_01v8", "pfet_01v8_hvt"}
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def test_hvtp_of_the_pfet_context_stays_off_n_diffusion():
+    dims = Dims(load_rules().inside(STANDARD_CELL), "p")
+    pdiff = (0, 0, 420, 840)
+    # n diffusion 3 um to the right
+    ndiff = (pdiff[2] + 3000, 0, pdiff[2] + 3420, 840)
+    shapes = proof.surround(dims, CELL_CONTEXTS[1], dims.pdiff(pdiff) + dims.ndiff(ndiff))
+    hvtp = [box for layer, box in shapes if layer == "hvtp"]
+    assert any(contains(h, pdiff) for h in hvtp)
+    assert not any(overlaps(h, ndiff) for h in hvtp)
 
 
 def test_standard_cell_rows_are_drawn_at_their_own_values():
