@@ -8,9 +8,10 @@ from adsel.balance import cell_text, liberty_path, liberty_point
 from adsel.cells import load_cells
 from adsel.disturbance import (CELLS, COMMITTED_DECK, METHOD_CELL, POINT, REPORT_MD, SPEEDS, Corner,
                                DisturbanceError, agreement_problems, assemble, cell_named, charge_estimate,
-                               deck_text, figure_lines, kit_cell, level_patterns, method_netlists, method_problems,
-                               point_excursion, post, probes, read_excursions, read_limits, select_tour, stop_ps,
-                               subcircuit_ports, timeline, worst, worst_by_cell, write_markdown)
+                               deck_text, edge_at, figure_lines, kit_cell, level_patterns, method_netlists,
+                               method_problems, point_excursion, post, probes, read_excursions, read_limits,
+                               select_tour, stop_ps, subcircuit_ports, timeline, worst, worst_by_cell,
+                               write_markdown)
 
 MUX2I = cell_named("adsel_sc_dh__mux2i_2")
 MUX4 = cell_named("adsel_sc_dh__mux4_4")
@@ -142,6 +143,14 @@ def test_excursion_with_no_time_fails():
 def test_excursion_outside_its_windows_fails():
     with pytest.raises(DisturbanceError, match="lies in no sharp edge's window"):
         read_excursions(fake_log(at_ps={"mux2i_2_01_a1_sharp": 500.0}))
+
+
+def test_excursion_at_the_start_of_the_first_window_is_in_its_edge():
+    probe = next(p for p in probes() if p.speed == "sharp")
+    start, _ = probe.span
+    assert edge_at(probe, start) == timeline(probe.cell)[0]
+    with pytest.raises(DisturbanceError, match="lies in no sharp edge's window"):
+        edge_at(probe, start - 0.001)
 
 
 def test_negative_excursion_fails():
