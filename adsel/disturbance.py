@@ -68,19 +68,14 @@ def cell_named(name, cells=CELLS):
 
 # LEVEL PATTERNS
 def level_patterns(count):
-    """Data levels such that every pair of pins holds opposite levels in both senses.
+    """Every data level pattern with at least one pin high and one low, pin 0 the lowest bit.
 
-    Pattern b holds bit b of each pin's index, and each pattern comes with its complement: two
-    pins differ in some bit of their indices, so they are opposite there, once each way.
+    Each pair of pins is then opposite both ways under every level of the other pins. The two
+    uniform patterns hold no pair apart and are left out.
     """
     if count < 2:
         raise DisturbanceError(f"{count} data pins: no pair to hold apart")
-    bits = (count - 1).bit_length()
-    patterns = []
-    for bit in range(bits):
-        levels = tuple((index >> bit) & 1 for index in range(count))
-        patterns += [levels, tuple(1 - level for level in levels)]
-    return tuple(patterns)
+    return tuple(tuple((value >> index) & 1 for index in range(count)) for value in range(1, (1 << count) - 1))
 
 
 def levels_name(levels):

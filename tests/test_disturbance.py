@@ -35,9 +35,25 @@ def test_every_pair_of_pins_is_held_apart_both_ways(count):
         assert any(levels[first] == 1 and levels[second] == 0 for levels in patterns), (first, second)
 
 
+@pytest.mark.parametrize("count", [2, 3, 4])
+def test_every_pair_is_held_apart_under_every_level_of_the_others(count):
+    patterns = set(level_patterns(count))
+    for first, second in itertools.permutations(range(count), 2):
+        others = [index for index in range(count) if index not in (first, second)]
+        for rest in itertools.product((0, 1), repeat=len(others)):
+            levels = [0] * count
+            levels[first] = 1
+            for index, level in zip(others, rest):
+                levels[index] = level
+            assert tuple(levels) in patterns, (first, second, rest)
+
+
 def test_level_patterns_of_the_cells():
-    assert level_patterns(2) == ((0, 1), (1, 0))
-    assert level_patterns(4) == ((0, 1, 0, 1), (1, 0, 1, 0), (0, 0, 1, 1), (1, 1, 0, 0))
+    assert level_patterns(2) == ((1, 0), (0, 1))
+    four = level_patterns(4)
+    assert len(four) == 14 and len(set(four)) == 14
+    assert (0, 1, 1, 0) in four and (1, 0, 0, 1) in four
+    assert (0, 0, 0, 0) not in four and (1, 1, 1, 1) not in four
 
 
 def test_one_data_pin_has_no_pair():
@@ -97,7 +113,8 @@ def test_deck_drives_every_data_pin_with_buf_1_and_measures_it():
         source = "vpwr" if probe.level else "vgnd"
         assert f"x{probe.net} {source} vgnd vgnd vpwr vpwr {probe.net} sky130_fd_sc_hd__buf_1" in text
         assert re.search(rf"^meas tran {probe.measure} max e_{probe.net} from=\S+ to=\S+$", text, re.M)
-    assert len(probes()) == 2 * 2 * 2 * 2 + 4 * 4 * 2
+    # two-input cells: 2 patterns, 2 pins, 2 speeds; mux4_4: 14 patterns, 4 pins, 2 speeds
+    assert len(probes()) == 2 * 2 * 2 * 2 + 14 * 4 * 2
 
 
 def test_deck_instances_have_the_cells_ports():
