@@ -40,7 +40,7 @@ DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice te
 
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed
-ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl
+ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl tech/openroad/adsel_power.tcl
 
 # GUARD
 # Every target but list and clean needs the kit under PDK_ROOT and a cell list that matches the

@@ -18,37 +18,14 @@ foreach track $route_tracks {
   make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
 }
 
-# Followpins would take the 5.44 um rows for their pitch and put VPWR where the hd rows need VGND,
-# so the double-height rows leave before tapcell and pdngen and come back unchanged after.
-set block [ord::get_db_block]
-set saved_rows {}
-foreach row [$block getRows] {
-  if {[[$row getSite] getName] eq "adsel_dh"} {
-    lappend saved_rows [list [$row getName] [$row getSite] [$row getOrigin] [$row getOrient] \
-      [$row getDirection] [$row getSiteCount] [$row getSpacing]]
-    odb::dbRow_destroy $row
-  }
-}
-
 # TAPS AND POWER
-tapcell -distance 13.8 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
-set_voltage_domain -name CORE -power VPWR -ground VGND
-define_pdn_grid -name grid -voltage_domains CORE
-add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
-pdngen
-
-foreach saved $saved_rows {
-  lassign $saved name site origin orient direction count spacing
-  odb::dbRow_create $block $name $site [lindex $origin 0] [lindex $origin 1] \
-    $orient $direction $count $spacing
-}
+source [file join [file dirname [info script]] adsel_power.tcl]
+adsel_power_grid
+set block [ord::get_db_block]
 foreach row [$block getRows] {
   puts "route: row [$row getName] [[$row getSite] getName] [$row getOrigin] [$row getOrient]"
 }
+adsel_check_rails
 
 # PLACE
 place_inst -name dut -location $route_location -orientation $route_orientation -status FIRM
