@@ -1,0 +1,2 @@
+module rails_test ();
+endmodule
