@@ -53,7 +53,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
-    make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, access points per pin printed
+    make route    # each cell placed R0, MX, MY and R180 on a rail-checked grid and routed by OpenROAD, access points per pin printed
     make reports  # fresh proof, balance and disturbance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
     make clean    # removes build/ and adsel.egg-info/
@@ -97,8 +97,10 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
   test), and the checks the project writes itself.
+- `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
+  grid and rail check (see "Using the library in a block").
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
-  floorplan (see "Using the library in a block").
+  floorplan.
 - `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
   signoff holds each equal to the one just built.
 - `benches/`: the committed copy of the source disturbance bench's deck, `disturbance.sp`, which
@@ -138,29 +140,84 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
 
 ## Using the library in a block
 
-A block reads our cells beside hd's. `make` builds what it needs under build/: the cell LEFs in
-build/lef (committed copies in lef/), the site LEF build/lef/adsel_dh_site.lef (copy in
-lef/adsel_dh_site.lef), functional Verilog in verilog/ and the GDS in build/gds. The GDS is never
-committed, so run `make` before streaming out. No Liberty exists yet, so OpenROAD warns that each
-adsel cell has no Liberty cell, and timing through our cells is not known.
+A block reads our cells beside hd's. It reads the LEFs from the committed `lef/`: the site LEF
+`lef/adsel_dh_site.lef` and one LEF per cell, `lef/adsel_sc_dh__CELL.lef`. The functional Verilog
+is in `verilog/`. The GDS is never committed: `make` builds it in build/gds, so run `make` before
+streaming out. No Liberty exists yet, so OpenROAD warns that each adsel cell has no Liberty cell,
+and timing through our cells is not known.
 
-- Read the LEFs in this order: the kit's tech LEF
-  (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), hd's cell LEF
-  (`.../lef/sky130_fd_sc_hd.lef`), our site LEF `lef/adsel_dh_site.lef`, then the cell LEFs in
-  `lef/`. The site must be read before the cells that name it.
+An OpenROAD flow runs these commands in this order. `$adsel` is this checkout and `$kit` is
+`$PDK_ROOT/sky130A`. The die and core areas are examples.
+
+    # LIBRARY
+    set hd $kit/libs.ref/sky130_fd_sc_hd
+    read_lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef $hd/lef/sky130_fd_sc_hd.lef
+    read_lef $adsel/lef/adsel_dh_site.lef
+    foreach lef [glob $adsel/lef/adsel_sc_dh__*.lef] {
+      read_lef $lef
+    }
+    read_verilog block.v
+    link_design block
+
+    # FLOORPLAN
+    initialize_floorplan -die_area {0 0 40 40} -core_area {5.52 5.44 34.5 32.64} \
+      -site unithd -additional_sites adsel_dh
+    set tracks [dict create]
+    set file [open $kit/libs.tech/openlane/sky130_fd_sc_hd/tracks.info]
+    foreach {layer axis offset pitch} [read $file] {
+      dict set tracks $layer $axis [list $offset $pitch]
+    }
+    close $file
+    dict for {layer axes} $tracks {
+      lassign [dict get $axes X] x_offset x_pitch
+      lassign [dict get $axes Y] y_offset y_pitch
+      make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
+    }
+
+    # TAPS AND POWER
+    source $adsel/tech/openroad/adsel_power.tcl
+    adsel_power_grid
+    adsel_check_rails
+
+    # PLACE
+    place_pins -hor_layers met3 -ver_layers met2
+    global_placement
+    detailed_placement
+
+    # ROUTE
+    global_route
+    detailed_route
+
+- The tech LEF comes first, then hd's cell LEF, our site LEF and our cell LEFs. The site must be
+  read before the cells that name it.
 - `initialize_floorplan` needs `-site unithd -additional_sites adsel_dh`. It then makes a row of
   adsel_dh for every two hd rows, R0 and MX in turn. A cell in an R0 row may be placed R0 or MY,
   one in an MX row MX or R180.
 - adsel_dh is the library's own site. The kit's tech LEF has a double-height site of the same size,
   unithddbl, which hd's isolating level shifters (`lpflow_lsbuf_*_isowell_tap`) use. Our own name
   keeps those cells off our rows and lets the flow find our rows by name.
-- Remove the adsel_dh rows before `tapcell` and `pdngen` and create them again after, with the
-  same name, site, origin, orientation, direction, site count and spacing. pdngen's followpins
-  would otherwise take the 5.44 um rows for their pitch and put VPWR where the hd rows need VGND.
-- Place taps with `tapcell -distance 13.8 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1` (see the
-  taps row above). In a floorplan whose rows were 6.9 um long, tapcell placed no tap at all.
+- `make_tracks` lays the routing tracks of the kit's `tracks.info` on every layer.
+  `initialize_floorplan` makes none, and `place_pins` stops with PPL-0021 ("Horizontal routing
+  tracks not found for layer met3") without them.
+- `adsel_power_grid` (tech/openroad/adsel_power.tcl) runs `tapcell -distance 13.8 -tapcell_master
+  sky130_fd_sc_hd__tapvpwrvgnd_1` (see the taps row above) and the power grid: global connections
+  of VPWR, VPB, VGND and VNB, and met1 followpins 0.48 um wide. It removes the adsel_dh rows
+  before tapcell and pdngen and creates them again after, also when either stops with an error,
+  with the same name, site, origin, orientation, direction, site count and spacing. pdngen's
+  followpins would otherwise take the 5.44 um rows for their pitch and put VPWR where the hd rows
+  need VGND, and placement and routing report nothing wrong. A flow runs no tapcell of its own. In
+  a floorplan whose rows were 6.9 um long, tapcell placed no tap at all.
+- `adsel_check_rails` reads the met1 special wires of VPWR and VGND from the database and checks
+  every row edge against them. An hd row R0 needs VGND at its bottom edge and VPWR at its top, an
+  MX row the reverse. An adsel_dh row covers an R0 and an MX hd row, so it needs VGND, VPWR and
+  VGND. Every rail that reaches an edge's y over the row must be the net the row needs there, and
+  the rails of that net must cover the row's whole length. Otherwise it stops the flow with an
+  error that names each row and y, and OpenROAD running a script exits 1. It stops too when the
+  block has no VPWR or VGND net, no met1 rail of either, no row, or a row of another site. It
+  prints the rails and row edges it checked.
 
 tech/openroad/route_cell.tcl is a short working example of these steps: the routing test
 (`make route`, adsel.route) sources it for each cell and orientation after a settings file that
-names the LEFs, the netlist and the floorplan. build/route/CELL/ORIENT/ holds each run's
-settings.tcl, netlist and log.
+names the LEFs, the netlist and the floorplan, so that every placement of the routing test runs
+the rail check. build/route/CELL/ORIENT/ holds each run's settings.tcl, netlist and log.
