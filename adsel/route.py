@@ -32,6 +32,9 @@ CORE_MIN_SITES = 32
 RING_UM = 2.76
 TIMEOUT_SECONDS = 300
 JOBS = 4
+# One access point is one via that a neighbour's shapes or the block's own wires can block, so
+# every pin needs two in every orientation.
+MIN_ACCESS_POINTS = 2
 
 
 class RouteError(RuntimeError):
@@ -42,6 +45,7 @@ class RouteError(RuntimeError):
 class Result:
     cell: str
     orientation: str
+    pins: list = field(default_factory=list)
     access: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
@@ -158,7 +162,13 @@ def judge(log, drc_report, pins, returncode=0):
             continue
         words = line.split()
         if words[1] == "access" and len(words) == 6 and words[5].isdigit():
-            access[words[4]] = int(words[5])
+            pin = words[4]
+            if pin not in pins:
+                problems.append(f"access count for {pin}, which is not a signal pin of the cell")
+            elif pin in access:
+                problems.append(f"two access counts for {pin} in the log")
+            else:
+                access[pin] = int(words[5])
         elif words[1] == "points" and len(words) == 3 and words[2].isdigit():
             total = int(words[2])
         elif words[1] == "net" and len(words) == 4 and words[3] in ("routed", "unrouted"):
@@ -179,6 +189,9 @@ def judge(log, drc_report, pins, returncode=0):
             problems.append(f"no access count for {pin} in the log")
         elif access.get(pin) == 0:
             problems.append(f"no access point for {pin}")
+        elif pin in access and access[pin] < MIN_ACCESS_POINTS:
+            problems.append(f"pin {pin} has {access[pin]} access point{'s' if access[pin] != 1 else ''}, "
+                            f"fewer than {MIN_ACCESS_POINTS}")
     if total is not None and sum(access.values()) != total:
         problems.append(f"the pins' access points add to {sum(access.values())}, pin_access made {total}")
     if not ended:
@@ -200,11 +213,11 @@ def judge(log, drc_report, pins, returncode=0):
 
 # RUN
 def run_one(cell, orientation, lef, pins, kit, tracks, out, timeout=TIMEOUT_SECONDS):
-    result = Result(cell, orientation)
+    inputs, output = pins
+    result = Result(cell, orientation, list(inputs) + [output])
     folder = (Path(out) / cell / orientation).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    inputs, output = pins
     width, _ = cell_size(lef, cell)
     (folder / "route_test.v").write_text(netlist(cell, inputs, output))
     (folder / "settings.tcl").write_text(settings(cell, orientation, lef, kit, folder, tracks, width))
@@ -220,7 +233,7 @@ def run_one(cell, orientation, lef, pins, kit, tracks, out, timeout=TIMEOUT_SECO
         return result
     report = folder / "route_drc.rpt"
     drc = report.read_text() if report.is_file() else None
-    result.access, result.problems = judge(log_path.read_text(), drc, list(inputs) + [output], finished.returncode)
+    result.access, result.problems = judge(log_path.read_text(), drc, result.pins, finished.returncode)
     return result
 
 
@@ -247,12 +260,29 @@ def run(cells, lefs, out=RUN_DIR, jobs=JOBS, orientations=ORIENTATIONS):
         return [future.result() for future in futures]
 
 
+def access_table(results):
+    """Access points of every pin of every cell in every orientation, and each pin's least."""
+    orientations = [o for o in ORIENTATIONS if any(r.orientation == o for r in results)]
+    cells = list(dict.fromkeys(r.cell for r in results))
+    lines = [f"access points per pin, at least {MIN_ACCESS_POINTS} in every orientation",
+             f"{'cell':<24} {'pin':<6}" + "".join(f" {o:>5}" for o in orientations) + "  least"]
+    for cell in cells:
+        runs = {r.orientation: r for r in results if r.cell == cell}
+        pins = list(dict.fromkeys(pin for r in runs.values() for pin in r.pins))
+        for pin in pins:
+            counts = [runs[o].access.get(pin) if o in runs else None for o in orientations]
+            columns = "".join(f" {'-' if c is None else c:>5}" for c in counts)
+            # a count missing from any log leaves the least unknown
+            least = "-" if None in counts else min(counts)
+            lines.append(f"{cell:<24} {pin:<6}{columns}  {least:>5}")
+    return "\n".join(lines)
+
+
 def summary(results):
-    lines = ["cell                     orient  access points per pin                 result"]
+    lines = [access_table(results), "", f"{'cell':<24} {'orient':<7} result"]
     for result in results:
-        points = " ".join(f"{pin}:{count}" for pin, count in result.access.items()) or "-"
         verdict = "pass" if result.passed else "FAIL: " + "; ".join(result.problems)
-        lines.append(f"{result.cell:<24} {result.orientation:<7} {points:<37} {verdict}")
+        lines.append(f"{result.cell:<24} {result.orientation:<7} {verdict}")
     return "\n".join(lines)
 
 
@@ -277,7 +307,8 @@ def main(argv=None):
     for result in failed:
         for problem in result.problems:
             print(f"adsel.route: {result.cell} {result.orientation}: {problem}", file=sys.stderr)
-    print(f"routing test: {len(results) - len(failed)} of {len(results)} placements routed clean")
+    print(f"routing test: {len(results) - len(failed)} of {len(results)} placements routed clean "
+          f"with at least {MIN_ACCESS_POINTS} access points on every pin")
     return 1 if failed else 0
 
 

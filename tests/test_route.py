@@ -1,11 +1,12 @@
 import pytest
 
-from adsel.route import (CORE_MIN_SITES, SITE_UM, RouteError, cell_size, floorplan, judge, main, read_tracks,
-                         run)
+from adsel.route import (CORE_MIN_SITES, MIN_ACCESS_POINTS, SITE_UM, Result, RouteError, access_table, cell_size,
+                         floorplan, judge, main, read_tracks, run)
 from adsel.template import ROOT
 
 PINS = ["A", "TE_B", "Z"]
 CASE_LEF = ROOT / "tests" / "cases" / "einvn_4_te_b_boxed.lef"
+ONE_ACCESS_LEF = ROOT / "tests" / "cases" / "mux2i_2_s_one_access.lef"
 BUILT_LEF = ROOT / "build" / "lef"
 
 CLEAN_LOG = """[INFO DRT-0166] Complete pin access.
@@ -49,6 +50,51 @@ def test_zero_access_points_fail():
     log = CLEAN_LOG.replace("route: points 21", "route: points 17").replace("TE_B 4", "TE_B 0")
     _, problems = judge(log, "", PINS)
     assert problems == ["no access point for TE_B"]
+
+
+def test_one_access_point_fails():
+    log = CLEAN_LOG.replace("route: points 21", "route: points 18").replace("TE_B 4", "TE_B 1")
+    _, problems = judge(log, "", PINS)
+    assert problems == ["pin TE_B has 1 access point, fewer than 2"]
+
+
+def test_two_access_points_pass():
+    log = CLEAN_LOG.replace("route: points 21", "route: points 19").replace("TE_B 4", "TE_B 2")
+    access, problems = judge(log, "", PINS)
+    assert problems == []
+    assert access["TE_B"] == MIN_ACCESS_POINTS
+
+
+def test_pin_missing_from_the_access_lines_fails():
+    log = CLEAN_LOG.replace("route: points 21", "route: points 17").replace(
+        "route: access adsel_sc_dh__einvn_4 R0 TE_B 4\n", "")
+    _, problems = judge(log, "", PINS)
+    assert problems == ["no access count for TE_B in the log"]
+
+
+@pytest.mark.parametrize("garbled", [
+    "route: access adsel_sc_dh__einvn_4 R0 Z six",
+    "route: access adsel_sc_dh__einvn_4 R0 Z -6",
+    "route: access adsel_sc_dh__einvn_4 R0 Z 6 6",
+])
+def test_garbled_access_line_fails(garbled):
+    _, problems = judge(CLEAN_LOG.replace("route: access adsel_sc_dh__einvn_4 R0 Z 6", garbled), "", PINS)
+    assert f"unparsed log line: {garbled}" in problems
+    assert "no access count for Z in the log" in problems
+
+
+def test_second_count_for_one_pin_fails():
+    log = CLEAN_LOG.replace("route: access adsel_sc_dh__einvn_4 R0 Z 6\n",
+                            "route: access adsel_sc_dh__einvn_4 R0 Z 6\nroute: access adsel_sc_dh__einvn_4 R0 Z 1\n")
+    _, problems = judge(log, "", PINS)
+    assert problems == ["two access counts for Z in the log"]
+
+
+def test_count_for_another_pin_fails():
+    log = CLEAN_LOG.replace("route: access adsel_sc_dh__einvn_4 R0 Z 6\n",
+                            "route: access adsel_sc_dh__einvn_4 R0 Z 6\nroute: access adsel_sc_dh__einvn_4 R0 TE 0\n")
+    _, problems = judge(log, "", PINS)
+    assert problems == ["access count for TE, which is not a signal pin of the cell"]
 
 
 def test_counts_that_disagree_with_pin_access_fail():
@@ -108,6 +154,25 @@ def test_stop_for_another_reason_is_reported():
     log = "route: stopped pin_access printed no #stdCellValidViaAp\n"
     _, problems = judge(log, "", PINS)
     assert "openroad stopped: pin_access printed no #stdCellValidViaAp" in problems
+
+
+# TABLE
+def table_rows(text):
+    return {tuple(line.split()[:2]): line.split()[2:] for line in text.splitlines()[2:]}
+
+
+@pytest.mark.parametrize("low, high", [(2, 3), (3, 2)])
+def test_access_table_gives_each_count_and_the_least(low, high):
+    results = [Result("cell", "R0", ["S", "Y"], {"S": low, "Y": high}),
+               Result("cell", "MX", ["S", "Y"], {"S": high, "Y": low})]
+    rows = table_rows(access_table(results))
+    assert rows[("cell", "S")] == [str(low), str(high), str(min(low, high))]
+    assert rows[("cell", "Y")] == [str(high), str(low), str(min(low, high))]
+
+
+def test_access_table_marks_a_missing_count():
+    results = [Result("cell", "R0", ["S"], {"S": 4}), Result("cell", "MX", ["S"], {})]
+    assert table_rows(access_table(results))[("cell", "S")] == ["4", "-", "-"]
 
 
 # INPUTS
@@ -171,11 +236,20 @@ def test_boxed_te_b_pin_fails_in_every_orientation(tmp_path, capsys):
         assert f"adsel_sc_dh__einvn_4 {orientation}: no access point for TE_B (DRT-0073)" in errors
 
 
+def test_pin_with_one_access_point_fails_in_every_orientation(tmp_path, capsys):
+    status = main(["adsel_sc_dh__mux2i_2", "--lef", str(ONE_ACCESS_LEF), "--out", str(tmp_path)])
+    output = capsys.readouterr()
+    assert status == 1
+    for orientation in ("R0", "MX", "MY", "R180"):
+        assert f"adsel_sc_dh__mux2i_2 {orientation}: pin S has 1 access point, fewer than 2" in output.err
+    assert table_rows(output.out.split("\n\n")[0])[("adsel_sc_dh__mux2i_2", "S")] == ["1"] * 5
+
+
 def test_cell_with_every_pin_reached_passes(tmp_path):
     results = run(["adsel_sc_dh__einvp_4"], {"adsel_sc_dh__einvp_4": BUILT_LEF / "adsel_sc_dh__einvp_4.lef"},
                   tmp_path)
     assert [(r.orientation, r.problems) for r in results] == [(o, []) for o in ("R0", "MX", "MY", "R180")]
-    assert all(count > 0 for r in results for count in r.access.values())
+    assert all(count >= MIN_ACCESS_POINTS for r in results for count in r.access.values())
     assert all(set(r.access) == {"A", "TE", "Z"} for r in results)
 
 
