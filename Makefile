@@ -134,7 +134,7 @@ define RUN_ROUTE
 	@mkdir -p $(dir $(ROUTE_STAMP)) && touch $(ROUTE_STAMP)
 endef
 
-route: views-built  ## each cell placed R0, MX, MY and R180 in a small floorplan and routed by OpenROAD (adsel.route)
+route: views-built  ## each cell placed R0, MX, MY and R180 in a small floorplan and routed by OpenROAD, failing where a pin has fewer than two access points in any orientation (adsel.route)
 	$(RUN_ROUTE)
 
 $(ROUTE_STAMP): $(ROUTE_INPUTS) | $(VENV)

@@ -53,7 +53,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
-    make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, access points per pin printed
+    make route    # each cell placed R0, MX, MY and R180 and routed by OpenROAD, every pin's access points in a table, failing where a pin has fewer than two
     make reports  # fresh proof, balance and disturbance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
     make clean    # removes build/ and adsel.egg-info/
