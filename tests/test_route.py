@@ -11,6 +11,7 @@ BUILT_LEF = ROOT / "build" / "lef"
 
 CLEAN_LOG = """[INFO DRT-0166] Complete pin access.
 route: row ROW_0 adsel_dh 2760 5440 R0
+adsel_check_rails: 5 met1 rails match 14 row edges of 6 rows
 route: points 21
 route: access adsel_sc_dh__einvn_4 R0 A 11
 route: access adsel_sc_dh__einvn_4 R0 TE_B 4
@@ -277,3 +278,27 @@ def test_unlisted_cell_fails_the_run(tmp_path, capsys):
     status = main(["adsel_sc_dh__nocell", "--out", str(tmp_path)])
     assert status == 1
     assert "adsel_sc_dh__nocell: not in cells/cells.csv" in capsys.readouterr().err
+
+
+# RAIL CHECK IN THE LOG
+def test_log_without_the_rail_check_fails():
+    _, problems = judge(CLEAN_LOG.replace("adsel_check_rails: 5 met1 rails match 14 row edges of 6 rows\n", ""),
+                        "", PINS)
+    assert problems == ["no rail check in the log (adsel_check_rails)"]
+
+
+def test_rail_check_that_stopped_the_flow_fails():
+    log = CLEAN_LOG.split("adsel_check_rails")[0] + (
+        "Error: route_cell.tcl, 28 adsel_check_rails: 4 of 14 row edges differ from their rails\n")
+    _, problems = judge(log, "", PINS, returncode=1)
+    assert problems[0].startswith("Error: route_cell.tcl, 28 adsel_check_rails: 4 of 14 row edges differ")
+    assert "no rail check in the log (adsel_check_rails)" not in problems
+
+
+@pytest.mark.parametrize("line", ["adsel_check_rails: 0 met1 rails match 14 row edges of 6 rows",
+                                  "adsel_check_rails: five met1 rails match 14 row edges of 6 rows",
+                                  "adsel_check_rails: 5 met1 rails match 0 row edges of 6 rows"])
+def test_garbled_or_empty_rail_check_line_fails(line):
+    _, problems = judge(CLEAN_LOG.replace("adsel_check_rails: 5 met1 rails match 14 row edges of 6 rows", line),
+                        "", PINS)
+    assert problems == [f"unparsed rail check line: {line}"]
