@@ -109,7 +109,10 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   adsel.disturbance writes to build/benches/ and `make views` copies. signoff runs it as the
   [[bench]] `disturbance` at each corner on the extracted cells, and its post step
   (`python3 -m adsel.disturbance post`) prints `worst_pct`, which the locked row
-  `source_disturbance` judges. signoff holds the copy equal to the one just built.
+  `source_disturbance` judges. hd buf_1 drivers hold the data pins at every level pattern with at
+  least one pin high and one low (2 of 4 on the two-input cells, 14 of 16 on mux4_4), so each pair
+  of data pins is opposite both ways under every level of the others. signoff holds the copy equal
+  to the one just built.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
   `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
