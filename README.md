@@ -130,8 +130,8 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
-- `doc/`: the design review table (`design_review.rst`) with notes on the drawn template and, later,
-  the datasheets.
+- `doc/`: the design review table (`design_review.rst`), the notes on the drawn template and its
+  check (`template.rst`) and, later, the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, Verilog, the bench's deck, signoff's reports, the
   proof, balance and disturbance reports of the last run). Not committed.
