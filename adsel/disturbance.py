@@ -509,7 +509,8 @@ def write_markdown(corners, limit, method, charge, point, problems, command, com
         + " and ".join(corner.name for corner in corners) + ".",
         "",
         "- drivers: one sky130_fd_sc_hd__buf_1 on each data pin, its input tied to VPWR or VGND",
-        "- levels: every pattern with a data pin high and one low, so each pair is opposite both ways under every level of the others: "
+        "- levels: every pattern with a data pin high and one low, so each pair is opposite both ways "
+        "under every level of the others: "
         + "; ".join(f"{cell.short} " + ", ".join(levels_name(levels) for levels in level_patterns(len(cell.data)))
                     for cell in CELLS if cell.short != "tmux2i_2")
         + " (A0 first), tmux2i_2 as mux2i_2",
