@@ -2,7 +2,7 @@
 
 # Source disturbance: the bench, its method check and a second way
 
-Made by `make disturbance` at commit 7422b3d, in 12 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
+Made by `make disturbance` at commit 0b250cf with uncommitted changes, in 21 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
 
 ## The bench
 
@@ -11,7 +11,7 @@ signoff's bench `disturbance` runs benches/disturbance.sp at each corner on the 
 of each. The locked row `source_disturbance` holds `worst_pct` to at most 10 % of VDD at tt_025C_1v80 and ss_100C_1v60.
 
 - drivers: one sky130_fd_sc_hd__buf_1 on each data pin, its input tied to VPWR or VGND
-- levels: every pair of data pins opposite, both ways round: mux2i_2 01, 10; mux4_4 0101, 1010, 0011, 1100 (A0 first), tmux2i_2 as mux2i_2
+- levels: every pattern with a data pin high and one low, so each pair is opposite both ways under every level of the others: mux2i_2 10, 01; mux4_4 1000, 0100, 1100, 0010, 1010, 0110, 1110, 0001, 1001, 0101, 1101, 0011, 1011, 0111 (A0 first), tmux2i_2 as mux2i_2
 - edges: straight ramps, 10 ps (sharp, hd's least slew index) and 1500 ps (slow, hd's largest at tt) from 20 to 80 %, 1000 ps at rest after each
 - selects: each rises and falls once at each speed with every level of the other select
 - loads: 7.3499 fF on mux2i_2 Y, 7.3499 fF on tmux2i_2 Y, 16.5592 fF on mux4_4 X, the middle load index of the hd neighbour's tt tables
