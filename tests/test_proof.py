@@ -186,22 +186,20 @@ def test_places_beyond_the_third_are_counted_as_unplaced(tmp_path):
 
 
 # MARKERS THE REPORT DOES NOT PLACE
-def test_unplaced_marker_in_the_at_rule_cell_fails_the_proof(rules, tmp_path):
-    # three li.1 markers on the li.1 shape, a fourth somewhere the report does not say
-    items = clean(PAST, proof.cell_name("met1")) + [flagged(AT_CELL, "li.1", "Magic", [(0.5, 0.5)] * 3, more=1)]
+# three li.1 markers on the li.1 shape and a fourth the report does not place: the row is the shape's;
+# four m1.2 markers all unplaced: the row comes from the deck's rule name
+@pytest.mark.parametrize("marker, line, count, deck", [
+    (flagged(AT_CELL, "li.1", "Magic", [(0.5, 0.5)] * 3, more=1), "2 (li.1)", 1, "magic"),
+    (flagged(AT_CELL, "m1.2", "KLayout", [], more=4), "3 (m1.2)", 4, "klayout"),
+])
+def test_unplaced_marker_in_the_at_rule_cell_fails_naming_its_row(rules, tmp_path, marker, line, count, deck):
+    items = clean(PAST, proof.cell_name("met1")) + [marker]
     table = proof.display_path(tmp_path / "rules.csv")
     with pytest.raises(ProofError) as error:
         verdicts(rules, tmp_path, items)
-    assert str(error.value).startswith(f"{table}:2 (li.1): 1 magic marker(s) of li.1 in adsel_proof_at are not placed")
-
-
-def test_unplaced_marker_with_no_placed_sibling_names_the_row_by_its_rule(rules, tmp_path):
-    # all four m1.2 markers unplaced: the row comes from the deck's rule name
-    items = clean(PAST, proof.cell_name("met1")) + [flagged(AT_CELL, "m1.2", "KLayout", [], more=4)]
-    table = proof.display_path(tmp_path / "rules.csv")
-    with pytest.raises(ProofError) as error:
-        verdicts(rules, tmp_path, items)
-    assert str(error.value).startswith(f"{table}:3 (m1.2): 4 klayout marker(s) of m1.2")
+    rule = line.split("(")[1].rstrip(")")
+    assert str(error.value).startswith(
+        f"{table}:{line}: {count} {deck} marker(s) of {rule} in adsel_proof_at are not placed")
 
 
 def test_unplaced_marker_of_no_rule_says_so(rules, tmp_path):
