@@ -573,10 +573,13 @@ def run_all(runs, template, points, jobs, timeout):
         point = next(iter(points[run.point_of].values()))
         work[cell] = deck_text(template, run.bench, cell, netlist, models, point)
     results, errors = {}, []
+    # the runs with the most cases go first, so that a long one never starts last
+    longest_first = sorted(work, key=lambda cell: -len(runs[cell].bench.cases))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {cell: pool.submit(simulate, cell, runs[cell].bench, text, vdd, RUN_DIR / cell, timeout)
-                   for cell, text in work.items()}
-        for cell, future in futures.items():
+        futures = {cell: pool.submit(simulate, cell, runs[cell].bench, work[cell], vdd, RUN_DIR / cell, timeout)
+                   for cell in longest_first}
+        for cell in work:
+            future = futures[cell]
             try:
                 results[cell] = future.result()
             except BalanceError as error:
