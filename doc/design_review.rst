@@ -2,25 +2,18 @@ Design review table
 ===================
 
 This table answers "Design review of the plan (architecture)" and the reviews after it, one row a
-finding. DR rows come from its round 1, SR rows from the second review's cases and RR rows from the
-review of the revised plan. NU rows come from a new user's runs at 47ed7c4, which placed and routed
-16 segments of einvp_4 and einvn_4 with OpenROAD and ran ``make`` and ``make test`` on fresh clones.
-RP rows come from the review of the rule proof's contexts: no shape of the proof GDS of 47ed7c4 lay
-under areaid.standardc or hvtp, as every transistor of the cells does, and a mutation run of adsel/
-(seed 20261220) left seven mutants alive.
-
-A state is done, with the run that showed it, or the step of the plan of record (section 16) that
-will do it. A finding whose part is not built yet also stands on signoff/pending. A **high**
-finding, left in, gives a wrong chip or a wrong sign-off verdict. A **medium** one leaves a figure,
-a comparison or a budget wrong or missing, with nothing built wrong. tt is tt_025C_1v80, ss is
-ss_100C_1v60, slews are input slews and loads lie outside the cell. The notes on the drawn template
-and its check are in doc/template.rst.
+finding: DR from its round 1, SR from the second review, RR from the revised plan's review, NU from
+new users' runs on fresh clones, RP from the rule proof's review and mutation runs of adsel/. A
+state is done, with its run, or names the step of the plan of record (section 16) that does it and
+its signoff/pending row. A **high** finding, left in, gives a wrong chip or sign-off verdict, a
+**medium** one a wrong or missing figure, comparison or budget. tt is tt_025C_1v80, ss
+ss_100C_1v60, loads lie outside the cell. The template notes are in doc/template.rst.
 
 Runs cited
 ----------
 
-Runs B to G are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores. Each
-ended SIGNOFF OPEN with every failing item on signoff/pending, and exited 0.
+Runs B to H are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores, each
+ending SIGNOFF OPEN with every failing item on signoff/pending.
 
 .. csv-table::
    :header: run, command, commit, result
@@ -34,10 +27,12 @@ ended SIGNOFF OPEN with every failing item on signoff/pending, and exited 0.
    F, ``bash .ci/run``, b8ca8d9, "108 s. 480 passed, 2 expected failures. ``make proof`` 9 s."
    G, ``bash .ci/run``, b8864b3, "160 s. 697 passed, 2 expected failures. Faults 5 of 5. Bench
    figures in the clone's build/signoff/adsel_sc_dh/spec/disturbance/CORNER/post.log."
+   H, ``bash .ci/run``, 6860480, "439 s. 777 passed, 2 expected failures. ``make test`` alone."
+   P, "``make proof``, row 4 at 0.30 um in a copy", 6860480, "Names rules/sky130.csv:4 and :8."
    c143969, ``make balance BALANCE_JOBS=2``, c143969, "Tri-state delays, hd's muxes beside Liberty."
    1ede28c, ``make area``, 1ede28c, "einvp_4 and einvn_4 15.01 um2 against hd's 13.76."
-   3fd89ac, ``make reports BALANCE_JOBS=2``, 3fd89ac, mux2i_2's balance beside hd's mux2i_2.
-   ccbe986, ``make reports BALANCE_JOBS=2``, ccbe986, tmux2i_2's balance beside hd's mux2i_2.
+   3fd89ac, ``make reports BALANCE_JOBS=2``, 3fd89ac, "mux2i_2's balance beside hd's mux2i_2."
+   ccbe986, ``make reports BALANCE_JOBS=2``, ccbe986, "tmux2i_2's balance beside hd's mux2i_2."
    7c05853, ``make test``, 7c05853, "``make area``: mux2i_2 and tmux2i_2 beside hd's mux2i_2."
 
 Findings
@@ -50,20 +45,19 @@ Findings
    DR1, "pdngen's followpins take the 5.44 um rows for their pitch and put VPWR where hd rows need
    VGND, shorting hd cells and flipped adsel cells.", high, "The flow removes the adsel_dh rows
    before pdngen and creates them again after.", "A flow test of each met1 rail's net against its
-   row. signoff ``routed``.", "Step 5 (adsel:block:obsmux)."
+   row. signoff ``routed``.", "Grid proc and rail check done in run H
+   (tech/openroad/adsel_power.tcl). The block: step 5 (adsel:block:obsmux)."
    DR2, "Generators wrote into the committed views, so ``rebuilt`` compared a file with itself or
    never saw a stale view.", high, "Generators write build/ only and ``make views``
-   copies.", "signoff ``rebuilt``.", "Done in run B: 5 of 5 items equal to the built views (two cell
-   LEFs, the site LEF, two Verilog models)."
+   copies.", "signoff ``rebuilt``.", "Done in run B: 5 of 5 items equal."
    DR3, "On our own site signoff adds neither the kit's tap nor hd neighbours, so the abutment array
    held adsel cells only and drc had no tap (nwell.4).", high, "[library] ``tap`` names
    sky130_fd_sc_hd__tapvpwrvgnd_1 and ``abuts`` names 10 hd cells.", "signoff ``drc`` and
-   ``abutment``, the array's labels (83/44).", "Done in run B: drc clean, no abutment violation on
-   90 junctions in 14 rows, the ten hd cells in the array."
-   DR4, "The 2-core budget summed past 60 min, left out installs and tests, and printed no
-   stage times.", medium, "One ngspice process per arc, benches only inside signoff.", "Stage times
-   beside budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Times done in run B: CI 49 of
-   1,320 s. Rehearsal: steps 4, 5 and 9 (adsel:rehearsal:two_cores)."
+   ``abutment``, the array's labels (83/44).", "Done in run B: drc clean, 90 junctions in 14 rows."
+   DR4, "The 2-core budget summed past 60 min, left out installs and tests, and printed no stage
+   times.", medium, "One ngspice process per arc, benches only inside signoff.", "Stage times beside
+   budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Stage times in runs B to H. Rehearsal:
+   steps 4, 5 and 9 (adsel:rehearsal:two_cores)."
    DR5, "Magic's sky130 style writes W and L in um with no ``.option scale``, so a dropped-scale
    patch cannot apply and catches nothing.", medium, "The fault writes einvp_4's W and L in 0.005 um
    grid units with no scale line.", "[[fault]] with ``fails = ""pex""``.", "Step 4
@@ -76,8 +70,7 @@ Findings
    5c, licon.8 and 8a, li.5) nor ct.1's exact size. The decks differ.", medium, "``sides``,
    ``decks`` and kind ``exact`` in rules/sky130.csv. A past shape counts under its own rule
    only.", "tests/test_rules.py: two sides for one pair, the same sides twice refused.
-   tests/test_proof.py: a flag under another rule only is a miss.", "Done in run C: 37 of 42 rows
-   proved, six listed misses."
+   tests/test_proof.py: a flag under another rule only is a miss.", "Done in run C."
    DR8, "mux4_2, mux4i_2 and einvp_8 fit only slots that mux4_4 and einvp_4 hold in every bit: used
    in some bits they make bits differ, in none they go unrouted.", medium, "A separately registered
    library lane holds the cells that no bit uses.", "signoff ``routed`` uses every cell. The skew
@@ -92,15 +85,13 @@ Findings
    DR11, "One DRC run per proof shape: about 80 shapes at 7 s each, three passes with the
    fault.", medium, "At-rule shapes in one cell, past shapes one cell per layer, markers given to
    shapes by place.", "tests/test_proof.py: a marker on another shape, at a zone's edge and 1 nm
-   past it, in overlapping zones in either order.", "Done in run C: 86 shapes in 12 cells, one drc
-   run of 9 s."
+   past it, in overlapping zones in either order.", "Done in run C: one drc run of 9 s."
    DR12, "A regular block may have 2 to 5 ps of skew. 20 % of it lies below OpenSTA's print step and
    ngspice's step noise, so the row would judge noise.", high, "Arrivals to 0.1 ps, both chains in
-   one deck, ``floor_ps`` printed, an undecided row fails and stays pending.", "The method test:
-   5 fF on one bit's net, then on the other, then doubled.", "Step 7 (adsel:study:skew)."
-   DR13, "Sizing for equal rise and fall at tt alone drifts at ss.", medium, "Each cell is sized for
-   the least worst imbalance over the corners the row judges.", "The imbalance rows at tt and
-   ss.", "Step 6."
+   one deck, ``floor_ps`` printed, an undecided row fails and stays pending.", "The method test: 5
+   fF on one bit's net, then on the other, then doubled.", "Step 7 (adsel:study:skew)."
+   DR13, "Sizing for equal rise and fall at tt alone drifts at ss.", medium, "Sized for the least
+   worst imbalance over the judged corners.", "The imbalance rows at tt and ss.", "Step 6."
    DR14, "OpenROAD's ``eliminate_dead_logic`` removed one driver of every segment with its input
    cone, and Yosys's ``check -assert`` refused the two drivers.", high, "The flow runs neither.
    Yosys elaborates with ``hierarchy`` and ``flatten`` only.", "The flow test counts both drivers on
@@ -108,9 +99,9 @@ Findings
    SR1, "A transmission-gate mux with its data pins on diffusion shorts two observed source nets
    while its select changes (two 3 kohm drivers through 2 kohm gates: about 0.54 V).", high, "An
    inverter on each data input, so data pins see gates only.", "The ``source_disturbance`` bench,
-   locked at 10 % of VDD. Its method check and second way (``make disturbance``).", "Done in run G,
-   select edge 10 ps: 4.00 % of VDD at tt (tmux2i_2, 7.3499 fF), 4.38 % at ss (mux4_4, 16.5592 fF).
-   Method check 69.8 % at tt, 63.8 % at ss, second way 86.4 % against 69.8 %."
+   locked at 10 % of VDD. Its method check and second way (``make disturbance``).", "Done in run H,
+   10 ps select edge: 4.08 % of VDD at tt, 4.49 % at ss (mux2i_2). Method check 69.8 % at tt, 63.8 %
+   at ss."
    SR2, "One worst arrival per bit hides rise, fall and per-source skew: bit 0 rising and bit 3
    falling can be 65 ps apart where the per-bit worst gives 5 ps.", high, "Skew per source over all
    bits and both edges, re-simulated with those bits' own edges.", "The skew study names the source,
@@ -122,25 +113,21 @@ Findings
    eight sel values, both levels. A copy with sel[0] and sel[1] swapped must fail.", "Step 5
    (adsel:block:q_equals_selected_source)."
    SR4, "The imbalance bench named no input, so mux4_4 could pass on A0 while A3 is worse than
-   hd.", medium, "Every data input measured, each cell's worst taken before the
-   margin.", "``make balance``: each data input, others low then high. tests/test_balance.py: the
-   worst on A0 and on A3 of four inputs.", "Done at tt, 122.474 ps: hd's muxes within 12 % of their
-   Liberty (run c143969). mux2i_2 15.9 % (run 3fd89ac) and tmux2i_2 31.2 % (run ccbe986) against
-   hd's 76.2 % at 7.3499 fF, mux4_4 1.8 % against 72.4 % at 16.5592 fF (run G)."
+   hd.", medium, "Every data input measured, each cell's worst taken before the margin.", "``make
+   balance``: each data input, others low then high. tests/test_balance.py: the worst on A0 and on
+   A3 of four inputs.", "Done at tt, 122.474 ps, hd's load: mux2i_2 15.9 % (run 3fd89ac), tmux2i_2
+   31.2 % (run ccbe986), mux4_4 1.8 % (run G), hd's 72 to 76 %."
    SR5, "Delay, area and energy were never compared with hd, so a cell twice as slow could score a
    better imbalance.", medium, "Delay, energy, pin capacitance and area printed beside hd's. A cell
    worse on any stays pending.", "``make area`` and ``make balance`` fail past 1.25 times hd's
-   without a pending row, and on a stale row (tests/test_area.py, tests/test_balance.py).", "Area
-   ratio: einvp_4, einvn_4 1.09 (run 1ede28c), mux2i_2 1.27, tmux2i_2 1.09 (run 7c05853), mux4_4
-   2.10 (run G). Delay ratio (tt, 122.474 ps, hd's load): einvp_4 1.33, einvn_4 1.39 (run c143969),
-   mux2i_2 1.05, tmux2i_2 1.40 (run ccbe986), mux4_4 0.63 (run G). Energy and pin capacitance: steps
-   6 and 8 (adsel:study:hd_comparison)."
-   RR1, "One pmos strip across the rail gave einvp_4 7 sites (17.52 um2 against 13.76).
-   ``tapcell -distance 6.9`` left 14 free sites, too few for mux4_4.", high, "Split pmos rows under
-   the rail by default, the strip only for one wide pfet. ``tapcell -distance 13.8``, staggered, 29
-   free sites.", "``make area`` beside hd for every cell. The block places every cell.", "Taps in
-   README. Split rows done in run D: einvp_4 and einvn_4 6 sites, 1.09 times. Run G: mux4_4 21
-   sites, its odd nodes s0b, s1b, m01 and m23 breaking the rows. Placement: step 5."
+   without a pending row, and on a stale row (tests/test_area.py, tests/test_balance.py).", "Ratios
+   in reports/balance.md and signoff/pending (runs 1ede28c, 7c05853, c143969, G). Energy and pin
+   capacitance: adsel:study:hd_comparison."
+   RR1, "One pmos strip across the rail gave einvp_4 7 sites (17.52 um2 against 13.76). ``tapcell
+   -distance 6.9`` left 14 free sites, too few for mux4_4.", high, "Split pmos rows under the rail
+   by default, the strip only for one wide pfet. ``tapcell -distance 13.8``, staggered, 29 free
+   sites.", "``make area`` beside hd for every cell. The block places every cell.", "Taps in README.
+   Split rows done in run D: einvp_4, einvn_4 6 sites. mux4_4 21 sites (run G). Placement: step 5."
    RR2, "The skew at D is not the sampling limit: the hd inverter alone gives 75.1 against 52.1 ps
    by edge, dfxtp_1's setup 71.8 against 142.9 ps.", medium, "The study adds the capture spread per
    source and the inverter's share.", "The skew study's printed capture spread and its method
@@ -149,34 +136,32 @@ Findings
    than ngspice by +13 to +21 ps a stage at tt. hd's table middle is a total load, ours an outside
    one.", medium, "The index is the outside load. The imbalance bench uses one outside load and slew
    for both cells, on hd's axes.", "The imbalance bench against a second simulation. The skew
-   study's term.", "Steps 4, 6 and 7 (adsel:study:imbalance, adsel:study:skew)."
+   study's term.", "Steps 4, 6, 7 (adsel:study:imbalance, adsel:study:skew)."
    NU1, "detailed_route stops with DRT-0073 on einvn_4's TE_B in R0 and MX: the tei met1 strap wraps
    the pin, so no mcon with its met1 enclosure fits.", high, "The tei strap runs along the upper
    pmos row and goes up at u 3, clear of TE_B and its track.", "``make route``. tests/test_route.py
    runs the old LEF, tests/cases/einvn_4_te_b_boxed.lef, which must fail naming TE_B.", "Done in run
-   E: all four orientations route, with 11, 4 and 6 access points on A, TE_B and Z."
+   E: all four orientations route."
    NU2, "No check saw NU1: drc, lvs and lef pass, and the block that would route it is not
    built.", high, "A routing test (adsel.route) of each cell in R0, MX, MY and R180, failing on
    DRT-0073, a DRC marker, an unwired net or an unreadable log.", "tests/test_route.py: the boxed
-   case, a missing LEF, openroad or kit, the log reader's cases.", "Done in run E and run G (20 of
-   20). Listed misses: adsel:check:route_open_net, adsel:check:route_neighbours."
+   case, a missing LEF, openroad or kit, the log reader's cases.", "Done in runs E to H. Listed
+   misses: adsel:check:route_open_net and route_neighbours."
    NU3, "After a cell folder is removed, ``make`` ends SIGNOFF FAIL on rebuilt and ``make views``
-   copies the removed cell's views.", medium, "Cells come from cells/cells.csv.
-   ``adsel.cells prune`` and ``make views`` remove views and copies of unlisted
-   cells.", "tests/test_inputs.py: the views and copies of a cell no longer listed are
-   removed.", "Done in run E."
+   copies the removed cell's views.", medium, "Cells come from cells/cells.csv. ``adsel.cells
+   prune`` and ``make views`` remove views and copies of unlisted cells.", "tests/test_inputs.py:
+   the views and copies of a cell no longer listed are removed.", "Done in run E."
    NU4, "Bad cell inputs (a folder without a cells.csv row, an unlisted pin, two devices too close)
    gave a traceback or no line.", medium, "Each entry point prints FILE:LINE and the reason and
-   exits 1, leaving no view.", "tests/test_inputs.py, each on a copy of the inputs.", "Done in run
-   E."
+   exits 1, leaving no view.", "tests/test_inputs.py, on copies of the inputs.", "Done in run E."
    NU5, "Without PDK_ROOT, ``make`` passed on a kit that signoff found by itself, and ``make unit``
    and ``make area`` failed with a KeyError.", high, "The Makefile refuses every target but ``list``
    and ``clean`` without sky130A under PDK_ROOT, with adsel.kit's message.", "tests/test_inputs.py
    (unset and nokit), tests/test_route.py::test_missing_kit_fails_the_run.", "Done in run E."
    NU6, "``make test`` rewrote reports/, so a clean checkout ended dirty and the balance report
-   named its run ""with uncommitted changes"".", medium, "Runs write to build/reports/.
-   ``make reports`` refreshes the committed copies.", "The clean-tree stage of .ci/run.
-   tests/test_proof.py and tests/test_balance.py.", "Done in run E."
+   named its run ""with uncommitted changes"".", medium, "Runs write to build/reports/. ``make
+   reports`` refreshes the committed copies.", "The clean-tree stage of .ci/run.
+   tests/test_proof.py, test_balance.py.", "Done in run E."
    NU7, "The verdict of ``make`` and ``make test`` sat about 80 lines above their end, under
    signoff/pending.", medium, "Both print signoff/pending before ``signoff run``.", "Run E's last
    line of ``make test``.", "Done in run E."
@@ -187,18 +172,17 @@ Findings
    a rule no deck checks on scnfet or scpfethvt looked proved.", high, "A ``context`` column: each
    diffusion row is drawn in the periphery and as nfet_01v8 and pfet_01v8_hvt under
    areaid.standardc.", "tests/test_proof.py: a row's contexts and layers, the cells against
-   signoff/proof.toml. ``make proof``.", "Done in run F: 44 rows in 74 rule and context pairs, 62
-   proved, 12 pairs and one layer listed."
+   signoff/proof.toml. ``make proof``.", "Done in run F: 62 of 74 pairs proved, 12 listed."
    RP2, "The table had no row for the standard-cell transistor width (0.36 um) nor the diffusion
    contact to a standard-cell gate (0.050 um).", medium, "Rows difftap.2 and licon.11 in context
    areaid.standardc. adsel.draw and the template check hold them.", "tests/test_rules.py.
-   tests/test_inputs.py: 0.355 um refused, 0.36 um drawn. tests/test_invariants.py.", "Done in run
-   F: both proved on both devices. The cover of areaid.standardc rests on the template check."
+   tests/test_inputs.py: 0.355 um refused, 0.36 um drawn. tests/test_invariants.py.", "Done in run F
+   on both devices. areaid.standardc's cover rests on the template check."
    RP3, "poly.7 on the hvt pfets: Magic skips scpfethvt and KLayout has no poly.7, so 0.245 um of
    diffusion past a pull-up's gate passes every deck.", high, "A 'tool:' miss
    (adsel:proof:poly.7:pfet_01v8_hvt). The template check measures past both sides of every
    gate.", "tests/test_invariants.py: 0.25 and 0.245 um on each side, a built cell's row end cut to
-   0.245 um.", "Done in run F: 0.280 um at row ends and 0.310 um between gates."
+   0.245 um.", "Done in run F: 0.280 and 0.310 um drawn."
    RP4, "difftap.8 on the hvt pfets: the surround rule names pdiff, pfet, scpfet and ppu but not
    scpfethvt.", high, "Magic flags the past shape through its source and drain. The template check
    measures nwell past every p diffusion.", "``make proof``. tests/test_invariants.py: 0.18 and
@@ -206,33 +190,59 @@ Findings
    RP5, "licon.9: psdm drawn exactly 0.125 um around its p diffusion made a check to diffusion at
    0.235 um agree with one to psdm at 0.110 um.", high, "psdm drawn 0.25 um out. Magic measures to
    diffusion, so 'tool:' misses. The template check measures to psdm.", "tests/test_proof.py.
-   tests/test_invariants.py: 0.11 and 0.105 um on four sides, both orders.", "Done in run F: two
-   poly contacts a cell at 0.110 um."
+   tests/test_invariants.py: 0.11 and 0.105 um on four sides, both orders.", "Done in run F."
    RP6, "The new pairs showed more rules that no deck checks on the cells' devices (licon.1, nsd.5a,
    psd.5a). A poly contact at licon.14 from p diffusion breaks licon.9.", medium, "'tool:' rows,
    each with a template-check stand-in. licon.14 drawn on n diffusion
    only.", "tests/test_invariants.py: each stand-in at its rule and one step past.
-   tests/test_proof.py: a 'tool:' row without one fails.", "Done in run F: every stand-in passes on
-   both cells."
+   tests/test_proof.py: a 'tool:' row without one fails.", "Done in run F: every stand-in passes."
    RP7, "The report said markers past the first three only turn a rule into a miss, but in the
    at-rule cell such a marker could hide a failure.", high, "The proof fails on any at-rule marker
    that the report does not place.", "tests/test_proof.py: an unplaced at-rule marker fails, an
-   unplaced past marker proves nothing.", "Done in run F."
+   unplaced past one proves nothing.", "Done in run F."
    RP8, "With three contexts in one past cell a layer, markers went unplaced and five pairs showed
    false misses.", medium, "One past cell per layer and device context (23 cells), checked against
    signoff/proof.toml.", "tests/test_proof.py.", "Done in run F."
-   RP9, "Seven mutants of adsel/ survived (LEF pin layer, slab merging, nm() truncating, contact
-   span, margin test, pending reason, cells.csv stripping). contains() and with_ptap() had no
+   RP9, "Seven mutants of adsel/ survived (LEF pin layer, slab merging, nm(), contact span, margin
+   test, pending reason, cells.csv stripping). contains() and with_ptap() had no
    case.", medium, "One short test each, seen to fail on its mutant applied by hand and pass on the
    product.", "tests/test_views.py, test_inputs.py, test_balance.py, test_pending.py,
    test_proof.py.", "Done in run F."
-
-.. Rows of the current repair issue are added at the end of the table above, after RP9. A field
-   that holds a comma or a line break is quoted, and a quote inside it doubled.
+   NU9, "``make test`` alone on a fresh clone failed: its unit-test stamp waited for the GDS, not
+   the LEFs, and CI built the views first.", medium, "The stamp waits for every view the tests read.
+   .ci/run runs ``make test`` alone.", ".ci/run on a clean clone.", "Done in run H."
+   NU10, "cells.csv entries built though wrong: ``!SS`` in mux2i_2's function, phase ``centrl``, hd
+   neighbour ``sky130_fd_sc_hd__einvp_44``.", medium, "adsel.cells refuses each at its file and line
+   before any target. README documents each column.", "tests/test_inputs.py: each refused at its
+   line, ``make -n area`` too.", "Done in run H."
+   NU11, "A proof failure named neither rules/sky130.csv nor its row. The summary's 62 and 13 added
+   to 75 of 74 pairs.", medium, "Each failure names file, line and kit rule. The summary counts
+   pairs apart from layers with no rule.", "tests/test_proof.py: each message with its row, the
+   summary's counts.", "Done in runs H and P."
+   NU12, "The README's block flow lacked ``make_tracks`` (PPL-0021) and grid commands. A grid made
+   with the adsel_dh rows in put VPWR where hd rows need VGND, unreported.", high, "tech/openroad/
+   adsel_power.tcl: the grid with the rows out and back, and a rail check. README gives the
+   commands.", "tests/test_rails.py: rows left in fail, the proc's grid passes. ``make route`` needs
+   the check.", "Done in run H: 5 rails on 14 row edges a placement."
+   NU13, "mux2i_2's S had one access point in every orientation, and the routing test only printed
+   counts.", medium, "The test fails under two. S's li1 reaches track y:11
+   too.", "tests/test_route.py: 1 fails, 2 passes, the old LEF fails.", "Done in run H: S 3."
+   RP10, "Five mutants survived (seed 20261222): nb row top, li1 run end, hvtp over n diffusion, tap
+   height, an excursion at a window's start.", medium, "One test each, seen to fail on its mutant
+   applied by hand and pass on the product.", "tests/test_views.py, test_proof.py,
+   test_disturbance.py.", "Done in run H: 5 of 5."
+   NU14, "This table had grown to 704 lines.", medium, "One row a finding, runs in a list, template
+   notes in doc/template.rst.", "tests/test_design_review.py.", "Done in run H."
+   NU15, "The hd_comparison row said nothing kept a cell pending on abs(rise - fall) while two rows
+   did. No rows for met1 tracks or router effort.", medium, "The row says what is checked. Rows
+   adsel:study:met1_tracks and router_effort.", "tests/test_pending.py.", "Done. Both: sizing step."
+   SR6, "The disturbance bench ran 4 patterns on mux4_4 and missed 0110, 3.91 against 3.88 % at tt
+   in a second simulation.", medium, "Every pattern with a pin high and one low: 14 on mux4_4, 2 on
+   the others.", "tests/test_disturbance.py: each pair opposite under every other level.", "Done in
+   run H: mux4_4's worst is 0110, 3.91 % tt."
 
 Documents cited
 ---------------
 
-- "Magic extraction: device areas and perimeters (ad, as, pd, ps)". It says why ``extract no all``
-  (LVS) leaves ad, as, pd and ps at zero and ``extract do all`` with ``ext2spice -d`` fills them.
-  Step 4's simulation extraction and its ad and as check follow it.
+- "Magic extraction: device areas and perimeters (ad, as, pd, ps)": why ``extract no all`` (LVS)
+  leaves them zero and ``extract do all`` with ``ext2spice -d`` fills them, for step 4.
