@@ -149,14 +149,14 @@ def settings(cell, orientation, lef, kit, folder, tracks, width):
 def judge(log, drc_report, pins, returncode=0):
     """(access points per pin, problems) of one run's log, DRC report and exit status."""
     access, problems, ended = {}, [], False
-    nets, total, stopped, rails = {}, None, None, None
+    nets, total, stopped, rails_checked = {}, None, None, False
     for line in log.splitlines():
         if line.startswith("adsel_check_rails: "):
             checked = re.fullmatch(r"adsel_check_rails: (\d+) met1 rails match (\d+) row edges of (\d+) rows\s*", line)
             if not checked or 0 in (int(checked.group(1)), int(checked.group(2))):
                 problems.append(f"unparsed rail check line: {line.strip()}")
             else:
-                rails = line.split(": ", 1)[1].strip()
+                rails_checked = True
             continue
         unreached = re.search(r"\[ERROR DRT-0073\] No access point for \S+/(\S+)", line)
         if unreached:
@@ -201,7 +201,7 @@ def judge(log, drc_report, pins, returncode=0):
                             f"fewer than {MIN_ACCESS_POINTS}")
     if total is not None and sum(access.values()) != total:
         problems.append(f"the pins' access points add to {sum(access.values())}, pin_access made {total}")
-    if rails is None and not stopped and not any("adsel_check_rails" in problem for problem in problems):
+    if not rails_checked and not stopped and not any("adsel_check_rails" in problem for problem in problems):
         problems.append("no rail check in the log (adsel_check_rails)")
     if not ended:
         problems.append("the log ends before the route did")
