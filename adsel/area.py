@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from adsel.cells import CellTableError, load_cells
-from adsel.kit import KitError, kit_file
+from adsel.kit import KitError, hd_cell_lef
 from adsel.runs import over_limit, pending_problems, read_pending
 from adsel.template import ROOT
 
@@ -33,13 +33,9 @@ def macro_size(lef_text, macro, source):
     return width, height
 
 
-def kit_lef_path():
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
-
-
 def area_rows(cells, lef_dir=LEF_DIR, kit_lef=None):
     """(cell, width, height, hd neighbour, its width, its height) of each listed cell. A missing LEF fails."""
-    kit_lef = Path(kit_lef) if kit_lef else kit_lef_path()
+    kit_lef = Path(kit_lef) if kit_lef else hd_cell_lef()
     kit_text = kit_lef.read_text()
     rows = []
     for name, info in sorted(cells.items()):

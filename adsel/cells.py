@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from adsel.kit import KitError, kit_file
+from adsel.kit import KitError, hd_cell_lef
 from adsel.template import ROOT, display_path
 
 COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour", "phase"]
@@ -13,7 +13,6 @@ COLUMNS = ["name", "output", "inputs", "function", "three_state", "hd_neighbour"
 PHASES = ("central", "full set", "release")
 # a Liberty expression: pin names, the constants 0 and 1, ! ' & * | + ^ and brackets
 EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-HD_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 CELLS_DIR = ROOT / "cells"
 # built views of one cell each, by folder under build/ and file suffix
 BUILT_VIEWS = (("gds", ".gds"), ("lef", ".lef"), ("verilog", ".v"))
@@ -118,7 +117,7 @@ def row_problem(info):
 
 def kit_macros(lef=None):
     """The MACRO names of the kit's hd cell LEF."""
-    lef = Path(lef) if lef else kit_file(*HD_LEF)
+    lef = Path(lef) if lef else hd_cell_lef()
     if not lef.is_file():
         raise CellTableError(f"{lef}: no hd LEF")
     macros = set(re.findall(r"^MACRO\s+(\S+)\s*$", lef.read_text(), re.M))

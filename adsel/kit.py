@@ -3,6 +3,8 @@ import sys
 from pathlib import Path
 
 PROCESS = "sky130A"
+# the kit's hd cell LEF, under the kit root
+HD_CELL_LEF = Path("libs.ref") / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 MISSING = f"PDK_ROOT is not set (or has no {PROCESS}): export PDK_ROOT as the folder that holds {PROCESS}"
 
 
@@ -24,6 +26,11 @@ def kit_file(*parts):
     if not path.is_file():
         raise KitError(f"{path}: not in the kit under PDK_ROOT")
     return path
+
+
+def hd_cell_lef():
+    """The kit's hd cell LEF, refused when missing."""
+    return kit_file(*HD_CELL_LEF.parts)
 
 
 def main():

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from adsel.cells import load_cells
-from adsel.kit import KitError, kit_root
+from adsel.kit import HD_CELL_LEF, KitError, kit_root
 from adsel.template import ROOT
 
 SCRIPT = ROOT / "tech" / "openroad" / "route_cell.tcl"
@@ -18,7 +18,7 @@ LEF_DIR = ROOT / "build" / "lef"
 SITE_LEF = LEF_DIR / "adsel_dh_site.lef"
 HD = Path("libs.ref") / "sky130_fd_sc_hd"
 TECH_LEF = HD / "techlef" / "sky130_fd_sc_hd__nom.tlef"
-HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
+HD_LEF = HD_CELL_LEF
 TRACKS = Path("libs.tech") / "openlane" / "sky130_fd_sc_hd" / "tracks.info"
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 SITE_UM = 0.46
