@@ -10,7 +10,8 @@ from liberty.parser import parse_liberty
 
 from adsel import ngspice
 from adsel.cells import CellTableError, load_cells
-from adsel.kit import KitError, kit_root
+from adsel import kit
+from adsel.kit import KitError
 from adsel.runs import commit_name, over_limit, pending_problems, read_pending, write_report
 from adsel.template import ROOT
 
@@ -22,7 +23,8 @@ REPORT_MD = ROOT / "build" / "reports" / "balance.md"
 PENDING = ROOT / "signoff" / "pending"
 BALANCE_PREFIX = "adsel:balance:"
 DELAY_PREFIX = "adsel:delay:"
-LIBERTY_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+CORNER_NAME = "tt_025C_1v80"
+LIBERTY_NAME = f"sky130_fd_sc_hd__{CORNER_NAME}.lib"
 CORNER = "tt, 25 C, 1.8 V"
 OURS = "adsel_sc_dh__"
 HD = "sky130_fd_sc_hd__"
@@ -375,34 +377,16 @@ class LibertyPoint:
 
 def liberty_path():
     try:
-        return kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIBERTY_NAME
+        return kit.hd_liberty(CORNER_NAME)
     except KitError as error:
         raise BalanceError(str(error)) from None
 
 
-def group_body(text, start):
-    """The text between the brace that opens after start and the one that closes it."""
-    opening = text.find("{", start)
-    if opening < 0:
-        raise BalanceError("Liberty group with no body")
-    depth = 0
-    for index in range(opening, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:index]
-    raise BalanceError("Liberty group not closed")
-
-
 def cell_text(path, cell):
-    """A library holding the cell's group alone, so that the parser reads 60 kB, not the kit's 12 MB."""
-    text = Path(path).read_text()
-    start = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text)
-    if not start:
-        raise BalanceError(f"{path}: no cell {cell}")
-    return f"library ({cell}) {{\n{start.group(0)} {{{group_body(text, start.end())}}}\n}}\n"
+    try:
+        return kit.cell_text(path, cell)
+    except KitError as error:
+        raise BalanceError(str(error)) from None
 
 
 def unquoted(value):

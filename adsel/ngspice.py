@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from adsel.kit import KitError, kit_root
@@ -97,25 +98,40 @@ def simulate(name, deck_text, folder, timeout):
 
     A missing ngspice, a time-out, a non-zero exit, an error line or a failed measure fails.
     """
+    return simulate_timed(name, deck_text, folder, timeout)[0]
+
+
+def simulate_timed(name, deck_text, folder, timeout):
+    """(log, CPU seconds of the ngspice process), as simulate."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck_text)
     log = folder / "run.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with log.open("w") as handle:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-    except FileNotFoundError:
-        raise NgspiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{name}: ngspice ran past {timeout} s ({log})") from None
+    with log.open("w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, env=environment)
+        except FileNotFoundError:
+            raise NgspiceError("ngspice is not on PATH") from None
+        # wait4 gives the child's own CPU time, which a pool of runs can't take from its own usage
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise NgspiceError(f"{name}: ngspice ran past {timeout} s ({log})")
+            time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise NgspiceError(f"{name}: ngspice exited {done.returncode} ({log})")
+    if process.returncode != 0:
+        raise NgspiceError(f"{name}: ngspice exited {process.returncode} ({log})")
     try:
         log_problems(text)
     except NgspiceError as error:
         raise NgspiceError(f"{name}: {log}: {error}") from None
-    return text
+    return text, usage.ru_utime + usage.ru_stime
