@@ -42,6 +42,16 @@ DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice te
 ROUTE_STAMP  := build/route/passed
 ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl tech/openroad/adsel_power.tcl
 
+# simulation extraction: one Magic run a cell, each in its own folder under build/pex, so that
+# cells extract in parallel
+PEX     := $(CELLS:%=build/pex/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXTRACT_JOBS ?= 4
+
+# the junction check reruns when a simulation netlist, the package, the configuration or a schematic changes
+JUNCTION_STAMP  := build/junctions/passed
+JUNCTION_INPUTS := $(PEX) $(PACKAGE) $(CONFIG) $(wildcard cells/*/*.cdl)
+
 # GUARD
 # Every target but list and clean needs the kit under PDK_ROOT and a cell list that matches the
 # folders under cells/. Each check prints its one-line reason and nothing when it passes.
@@ -96,7 +106,7 @@ $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VEN
 $(BENCH_DECK): $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.disturbance deck
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF and Verilog of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, Verilog and simulation netlist (build/pex) of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
 	$(PY) -m adsel.cells prune
 
 views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
@@ -184,7 +194,7 @@ reports: proof balance disturbance  ## fresh `make proof`, `make balance` and `m
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) area  ## unit tests, rule proof, balance bench, disturbance method check and routing test (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) area  ## unit tests, rule proof, balance bench, disturbance method check and routing test (each when an input is newer), area, the junction check (when an input is newer), signoff/pending, then `signoff run` (.ci/run calls it)
 	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list
@@ -195,6 +205,43 @@ list:  ## this list
 
 clean:  ## removes build/, the venv with it, and adsel.egg-info/ from the editable install
 	rm -rf build adsel.egg-info
+
+# SIMULATION EXTRACTION
+# Magic falls back to its console on a Tcl error and would wait there: stdin is closed.
+$(PEX): build/pex/%.spice: build/gds/%.gds tech/magic/pex.tcl  ## build/pex/CELL.spice: one cell's simulation netlist (tech/magic/pex.tcl)
+	rm -rf build/pex/$* $@
+	mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../tech/magic/pex.tcl \
+		</dev/null >magic.log 2>&1 || { tail -n 20 magic.log >&2; echo "make pex: Magic failed on $*, see build/pex/$*/magic.log" >&2; exit 1; }
+	@test -s $@ || { echo "make pex: Magic wrote no $@" >&2; exit 1; }
+
+.PHONY: pex extracted
+pex: $(PEX)  ## build/pex/CELL.spice for every listed cell: Magic's extraction with coupling capacitance, junctions spread over every device (tech/magic/pex.tcl)
+
+# signoff extract empties its --out folder, so its logs go to build/extract and signoff run's report stays.
+define RUN_EXTRACTED
+	signoff extract $(CONFIG) $(CELLS) -j $(EXTRACT_JOBS) --out build/extract
+endef
+
+extracted: $(PEX)  ## build/extracted/CELL.spice for every listed cell: `signoff extract` on build/pex, ports in CDL order
+	$(RUN_EXTRACTED)
+
+define RUN_JUNCTIONS
+	$(call STAGE,junction check)
+	$(RUN_EXTRACTED)
+	$(PY) -m adsel.junctions
+	@mkdir -p $(dir $(JUNCTION_STAMP)) && touch $(JUNCTION_STAMP)
+endef
+
+$(JUNCTION_STAMP): $(JUNCTION_INPUTS) | $(VENV)
+	$(RUN_JUNCTIONS)
+
+# The simulation netlists are views too: make test builds them with the others, before its first
+# stage marker, and the balance bench reads them through signoff extract.
+views-built: $(PEX)
+$(UNIT_STAMP): | $(PEX)
+$(BALANCE_STAMP): $(PEX)
+test: $(JUNCTION_STAMP)
 
 # NOT BUILT YET
 lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
