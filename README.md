@@ -48,7 +48,9 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, area check, signoff/pending, `signoff run` whole; CI runs it
+    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, area check, junction check, signoff/pending, `signoff run` whole; CI runs it
+    make pex      # each cell's simulation netlist from Magic (tech/magic/pex.tcl), into build/pex/CELL.spice
+    make extracted  # `signoff extract` on build/pex, ports in CDL order, into build/extracted/CELL.spice
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
@@ -69,6 +71,39 @@ the editable install and Python's caches, which .gitignore covers. The committed
 change only through `make reports`, which a developer runs and commits. `.ci/run` ends by checking
 that `git status --porcelain` is empty, and fails with the paths listed where it is not.
 
+## Extraction
+
+We simulate our own extraction of each cell. `make pex` runs Magic with the kit's sky130A.magicrc
+on each build/gds/CELL.gds through tech/magic/pex.tcl, and writes build/pex/CELL.spice. Each cell
+extracts in its own folder, build/pex/CELL/, so that `make pex -j4` extracts cells in parallel, and
+Magic's log of each run is build/pex/CELL/magic.log. The script runs:
+
+- `extract do all`, with coupling capacitance between nets among its options.
+- `ext2spice -d`, which spreads each node's junction area and perimeter over every device on the
+  node, so that no device is left with ad or as at zero.
+- `ext2spice cthresh 0`, which keeps every parasitic capacitance.
+- `ext2spice scale off`, so that W and L are in um with no `.option scale` line, as the kit's
+  models take them.
+
+signoff/adsel_sc_dh.toml names this netlist in [library] (`extracted = "build/pex/{cell}.spice"`),
+so signoff's pex check judges it and the checks that simulate a cell simulate it. `make extracted`
+runs `signoff extract`, which matches each netlist against the cell's CDL and writes
+build/extracted/CELL.spice with the CDL's port order. Its logs go to build/extract, so that the
+report of the last `signoff run` in build/signoff stays. build/extracted holds the netlists that the
+balance bench reads, and `make balance` builds build/pex first. LVS keeps signoff's own extraction.
+
+The junction check stage of `make test` runs `signoff extract`, then adsel.junctions: every
+device (X or M line) of each listed cell's build/extracted/CELL.spice must have ad, as, pd and ps
+above zero. The check fails on a missing netlist, a line it can't read, a missing key, a value that
+is zero, negative or not a number, and a netlist with no device. It prints one line per cell when it
+passes, with the cell's least ad, as, pd and ps.
+
+The planted fault `pex_dropped_scale` (tests/faults/pex_dropped_scale.patch) makes pex.tcl write
+einvp_4's W and L in 0.005 um grid units with no scale line, which is what a dropped scale leaves.
+signoff's pex check reports that netlist as an error, not a fail, and its faults check counts only a
+fail, so signoff/pending lists the fault with a `tool:` row. `signoff extract` refuses the same
+netlist, so `make extracted` and the junction check stage of `make test` stop on it.
+
 ## Tools this project needs
 
 - `signoff`: a tool the project needs and does not ship. It judges what the project built: drc,
@@ -88,6 +123,7 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   periphery row's place inside standard cells, as the transistor width of difftap.2 at 0.36 um).
   adsel.draw and the template check read the table inside areaid.standardc.
 - `tech/`: the layer map and the template (rails, wells, rows) as tables.
+- `tech/magic/pex.tcl`: the Magic script of the simulation extraction (see "Extraction").
 - `cells/CELL/`: each cell's `topology.csv` (device columns, nets, tracks) and `CELL.cdl`, the
   schematic for LVS, kept by hand. `cells/cells.csv` lists each cell's pins, function and hd
   neighbour. It decides what is built: a cell is drawn, checked and routed when it has a row there
@@ -98,7 +134,8 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
-  test), and the checks the project writes itself.
+  test), adsel.junctions (the junction check of the extracted netlists), and the checks the
+  project writes itself.
 - `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
   grid and rail check (see "Using the library in a block").
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
