@@ -38,6 +38,15 @@ DISTURBANCE_STAMP  := build/disturbance/passed
 DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice tests/cases/disturbance_charge.sp \
                       signoff/adsel_sc_dh.limits.toml
 
+# the three-state check reruns when a Liberty, a layout, an extracted netlist, the package or the cell
+# list changes. `make lib` writes the Liberty; where it is missing, adsel.three_state fails and says so.
+CORNERS           := tt_025C_1v80 ss_100C_1v60
+LIBERTY           := $(foreach corner,$(CORNERS),build/lib/$(corner)/adsel_sc_dh__$(corner).lib)
+THREE_STATE_STAMP  := build/three_state/passed
+THREE_STATE_INPUTS := $(wildcard $(LIBERTY)) $(GDS) $(wildcard build/extracted/*.spice) $(PACKAGE) cells/cells.csv
+# ngspice runs of the three-state check at once
+THREE_STATE_JOBS   ?= 2
+
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed
 ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl tech/openroad/adsel_power.tcl
@@ -58,7 +67,7 @@ STAGE = @echo "== make stage: $(1)"
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance disturbance route unit proof reports signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells views-built views area balance disturbance three-state route unit proof reports signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test reports
 
 # signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
@@ -137,6 +146,21 @@ disturbance: | $(VENV)  ## the source disturbance bench's method check (mux2i_2 
 $(DISTURBANCE_STAMP): $(DISTURBANCE_INPUTS) | $(VENV)
 	$(RUN_DISTURBANCE)
 
+# signoff extract empties its --out folder, so the check's extraction gets its own.
+define RUN_THREE_STATE
+	$(call STAGE,three-state check)
+	cells=$$($(PY) -m adsel.three_state --netlists) && \
+		signoff extract $(CONFIG) $$cells -j $(THREE_STATE_JOBS) --out build/three_state/extract
+	$(PY) -m adsel.three_state --jobs $(THREE_STATE_JOBS)
+	@mkdir -p $(dir $(THREE_STATE_STAMP)) && touch $(THREE_STATE_STAMP)
+endef
+
+three-state: views-built  ## three_state_disable delays and Z's driver-off capacitance of each three-state cell in build/lib against a second ngspice simulation at both corners, into build/reports/three_state.md (adsel.three_state)
+	$(RUN_THREE_STATE)
+
+$(THREE_STATE_STAMP): $(THREE_STATE_INPUTS) | $(VENV)
+	$(RUN_THREE_STATE)
+
 define RUN_ROUTE
 	$(call STAGE,routing test)
 	$(PY) -m adsel.route
@@ -184,7 +208,7 @@ reports: proof balance disturbance  ## fresh `make proof`, `make balance` and `m
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) area  ## unit tests, rule proof, balance bench, disturbance method check and routing test (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) $(THREE_STATE_STAMP) area  ## unit tests, rule proof, balance bench, disturbance method check, routing test and three-state check (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
 	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list
