@@ -48,11 +48,12 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, area check, signoff/pending, `signoff run` whole; CI runs it
+    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, three-state check, area check, signoff/pending, `signoff run` whole; CI runs it
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
+    make three-state  # the Liberty's three_state_disable delays and Z's driver-off capacitance against a second simulation, into build/reports/three_state.md
     make route    # each cell placed R0, MX, MY and R180 on a rail-checked grid and routed by OpenROAD, every pin's access points in a table, failing where a pin has fewer than two
     make reports  # fresh proof, balance and disturbance runs, then their reports copied to the committed reports/
     make list     # every target, one line each
@@ -98,7 +99,7 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
-  test), and the checks the project writes itself.
+  test), adsel.three_state (the three-state check, below), and the checks the project writes itself.
 - `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
   grid and rail check (see "Using the library in a block").
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
@@ -141,7 +142,24 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   check (`template.rst`) and, later, the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, Verilog, the bench's deck, signoff's reports, the
-  proof, balance and disturbance reports of the last run). Not committed.
+  proof, balance, disturbance and three-state reports of the last run). Not committed.
+
+## The three-state check
+
+signoff does not simulate three_state_disable arcs again, so adsel.three_state does, with Z's
+pin capacitance beside them. It takes each cell with a three_state expression in cells/cells.csv
+and reads build/lib/CORNER/adsel_sc_dh__CORNER.lib at both corners.
+
+- It first checks that the library comment holds the three_state_disable definition that it
+  simulates. A changed definition fails.
+- It runs the `signoff extract` netlist in ngspice, one process a cell and corner, with two plain
+  transients, and finds each crossing in Python from the waveforms that `wrdata` writes.
+- The disable delay at the table's (4, 4) point must lie within 5 % of our figure or 2 ps,
+  whichever is larger. Z's capacitance must lie within 10 % of a charge simulation with the
+  driver off.
+
+`make three-state` writes build/reports/three_state.md. It fails on a figure past its limit, on a
+missing Liberty, cell, arc or table, on an ngspice failure and on a crossing not found.
 
 ## The cell list
 
