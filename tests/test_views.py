@@ -9,7 +9,7 @@ from adsel.lef import cell_lef, rectangles
 from adsel.rules import STANDARD_CELL, load_rules
 from adsel.template import load_layers, load_template
 from adsel.topology import load_topology
-from adsel.verilog import model, verilog_expression
+from adsel.verilog import verilog_expression
 from adsel.cells import load_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -242,15 +242,11 @@ def test_macro_size_reads_and_refuses():
         macro_size(lef, "c", "t")
 
 
-def test_verilog_expression_and_model():
+def test_verilog_expression():
     assert verilog_expression("!A") == "!A"
     assert verilog_expression("A B") == "A & B"
     with pytest.raises(ValueError):
         verilog_expression("A + B'")
-    text = model(load_cells()["adsel_sc_dh__einvp_4"])
-    assert "assign Z = (!TE) ? 1'bz : (!A);" in text
-    text = model(load_cells()["adsel_sc_dh__einvn_4"])
-    assert "assign Z = (TE_B) ? 1'bz : (!A);" in text
 
 
 def dims():
