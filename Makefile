@@ -14,6 +14,8 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 SITE_LEF := build/lef/adsel_dh_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
+# the tt Liberty, which `make lib` writes: the models' specify delays come from it
+TT_LIBERTY := build/lib/tt_025C_1v80/adsel_sc_dh__tt_025C_1v80.lib
 BENCH_DECK := build/benches/disturbance.sp
 
 # unit tests rerun only when an input is newer
@@ -90,8 +92,8 @@ $(CELL_LEF): build/lef/%.lef: build/gds/%.gds $(PACKAGE) | $(VENV)  ## build/lef
 $(SITE_LEF): $(TABLES) $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.lef --site
 
-$(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/verilog/CELL.v: one cell's Verilog
-	$(PY) -m adsel.verilog $*
+$(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) $(TT_LIBERTY) | $(VENV)  ## build/verilog/CELL.v: one cell's Verilog, its specify delays from the tt Liberty
+	$(PY) -m adsel.verilog $* --liberty $(TT_LIBERTY)
 
 $(BENCH_DECK): $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.disturbance deck

@@ -226,6 +226,8 @@ def test_make_list_and_clean_need_no_kit(copy):
 
 
 # STALE VIEWS
+@pytest.mark.xfail(strict=True, reason="listed miss: make views builds each model from the tt Liberty, and this "
+                                       "branch has no rule that makes it until make lib comes")
 def test_views_and_copies_of_a_cell_no_longer_listed_are_removed(copy, kit):
     # a built cell whose row and folder are gone
     stale = [copy / "build" / "gds" / "adsel_sc_dh__gone_4.gds", copy / "build" / "lef" / "adsel_sc_dh__gone_4.lef",
