@@ -94,7 +94,8 @@ that `git status --porcelain` is empty, and fails with the paths listed where it
   and a folder, and make stops naming the file and line where one lacks the other. `make` and
   `make views` remove the built views and committed copies of a cell that is no longer listed.
   Its columns are below.
-- `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog,
+- `adsel/`: the Python package: adsel.draw (GDS), adsel.lef (cell and site LEF), adsel.verilog
+  (each cell's model, its specify delays the (4, 4) entries of the tt Liberty's tables),
   adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
