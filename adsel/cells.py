@@ -69,6 +69,78 @@ def load_cells(path=CELLS_DIR / "cells.csv"):
     return cells
 
 
+# EXPRESSIONS
+def evaluate(expression, levels):
+    """A Liberty expression's value, 0 or 1, for {pin: level}. Inversion binds first, then ^, & and |;
+    a space between operands is &."""
+    tokens, position = [], 0
+    text = expression.strip()
+    while position < len(text):
+        match = EXPRESSION_TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"{expression!r}: not a Liberty expression")
+        tokens.append(match.group(1) or match.group(2) or match.group(3))
+        position = match.end()
+    tokens.append(None)
+    at = 0
+
+    def peek():
+        return tokens[at]
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def operand():
+        token = take()
+        if token == "!":
+            value = 1 - operand()
+        elif token == "(":
+            value = either()
+            if take() != ")":
+                raise ValueError(f"{expression!r}: a '(' that is not closed")
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token and re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise ValueError(f"{expression!r}: no level for {token}")
+            value = levels[token]
+        else:
+            raise ValueError(f"{expression!r}: {token or 'the end'} where an operand should be")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def exclusive():
+        value = operand()
+        while peek() == "^":
+            take()
+            value ^= operand()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", ")")):
+            if peek() in ("&", "*"):
+                take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise ValueError(f"{expression!r}: {peek()} left over")
+    return value
+
+
 # ROW CHECKS
 def expression_names(text):
     """The pin names of a Liberty expression, refused (ValueError) where a character is none of its tokens."""

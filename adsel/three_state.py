@@ -10,7 +10,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from adsel import ngspice
-from adsel.cells import CellTableError, expression_names, load_cells
+from adsel.cells import CellTableError, evaluate, expression_names, load_cells
+from adsel.corners import load_corners
 from adsel.runs import commit_name, write_report
 from adsel.template import ROOT, display_path
 
@@ -31,19 +32,11 @@ class ThreeStateError(RuntimeError):
 
 
 # CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    models: str  # section of the kit's combined model library
-    temperature: float
-    vdd: float
-
-    @property
-    def describe(self):
-        return f"{self.models}, {self.temperature:g} C, {self.vdd:g} V"
+CORNERS = tuple(load_corners())
 
 
-CORNERS = (Corner("tt_025C_1v80", "tt", 25.0, 1.8), Corner("ss_100C_1v60", "ss", 100.0, 1.6))
+def describe(corner):
+    return f"{corner.process}, {corner.temp:g} C, {corner.vdd:g} V"
 
 
 def liberty_path(corner, lib_dir=LIB_DIR):
@@ -95,80 +88,6 @@ class ThreeStateCell:
         return self.name.removeprefix(f"{LIBRARY}__")
 
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-
-
-def evaluate(expression, levels):
-    """A Liberty expression's value, 0 or 1, for {pin: level}. Inversion binds first, then ^, & and |;
-    a space between operands is &."""
-    tokens, position = [], 0
-    text = expression.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise ThreeStateError(f"{expression!r}: not a Liberty expression")
-        tokens.append(match.group(1) or match.group(2) or match.group(3))
-        position = match.end()
-    tokens.append(None)
-    at = 0
-
-    def peek():
-        return tokens[at]
-
-    def take():
-        nonlocal at
-        at += 1
-        return tokens[at - 1]
-
-    def operand():
-        token = take()
-        if token == "!":
-            value = 1 - operand()
-        elif token == "(":
-            value = either()
-            if take() != ")":
-                raise ThreeStateError(f"{expression!r}: a '(' that is not closed")
-        elif token in ("0", "1"):
-            value = int(token)
-        elif token and re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in levels:
-                raise ThreeStateError(f"{expression!r}: no level for {token}")
-            value = levels[token]
-        else:
-            raise ThreeStateError(f"{expression!r}: {token or 'the end'} where an operand should be")
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def exclusive():
-        value = operand()
-        while peek() == "^":
-            take()
-            value ^= operand()
-        return value
-
-    def both():
-        value = exclusive()
-        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", ")")):
-            if peek() in ("&", "*"):
-                take()
-            value &= exclusive()
-        return value
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            value |= both()
-        return value
-
-    value = either()
-    if peek() is not None:
-        raise ThreeStateError(f"{expression!r}: {peek()} left over")
-    return value
-
-
 def three_state_cell(info):
     """A cells.csv row with a three_state expression as the bench needs it: one enable, one data input."""
     where = f"{info.table}:{info.line}: {info.name}"
@@ -181,6 +100,13 @@ def three_state_cell(info):
         raise ThreeStateError(f"{where}: the bench takes one enable and one data input, the row has enable(s) "
                               f"{' '.join(enables) or 'none'} and data input(s) {' '.join(data_pins) or 'none'}")
     enable, data = enables[0], data_pins[0]
+    try:
+        return logic_of(info, where, enable, data)
+    except ValueError as error:
+        raise ThreeStateError(f"{where}: {error}") from None
+
+
+def logic_of(info, where, enable, data):
     floating = [level for level in (0, 1) if evaluate(info.three_state, {enable: level})]
     if len(floating) != 1:
         raise ThreeStateError(f"{where}: three_state {info.three_state!r} is {'always' if floating else 'never'} true")
@@ -260,7 +186,7 @@ def check_library(library, corner, where):
             raise ThreeStateError(f"{where}: {attribute} is {number_of(library, attribute, where):g}, not {value:g}")
     if not math.isclose(number_of(library, "nom_voltage", where), corner.vdd, abs_tol=1e-9):
         raise ThreeStateError(f"{where}: nom_voltage {number_of(library, 'nom_voltage', where):g} V at {corner.name}")
-    if not math.isclose(number_of(library, "nom_temperature", where), corner.temperature, abs_tol=1e-9):
+    if not math.isclose(number_of(library, "nom_temperature", where), corner.temp, abs_tol=1e-9):
         raise ThreeStateError(f"{where}: nom_temperature {number_of(library, 'nom_temperature', where):g} C "
                               f"at {corner.name}")
 
@@ -466,12 +392,12 @@ def instance(name, cell, ports, prefix):
 def deck_text(cell, corner, point, ports, netlist, models, checks=CHECKS):
     vdd = corner.vdd
     first = RUNS[0]
-    lines = [f"* three_state: {cell.name}, {corner.describe}",
+    lines = [f"* three_state: {cell.name}, {describe(corner)}",
              "",
              "* MODELS AND CELL",
-             f'.lib "{models}" {corner.models}',
+             f'.lib "{models}" {corner.process}',
              f'.include "{netlist}"',
-             f".temp {corner.temperature:g}",
+             f".temp {corner.temp:g}",
              ".option method=gear reltol=1e-4",
              "",
              "* SUPPLIES",
@@ -704,7 +630,7 @@ def header_lines(command, commit, seconds):
 
 
 def write_markdown(cells, rows, results, problems, command, commit, seconds, path=REPORT_MD):
-    corners = ", ".join(f"{corner.name} ({corner.describe})" for corner in CORNERS)
+    corners = ", ".join(f"{corner.name} ({describe(corner)})" for corner in CORNERS)
     lines = header_lines(command, commit, seconds) + [
         "We read the three_state_disable arcs and the output capacitance of each cell with a three_state",
         "expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and simulate the",

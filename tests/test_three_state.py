@@ -4,9 +4,10 @@ import pytest
 
 from adsel import three_state
 from adsel.cells import CellInfo
+from adsel.cells import evaluate
 from adsel.three_state import (CORNERS, DEFINITION, EDGE_START_PS, PHASE_PS, RUNS, DisablePoint, Simulated,
                                ThreeStateCell, ThreeStateError, charge_capacitances, columns, crossing, deck_text,
-                               disable_delay, evaluate, judge, liberty_figures, read_library, read_waveform,
+                               disable_delay, judge, liberty_figures, read_library, read_waveform,
                                three_state_cell, three_state_cells)
 from adsel.template import ROOT
 
@@ -283,7 +284,7 @@ def test_expressions(expression, levels, value):
 
 @pytest.mark.parametrize("expression", ["(A", "A&", "A)", "A$B", "B"])
 def test_garbled_expression_fails(expression):
-    with pytest.raises(ThreeStateError):
+    with pytest.raises(ValueError):
         evaluate(expression, {"A": 1})
 
 
