@@ -50,6 +50,7 @@ class Entry:
     slew_ns: float
     load_pf: float
     delay_ns: float
+    table_ns: float  # the entry as the table gives it, negative ones too
 
 
 @dataclass(frozen=True)
@@ -120,11 +121,19 @@ def cell_paths(liberty, info):
             arcs.setdefault((related, kind), []).append(timing)
 
     def entry(pin, kind, name):
-        label = f"{kind} arc from {pin} to {info.output}"
+        """The (4, 4) entry of the arc's table; of a pin with an arc of each sense, the slower."""
         found = arcs.get((pin, kind), [])
-        if len(found) != 1:
-            fail(f"no {label}" if not found else f"{len(found)} {kind} arcs from {pin} to {info.output}")
-        tables = found[0].get_groups(name)
+        if not found:
+            fail(f"no {kind} arc from {pin} to {info.output}")
+        senses = [unquoted(timing.get("timing_sense", "")) for timing in found]
+        if len(found) > 2 or len(set(senses)) != len(senses) or "non_unate" in senses and len(found) > 1:
+            fail(f"{len(found)} {kind} arcs from {pin} to {info.output}")
+        entries = [arc_entry(pin, kind, name, timing) for timing in found]
+        return max(entries, key=lambda each: each.table_ns)
+
+    def arc_entry(pin, kind, name, timing):
+        label = f"{kind} arc from {pin} to {info.output}"
+        tables = timing.get_groups(name)
         if len(tables) != 1:
             fail(f"{label}: " + (f"no {name} table" if not tables else f"{len(tables)} {name} tables"))
         table, label = tables[0], f"{label}: {name}"
@@ -151,9 +160,10 @@ def cell_paths(liberty, info):
                     and all(a < b for a, b in zip(index, index[1:]))):
                 fail(f"{label}: {axis} {', '.join(map(number, index))} does not rise from 0 or more")
         delay = float(values[MIDDLE][MIDDLE])
-        if not math.isfinite(delay) or delay < 0:
+        if not math.isfinite(delay):
             fail(f"{label}: {ENTRY} is {delay}, not a delay Verilog takes")
-        return Entry(kind, name, slews[MIDDLE], loads[MIDDLE], delay)
+        # Verilog takes no negative path delay: such an entry is written as 0 and its comment says so
+        return Entry(kind, name, slews[MIDDLE], loads[MIDDLE], max(0.0, delay), delay)
 
     enables = set(expression_names(info.three_state)) if info.three_state else set()
     paths = []
@@ -165,8 +175,10 @@ def cell_paths(liberty, info):
             paths.append(SpecifyPath(pin, info.output, (rise, fall, off_from_0, rise, off_from_1, fall),
                                      f"{pin} can't cause 0 to 1 or 1 to 0"))
         else:
+            split = len(arcs.get((pin, "combinational"), [])) == 2
             paths.append(SpecifyPath(pin, info.output, (entry(pin, "combinational", "cell_rise"),
-                                                        entry(pin, "combinational", "cell_fall"))))
+                                                        entry(pin, "combinational", "cell_fall")),
+                                     "the slower of its positive_unate and negative_unate arcs" if split else ""))
     return paths
 
 
@@ -188,7 +200,7 @@ def entry_points(entries):
 def path_comment(path):
     if len(path.delays) == 2:
         rise, fall = path.delays
-        tables = f"{rise.arc} {rise.table} and {fall.table}"
+        tables = f"{rise.arc} {rise.table} and {fall.table}" + (f" ({path.note})" if path.note else "")
     else:
         # into and out of high impedance first, then the two edges the enable pin can't cause
         groups = []
@@ -201,7 +213,10 @@ def path_comment(path):
                 groups.append(f"{names} {a.arc} {a.table}, {b.arc} {b.table}")
         groups[-1] += f" ({path.note})"
         tables = ", ".join(groups)
-    return f"// {path.pin} => {path.output}: {tables}, {entry_points(path.delays)}"
+    negative = [f"{e.arc} {e.table} is {number(e.table_ns)} ns, written as 0"
+                for e in dict.fromkeys(path.delays) if e.table_ns < 0]
+    return (f"// {path.pin} => {path.output}: {tables}, {entry_points(path.delays)}"
+            + "".join(f"; {text}" for text in negative))
 
 
 def specify_lines(paths):

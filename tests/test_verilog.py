@@ -178,8 +178,6 @@ ARC_CHANGES = {
               "cell_rise: index 8 x 7, values 8 x 7, not 7 x 7"),
     "values 7 x 6": ((EINVP, "TE", "three_state_enable", with_table("cell_fall", 7, 7, 7, 6)),
                      "cell_fall: index 7 x 7, values 7 x 6, not 7 x 7"),
-    "negative delay": ((EINVP, "A", "combinational", with_middle("-0.0010")),
-                       r"cell_fall: entry \(4, 4\) is -0.001, not a delay Verilog takes"),
     "garbled values": ((EINVP, "A", "combinational", with_middle("0.2x30")),
                        "cell_fall: index_1, index_2 or values missing or not understood"),
     "index with an empty field": ((EINVP, "A", "combinational", with_index("index_1", "0.1220,", ",")),
@@ -204,6 +202,38 @@ def test_liberty_missing_an_arc_or_table_writes_no_model(tmp_path, change):
     assert status == 1 and cell not in models
     with pytest.raises(VerilogError, match=f"^{re.escape(str(tmp_path / 'changed.lib'))}: {cell}: .*{message}"):
         model(load_cells()[cell], Liberty(tmp_path / "changed.lib"))
+
+
+def split_select(group):
+    """The S arc as two, as the characteriser writes a select: the negative_unate one 0.1 ns slower in
+    cell_rise and 0.1 ns faster in cell_fall."""
+    positive = group.replace("timing_sense : non_unate", "timing_sense : positive_unate")
+    negative = group.replace("timing_sense : non_unate", "timing_sense : negative_unate")
+    negative = negative.replace("2.4330", "2.3330", 1).replace("2.3330", "2.4330", 1)
+    return positive + negative
+
+
+def test_a_select_with_two_senses_takes_the_slower_of_each_edge(tmp_path):
+    changed = with_arc(CASE.read_text(), MUX2I, "S", "combinational", split_select)
+    assert changed.count('related_pin : "S";\n        timing_sense : negative_unate') == 1
+    status, models = write_models(tmp_path, changed, cells=(MUX2I,))
+    assert status == 0
+    assert path_delays(models[MUX2I], "S") == [2.433, S_FALL]
+    assert "(the slower of its positive_unate and negative_unate arcs)" in models[MUX2I]
+
+
+def test_two_arcs_of_one_sense_fail(tmp_path):
+    changed = with_arc(CASE.read_text(), MUX2I, "S", "combinational",
+                       lambda group: split_select(group).replace("negative_unate", "positive_unate"))
+    status, models = write_models(tmp_path, changed, cells=(MUX2I,))
+    assert status == 1 and MUX2I not in models
+
+
+def test_negative_delay_is_written_as_zero_and_said(tmp_path):
+    status, models = write_models(tmp_path, with_arc(CASE.read_text(), EINVP, "A", "combinational",
+                                                     with_middle("-0.0010")), cells=(EINVP,))
+    assert status == 0 and path_delays(models[EINVP], "A") == [A_RISE, 0.0]
+    assert "combinational cell_fall is -0.001 ns, written as 0" in models[EINVP]
 
 
 def test_zero_delay_is_taken(tmp_path):
