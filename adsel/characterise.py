@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import os
+import pickle
 import re
 import sys
 import time
@@ -12,19 +13,28 @@ from liberty.parser import parse_liberty
 
 from adsel import kit, liberty_file, ngspice
 from adsel.cells import CellTableError, expression_names, load_cells
+from adsel.cells import evaluate as expression_value
 from adsel.corners import Corner, CornerError, load_corners
 from adsel.kit import KitError
-from adsel.template import ROOT, display_path
+from adsel.template import ROOT, display_path, write_whole
 
 NETLIST_DIR = ROOT / "build" / "extracted"
 LEF_DIR = ROOT / "build" / "lef"
 RUN_DIR = ROOT / "build" / "char"
 LIB_DIR = ROOT / "build" / "lib"
+# every run's results, from which --rewrite writes the Liberty again
+MEASUREMENTS = RUN_DIR / "measurements.pickle"
 LIBRARY = "adsel_sc_dh"
 SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 TIMEOUT_SECONDS = 1800
 # five points of the 7 x 7 grid at which every side state is tried (0-based)
 SCREEN = ((0, 0), (0, 6), (3, 3), (6, 0), (6, 6))
+# the order in which they pick the states to sweep: the middle first
+SCREEN_ORDER = (2, 0, 1, 3, 4)
+# A state slower than every swept one by no more than this share of (delay + ramp / 2), plus the
+# floor, is not swept: a tenth of the arcs check's 2 ps, a twentieth of its 5 %.
+SCREEN_SHARE = 0.0025
+SCREEN_FLOOR = 0.2e-12
 # the slew of edges that only set a state up, and the settling allowed after every edge
 QUICK_SLEW = 50e-12
 EDGE_START = 0.1e-9
@@ -56,13 +66,10 @@ class CharacteriseError(RuntimeError):
 
 # LOGIC
 def evaluate(expression, levels):
-    """A Liberty expression of ! & | and brackets, a space between operands being AND, at levels {pin: 0 or 1}."""
-    if re.search(r"[^A-Za-z0-9_!&|() ]", expression):
-        raise CharacteriseError(f"cannot evaluate Liberty expression '{expression}'")
-    text = re.sub(r"(?<=[A-Za-z0-9_)])\s+(?=[A-Za-z0-9_!(])", " & ", expression.strip())
-    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    names = {name: bool(levels[name]) for name in expression_names(expression)}
-    return int(bool(eval(text, {"__builtins__": {}}, names)))
+    try:
+        return expression_value(expression, levels)
+    except ValueError as error:
+        raise CharacteriseError(f"cannot evaluate Liberty expression '{expression}': {error}") from None
 
 
 @dataclass(frozen=True)
@@ -261,6 +268,7 @@ class Job:
     index: Index = None
     ports: list = field(default_factory=list)
     netlist: Path = None
+    result: object = None  # ArcResult or StaticResult, once run
 
     @property
     def label(self):
@@ -344,15 +352,23 @@ def arc_deck(job):
                     control.append(f'set kept{tag} = "$&d{tag}"')
                     names += edge_names(tag, disable)
                     screen_names[(edge, c, p)] = f"d{tag}"
-            # the slowest state at each screen point is swept
+            # The slowest state at (4, 4) is swept, and any state that is slower than every swept one by
+            # more than the slack at another screen point.
             control += [f"set win{side}{c} = 0" for c in range(len(cases))]
-            for p in range(len(SCREEN)):
-                control += [f"set top = $kepts{side}0p{p}", "set slowest = 0"]
+            for p in SCREEN_ORDER:
+                ramp = index.slews[SCREEN[p][0]] * RAMP_PER_SLEW / 2
+                control += [f"set top = $kepts{side}0p{p}", "set slowest = 0", "set have = -1"]
                 for c in range(1, len(cases)):
                     control += [f"if $kepts{side}{c}p{p} > $top", f"set top = $kepts{side}{c}p{p}",
                                 f"set slowest = {c}", "end"]
                 for c in range(len(cases)):
+                    control += [f"if $win{side}{c} > 0", f"if $kepts{side}{c}p{p} > $have",
+                                f"set have = $kepts{side}{c}p{p}", "end", "end"]
+                control += [f"let room = {number(SCREEN_SHARE)}*($top+{number(ramp)})+{number(SCREEN_FLOOR)}",
+                            'set room = "$&room"', "if $top > $have + $room"]
+                for c in range(len(cases)):
                     control += [f"if $slowest = {c}", f"set win{side}{c} = 1", "end"]
+                control.append("end")
             for c in range(len(cases)):
                 control.append(f"echo win{side}{c} = $win{side}{c}")
                 names.append(f"win{side}{c}")
@@ -410,12 +426,18 @@ def read_arc(job, text, cpu, names, screen_names):
         if len(cases) > 1:
             transients += len(cases) * len(SCREEN)
             wins = [c for c in range(len(cases)) if figures[f"win{side}{c}"] > 0.5]
-            # each screen point's slowest state must be among them
+            if not wins:
+                raise CharacteriseError(f"{job.label}: ngspice swept no state of the {side} edge")
+            # at each screen point the swept states must come within the slack of the slowest
             for p in range(len(SCREEN)):
-                slowest = max(range(len(cases)), key=lambda c: figures[screen_names[(edge, c, p)]])
-                if slowest not in wins:
+                delays = [figures[screen_names[(edge, c, p)]] for c in range(len(cases))]
+                slowest = max(range(len(cases)), key=lambda c: delays[c])
+                have = max(delays[c] for c in wins)
+                ramp = index.slews[SCREEN[p][0]] * RAMP_PER_SLEW / 2
+                if delays[slowest] - have > SCREEN_SHARE * (delays[slowest] + ramp) + SCREEN_FLOOR:
                     raise CharacteriseError(f"{job.label}: ngspice did not sweep {cases[slowest].label()}, "
-                                            f"the slowest at screen point {SCREEN[p]}")
+                                            f"{(delays[slowest] - have) * 1e12:.3g} ps slower than every swept "
+                                            f"state at screen point {SCREEN[p]}")
         else:
             wins = [0]
         swept[edge] = wins
@@ -576,29 +598,53 @@ def run_job(job):
 
 
 def run_jobs(jobs, workers):
-    """{job: result}; the longest runs start first. Any failure fails the whole run."""
+    """Runs every job into its result; the longest runs start first. Any failure fails the whole run."""
     order = sorted(jobs, key=lambda job: -(len(job.arc.cases) if job.arc else 1))
-    results, problems = {}, []
+    problems = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job): job for job in order}
         for future, job in futures.items():
             try:
-                results[id(job)] = future.result()
+                job.result = future.result()
             except (ngspice.NgspiceError, CharacteriseError) as error:
                 problems.append(f"{job.label}: {error}")
     if problems:
         raise CharacteriseError("\n".join(problems))
-    return results
+
+
+# MEASUREMENTS
+def save_measurements(corners, cells, jobs, path=MEASUREMENTS):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_whole(path, lambda part: part.write_bytes(pickle.dumps((corners, cells, jobs))))
+
+
+def load_measurements(path=MEASUREMENTS):
+    try:
+        return pickle.loads(Path(path).read_bytes())
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError) as error:
+        raise CharacteriseError(f"{display_path(path)}: no measurements to write from ({error}): run make lib") from None
+
+
+def write_libraries(corners, cells, jobs):
+    for corner in corners:
+        mine = [job for job in jobs if job.corner == corner]
+        path = liberty_file.write_corner(corner, cells, mine, DEFINITIONS)
+        print(f"wrote {display_path(path)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise every listed cell at every corner into build/lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--corner", action="append", help="only this corner (default: every corner of the limits file)")
+    parser.add_argument("--rewrite", action="store_true",
+                        help="write the Liberty again from the last run's measurements, running no ngspice")
     parser.add_argument("cells", nargs="*", help="only these cells (default: every listed cell)")
     args = parser.parse_args(argv)
     started = time.time()
     try:
+        if args.rewrite:
+            write_libraries(*load_measurements())
+            return 0
         cells = load_cells()
         if args.cells:
             unknown = [name for name in args.cells if name not in cells]
@@ -610,17 +656,17 @@ def main(argv=None):
             raise CharacteriseError(f"no corner {' '.join(args.corner)} in the limits file")
         jobs = prepare_jobs(cells, corners)
         print(f"adsel.characterise: {len(jobs)} ngspice runs on {args.jobs} workers")
-        results = run_jobs(jobs, args.jobs)
+        run_jobs(jobs, args.jobs)
         for corner in corners:
-            mine = [job for job in jobs if job.corner == corner]
             for info in cells.values():
-                own = [job for job in mine if job.info is info]
-                count = sum(results[id(job)].transients for job in own)
-                cpu = sum(results[id(job)].cpu for job in own)
+                own = [job for job in jobs if job.corner == corner and job.info is info]
+                count = sum(job.result.transients for job in own)
+                cpu = sum(job.result.cpu for job in own)
                 print(f"{corner.name} {info.name}: {count} transients, {cpu:.1f} CPU s in {len(own)} runs")
-            path = liberty_file.write_corner(corner, cells, mine, results, DEFINITIONS)
-            print(f"wrote {display_path(path)}")
-    except (CharacteriseError, CellTableError, CornerError, ngspice.NgspiceError, KitError, liberty_file.LibertyWriteError) as error:
+        save_measurements(corners, cells, jobs)
+        write_libraries(corners, cells, jobs)
+    except (CharacteriseError, CellTableError, CornerError, ngspice.NgspiceError, KitError,
+            liberty_file.LibertyWriteError) as error:
         print(f"adsel.characterise: {error}", file=sys.stderr)
         return 1
     print(f"adsel.characterise: {time.time() - started:.0f} s")

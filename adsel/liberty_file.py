@@ -166,21 +166,23 @@ def cell_group(info, static, arcs, index, area):
     return cell
 
 
-def liberty_text(corner, cells, jobs, results, definitions, lef_dir=LEF_DIR):
+def liberty_text(corner, cells, jobs, definitions, lef_dir=LEF_DIR):
     library = header(corner, definitions)
     for info in cells.values():
-        own = [job for job in jobs if job.info is info]
-        statics = [results[id(job)] for job in own if job.arc is None]
+        own = [job for job in jobs if job.info == info]
+        if any(job.result is None for job in own):
+            raise LibertyWriteError(f"{info.name} at {corner.name}: a run has no result")
+        statics = [job.result for job in own if job.arc is None]
         if len(statics) != 1:
             raise LibertyWriteError(f"{info.name} at {corner.name}: {len(statics)} static runs")
-        arcs = [results[id(job)] for job in own if job.arc is not None]
+        arcs = [job.result for job in own if job.arc is not None]
         library.groups.append(cell_group(info, statics[0], arcs, own[0].index, lef_area(info.name, lef_dir)))
     return str(library) + "\n"
 
 
-def write_corner(corner, cells, jobs, results, definitions, lib_dir=LIB_DIR):
+def write_corner(corner, cells, jobs, definitions, lib_dir=LIB_DIR):
     path = Path(lib_dir) / corner.name / f"{LIBRARY}__{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = liberty_text(corner, cells, jobs, results, definitions)
+    text = liberty_text(corner, cells, jobs, definitions)
     write_whole(path, lambda part: part.write_text(text))
     return path

@@ -89,7 +89,7 @@ def test_evaluate_mux_function(cells):
 
 def test_evaluate_refuses_a_garbled_expression():
     with pytest.raises(CharacteriseError, match="cannot evaluate"):
-        evaluate("A + B'", {"A": 1, "B": 0})
+        evaluate("A & (B", {"A": 1, "B": 0})
 
 
 def test_einvp_arcs_and_senses(cells):
@@ -253,13 +253,20 @@ def test_grid_of_one_swept_state_in_both_orders(cells):
 
 def test_a_slowest_state_left_unswept_fails(cells):
     # ngspice swept state 0 alone, but state 1 is slower at the last screen point
-    with pytest.raises(CharacteriseError, match=r"did not sweep A0=1 A1=1 S=0, the slowest at screen point \(6, 6\)"):
+    with pytest.raises(CharacteriseError, match=r"did not sweep A0=1 A1=1 S=0, 20 ps slower than every swept state at screen point \(6, 6\)"):
         screened(cells, {0}, lambda edge, case, point: 120e-12 if (case, point) == (1, 4) else 100e-12)
 
 
-def test_a_state_a_hair_slower_must_be_swept(cells):
+def test_a_state_just_past_the_screen_slack_must_be_swept(cells):
+    # at (1, 1): slack 0.25 % of (100 ps + ramp/2 of 8.33 ps) + 0.2 ps = 0.471 ps
     with pytest.raises(CharacteriseError, match="did not sweep"):
-        screened(cells, {0}, lambda edge, case, point: 100.001e-12 if (case, point) == (1, 0) else 100e-12)
+        screened(cells, {0}, lambda edge, case, point: 100.48e-12 if (case, point) == (1, 0) else 100e-12)
+    screened(cells, {0}, lambda edge, case, point: 100.46e-12 if (case, point) == (1, 0) else 100e-12)
+
+
+def test_no_swept_state_fails(cells):
+    with pytest.raises(CharacteriseError, match="swept no state of the r edge"):
+        screened(cells, set(), lambda edge, case, point: 100e-12)
 
 
 def test_a_swept_grid_figure_missing_fails(cells):
@@ -277,7 +284,7 @@ def test_a_swept_grid_figure_missing_fails(cells):
 def test_the_deck_sweeps_only_what_ngspice_picked(cells):
     job = job_of(cells, "adsel_sc_dh__mux2i_2", "A0")
     deck, names, screen = arc_deck(job)
-    assert "if $winr1 > 0" in deck and "if $slowest = 1" in deck
+    assert "if $winr1 > 0" in deck and "if $slowest = 1" in deck and "if $top > $have + $room" in deck
     assert len(screen) == 2 * 2 * 5
 
 
