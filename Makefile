@@ -14,8 +14,15 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 SITE_LEF := build/lef/adsel_dh_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
-# the tt Liberty, which `make lib` writes: the models' specify delays come from it
+# corners: the [[corner]] names of the locked limits file; `make lib` writes a Liberty for each
+CORNERS := $(shell $(PYTHON3) -m adsel.corners names 2>/dev/null)
+LIBERTY := $(foreach corner,$(CORNERS),build/lib/$(corner)/adsel_sc_dh__$(corner).lib)
+# the tt Liberty: the models' specify delays come from it
 TT_LIBERTY := build/lib/tt_025C_1v80/adsel_sc_dh__tt_025C_1v80.lib
+# the netlists that are characterised and that signoff simulates
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# ngspice runs of the characteriser at once
+CHARACTERISE_JOBS ?= $(shell nproc)
 BENCH_DECK := build/benches/disturbance.sp
 
 # unit tests rerun only when an input is newer
@@ -40,12 +47,9 @@ DISTURBANCE_STAMP  := build/disturbance/passed
 DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice tests/cases/disturbance_charge.sp \
                       signoff/adsel_sc_dh.limits.toml
 
-# the three-state check reruns when a Liberty, a layout, an extracted netlist, the package or the cell
-# list changes. `make lib` writes the Liberty; where it is missing, adsel.three_state fails and says so.
-CORNERS           := tt_025C_1v80 ss_100C_1v60
-LIBERTY           := $(foreach corner,$(CORNERS),build/lib/$(corner)/adsel_sc_dh__$(corner).lib)
+# the three-state check reruns when a Liberty, an extracted netlist, the package or the cell list changes
 THREE_STATE_STAMP  := build/three_state/passed
-THREE_STATE_INPUTS := $(wildcard $(LIBERTY)) $(GDS) $(wildcard build/extracted/*.spice) $(PACKAGE) cells/cells.csv
+THREE_STATE_INPUTS := $(LIBERTY) $(EXTRACTED) $(PACKAGE) cells/cells.csv
 # ngspice runs of the three-state check at once
 THREE_STATE_JOBS   ?= 2
 
@@ -61,7 +65,7 @@ EXTRACT_JOBS ?= 4
 
 # the junction check reruns when a simulation netlist, the package, the configuration or a schematic changes
 JUNCTION_STAMP  := build/junctions/passed
-JUNCTION_INPUTS := $(PEX) $(PACKAGE) $(CONFIG) $(wildcard cells/*/*.cdl)
+JUNCTION_INPUTS := $(EXTRACTED) $(PACKAGE)
 
 # GUARD
 # Every target but list and clean needs the kit under PDK_ROOT and a cell list that matches the
@@ -120,11 +124,12 @@ $(BENCH_DECK): $(PACKAGE) | $(VENV)
 views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, Verilog and simulation netlist (build/pex) of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
 	$(PY) -m adsel.cells prune
 
-views: views-built  ## views-built, then the committed copies in lef/ and verilog/ of the listed cells, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
+views: views-built  ## views-built, then the committed copies in lef/, lib/ and verilog/ of the listed cells and corners, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
 	$(PY) -m adsel.cells prune-copies
 	cp $(SITE_LEF) $(CELL_LEF) lef/
 	cp $(VERILOG) verilog/
 	cp $(BENCH_DECK) benches/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/adsel_sc_dh__$$corner.lib lib/$$corner/; done
 
 area: views-built  ## each cell's area beside its hd neighbour's, failing where one over 1.25 times hd's has no adsel:area row on signoff/pending or a row is stale (adsel.area)
 	$(call STAGE,area check)
@@ -158,16 +163,13 @@ disturbance: | $(VENV)  ## the source disturbance bench's method check (mux2i_2 
 $(DISTURBANCE_STAMP): $(DISTURBANCE_INPUTS) | $(VENV)
 	$(RUN_DISTURBANCE)
 
-# signoff extract empties its --out folder, so the check's extraction gets its own.
 define RUN_THREE_STATE
 	$(call STAGE,three-state check)
-	cells=$$($(PY) -m adsel.three_state --netlists) && \
-		signoff extract $(CONFIG) $$cells -j $(THREE_STATE_JOBS) --out build/three_state/extract
 	$(PY) -m adsel.three_state --jobs $(THREE_STATE_JOBS)
 	@mkdir -p $(dir $(THREE_STATE_STAMP)) && touch $(THREE_STATE_STAMP)
 endef
 
-three-state: views-built  ## three_state_disable delays and Z's driver-off capacitance of each three-state cell in build/lib against a second ngspice simulation at both corners, into build/reports/three_state.md (adsel.three_state)
+three-state: $(LIBERTY) $(EXTRACTED) | $(VENV)  ## three_state_disable delays and Z's driver-off capacitance of each three-state cell in build/lib against a second ngspice simulation at both corners, into build/reports/three_state.md (adsel.three_state)
 	$(RUN_THREE_STATE)
 
 $(THREE_STATE_STAMP): $(THREE_STATE_INPUTS) | $(VENV)
@@ -245,16 +247,14 @@ $(PEX): build/pex/%.spice: build/gds/%.gds tech/magic/pex.tcl  ## build/pex/CELL
 pex: $(PEX)  ## build/pex/CELL.spice for every listed cell: Magic's extraction with coupling capacitance, junctions spread over every device (tech/magic/pex.tcl)
 
 # signoff extract empties its --out folder, so its logs go to build/extract and signoff run's report stays.
-define RUN_EXTRACTED
+$(EXTRACTED) &: $(PEX) $(wildcard cells/*/*.cdl) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS) -j $(EXTRACT_JOBS) --out build/extract
-endef
+	@touch $(EXTRACTED)
 
-extracted: $(PEX)  ## build/extracted/CELL.spice for every listed cell: `signoff extract` on build/pex, ports in CDL order
-	$(RUN_EXTRACTED)
+extracted: $(EXTRACTED)  ## build/extracted/CELL.spice for every listed cell: `signoff extract` on build/pex, ports in CDL order
 
 define RUN_JUNCTIONS
 	$(call STAGE,junction check)
-	$(RUN_EXTRACTED)
 	$(PY) -m adsel.junctions
 	@mkdir -p $(dir $(JUNCTION_STAMP)) && touch $(JUNCTION_STAMP)
 endef
@@ -264,17 +264,25 @@ $(JUNCTION_STAMP): $(JUNCTION_INPUTS) | $(VENV)
 
 # The simulation netlists are views too: make test builds them with the others, before its first
 # stage marker, and the balance bench reads them through signoff extract.
-views-built: $(PEX)
+views-built: $(PEX) $(LIBERTY)
 $(UNIT_STAMP): | $(PEX)
 $(BALANCE_STAMP): $(PEX)
 test: $(JUNCTION_STAMP)
 
+# CHARACTERISATION
+# One command writes every corner's Liberty. The stage marker comes first, so that .ci/run counts
+# the views before it (GDS, LEF, pex, extract) apart.
+$(LIBERTY) &: $(EXTRACTED) $(CELL_LEF) $(PACKAGE) cells/cells.csv signoff/adsel_sc_dh.limits.toml | $(VENV)
+	$(call STAGE,characterise)
+	$(PY) -m adsel.characterise --jobs $(CHARACTERISE_JOBS)
+
+lib: $(LIBERTY)  ## build/lib/CORNER/adsel_sc_dh__CORNER.lib at every corner of the limits file from ngspice runs on build/extracted (adsel.characterise)
+
 # NOT BUILT YET
-lib:  ## Liberty at tt_025C_1v80 and ss_100C_1v60 (not built yet, on signoff/pending)
 block:  ## the observation block, placed and routed (not built yet, on signoff/pending)
 imbalance:  ## the rise and fall imbalance study (not built yet, on signoff/pending)
 skew:  ## the skew study of the routed block (not built yet, on signoff/pending)
 datasheets:  ## doc/datasheets/CELL.md (not built yet, on signoff/pending)
-lib block imbalance skew datasheets:
+block imbalance skew datasheets:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
