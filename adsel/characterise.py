@@ -38,6 +38,11 @@ SCREEN_FLOOR = 0.2e-12
 # the slew of edges that only set a state up, and the settling allowed after every edge
 QUICK_SLEW = 50e-12
 EDGE_START = 0.1e-9
+# An enable arc's cell first drives Z with the same data, is disabled by a quick edge at
+# HISTORY_START, and has Z pulled to the other rail until just before its edge at ENABLE_START, so
+# that its inner nodes hold what a bus handover leaves there.
+HISTORY_START = 0.1e-9
+ENABLE_START = 0.6e-9
 # a straight ramp takes slew / 0.6 from 0 to 100 %, the slew being 20 to 80 %
 RAMP_PER_SLEW = 1 / 0.6
 # the output must end within this share of vdd of its rail
@@ -51,13 +56,17 @@ DEFINITIONS = (
     "delays run from the input's 50 % crossing to the output's last 50 % crossing and slews from 20 to 80 % "
     "of vdd, with a straight input ramp; index_1 is the input slew (20 to 80 %) and index_2 the load "
     "outside the cell; each delay is that of the slowest side state, found at five points of the grid; "
+    "a select has one arc of each sense; an enable arc's cell first drives Z with the same data, is "
+    "disabled, and has Z pulled to the other rail until the edge; "
     "rise_power is the energy drawn from VPWR and VPB less the load's C vdd^2, fall_power the energy drawn "
-    "from them, each less the standing current of the state before; leakage is VPWR and VPB's DC power; "
-    "an input's capacitance is its charge over vdd through an edge, the mean of every state and both "
-    "edges; a three-state output's capacitance is its charge over vdd with the driver off; "
+    "from them, each less the standing current of the state before, a select's the mean of its two arcs; "
+    "leakage is VPWR and VPB's DC power; "
+    "an input's capacitance is its charge over vdd through an edge, the mean of each edge with the output "
+    "switching and standing; a three-state output's capacitance is its charge over vdd with the driver off; "
     "three_state_disable: Z is held at its driven level by the enabled cell, with the table's load outside "
     "and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving "
-    "10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z")
+    "10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z; its transition tables are 0, "
+    "as Z's slew after the cell lets go is the net's other driver's")
 
 
 class CharacteriseError(RuntimeError):
@@ -215,12 +224,17 @@ def node(pin):
     return pin.lower()
 
 
-def window(slew, load, corner):
+def edge_start(kind):
+    """When the measured edge begins."""
+    return ENABLE_START if kind == "three_state_enable" else EDGE_START
+
+
+def window(slew, load, corner, start=EDGE_START):
     """(stop, step) of one edge's transient: the ramp, then time to settle that grows with the load."""
     # A transient costs about the same at any length, since its longest step is a share of it, so the
     # window is generous: the end level check catches one that is still too short.
     settle = 1.0e-9 + load * (60e-9 / 1e-12) * (1.8 / corner.vdd) ** 2 * (2 if corner.process == "ss" else 1)
-    stop = EDGE_START + slew * RAMP_PER_SLEW + settle
+    stop = start + slew * RAMP_PER_SLEW + settle
     step = stop / 500
     return stop, step
 
@@ -229,7 +243,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def deck_head(info, corner, ports, netlist, extra=()):
+def deck_head(info, corner, ports, netlist, extra=(), start=EDGE_START):
     """Models, the cell and its sources; every input's level and the moving pin's start are parameters."""
     lines = [f"* adsel.characterise: {info.name} at {corner.name}",
              f'.lib "{ngspice.models_path()}" {corner.process}',
@@ -237,25 +251,32 @@ def deck_head(info, corner, ports, netlist, extra=()):
              f".temp {number(corner.temp)}",
              # trtol 1 in place of 7 kept einvp_4 delays at tt within 1 ps of a run at a 40 times shorter step
              ".option method=gear reltol=1e-4 trtol=1",
-             f".param vdd={number(corner.vdd)} slew=100p load=1f t0={number(EDGE_START)} pull=0 move=0",
+             f".param vdd={number(corner.vdd)} slew=100p load=1f t0={number(start)} pull=0",
+             f".param tpre={number(HISTORY_START)} quick={number(QUICK_SLEW * RAMP_PER_SLEW)}",
              ".param ramp='slew*" + number(RAMP_PER_SLEW) + "'"]
     lines += [f".param lev_{node(pin)}=0" for pin in info.inputs]
     lines += ["", "* SUPPLIES"]
     lines += [f"v{node(port)} {node(port)} 0 '{'vdd' if level else '0'}'" for port, level in SUPPLIES.items()]
-    lines += ["", "* INPUTS", "* the pin whose move parameter is 1 ramps from its level to the other at t0"]
+    lines += ["", "* INPUTS", "* the pin whose move parameter is 1 ramps from its level to the other at t0; with",
+              "* pre 1 it starts at the other level and takes its own level by a quick edge at tpre"]
     for pin in info.inputs:
-        low, high = f"vdd*lev_{node(pin)}", f"vdd*(lev_{node(pin)}+move_{node(pin)}*(1-2*lev_{node(pin)}))"
-        lines += [f".param move_{node(pin)}=0",
-                  f"v{node(pin)} {node(pin)} 0 pwl(0 '{low}' 't0' '{low}' 't0+ramp' '{high}')"]
+        level, flip = f"lev_{node(pin)}", f"(1-2*lev_{node(pin)})"
+        before, at, after = (f"vdd*({level}+pre_{node(pin)}*{flip})", f"vdd*{level}",
+                             f"vdd*({level}+move_{node(pin)}*{flip})")
+        lines += [f".param move_{node(pin)}=0 pre_{node(pin)}=0",
+                  f"v{node(pin)} {node(pin)} 0 pwl(0 '{before}' 'tpre' '{before}' 'tpre+quick' '{at}' "
+                  f"'t0' '{at}' 't0+ramp' '{after}')"]
     lines += ["", "* CELL AND LOAD", f"xdut {' '.join(node(port) for port in ports)} {info.name}",
               f"cload {node(info.output)} 0 'load'", *extra]
     return lines
 
 
-def case_commands(info, case, slew, load, extra=()):
+def case_commands(info, case, slew, load, extra=(), history=False):
     commands = [f"alterparam slew={number(slew)}", f"alterparam load={number(load)}"]
     commands += [f"alterparam lev_{node(pin)}={level}" for pin, level in case.levels]
     commands += [f"alterparam move_{node(pin)}={int(pin == case.pin)}" for pin in info.inputs]
+    if history:
+        commands += [f"alterparam pre_{node(pin)}={int(pin == case.pin)}" for pin in info.inputs]
     return commands + list(extra) + ["reset"]
 
 
@@ -279,10 +300,9 @@ class Job:
         return RUN_DIR / self.corner.name / self.info.name / (self.arc.name if self.arc else "static")
 
 
-def edge_measures(tag, info, corner, case_pin, stop, disable=None):
+def edge_measures(tag, info, corner, case_pin, stop, disable=None, start=EDGE_START):
     """Measures of one transient under names ending in tag: delay, slew, end level and supply charges."""
     out, half = node(info.output), corner.vdd / 2
-    start = EDGE_START
     lines = []
     if disable is None:
         lines += [f"meas tran d{tag} trig v({node(case_pin)}) val={number(half)} cross=1 "
@@ -318,15 +338,16 @@ def arc_deck(job):
     grid of each state that is the slowest at one of them or more, chosen in ngspice."""
     info, corner, arc, index = job.info, job.corner, job.arc, job.index
     extra = []
-    if arc.kind == "three_state_enable":
+    start, history = edge_start(arc.kind), arc.kind == "three_state_enable"
+    if history:
         extra = [".model pullswitch sw vt=0.5 vh=0.1 ron=" + number(PULL_ON_OHMS) + " roff=1e12",
                  "vpullrail pullrail 0 'vdd*pull'",
-                 "vpullon pullon 0 pwl(0 1 't0-2p' 1 't0-1p' 0)",
+                 "vpullon pullon 0 pwl(0 0 'tpre+quick+10p' 0 'tpre+quick+11p' 1 't0-2p' 1 't0-1p' 0)",
                  f"spull {node(info.output)} pullrail pullon 0 pullswitch"]
     elif arc.kind == "three_state_disable":
         extra = ["vpullrail pullrail 0 'vdd*pull'",
                  f"rpull {node(info.output)} pullrail {number(DISABLE_PULL_OHMS)}"]
-    lines = deck_head(info, corner, job.ports, job.netlist, extra)
+    lines = deck_head(info, corner, job.ports, job.netlist, extra, start)
     # Each transient makes a new plot, and a vector of one plot is not seen from the next, so figures
     # that outlive their transient are kept in control variables (set), which every plot sees.
     control = [".control", "set num_threads=1"]
@@ -344,11 +365,11 @@ def arc_deck(job):
             for c, case in enumerate(cases):
                 for p, (i, j) in enumerate(SCREEN):
                     slew, load = index.slews[i], index.loads[j]
-                    stop, step = window(slew, load, corner)
+                    stop, step = window(slew, load, corner, start)
                     tag = f"s{side}{c}p{p}"
-                    control += case_commands(info, case, slew, load, pull)
+                    control += case_commands(info, case, slew, load, pull, history)
                     control += [f"tran {number(step)} {number(stop)}"]
-                    control += edge_measures(tag, info, corner, case.pin, stop, move)
+                    control += edge_measures(tag, info, corner, case.pin, stop, move, start)
                     control.append(f'set kept{tag} = "$&d{tag}"')
                     names += edge_names(tag, disable)
                     screen_names[(edge, c, p)] = f"d{tag}"
@@ -378,11 +399,11 @@ def arc_deck(job):
                 control.append(f"if $win{side}{c} > 0")
             for i, slew in enumerate(index.slews):
                 for j, load in enumerate(index.loads):
-                    stop, step = window(slew, load, corner)
+                    stop, step = window(slew, load, corner, start)
                     tag = f"g{side}{c}x{i}{j}"
-                    control += case_commands(info, case, slew, load, pull)
+                    control += case_commands(info, case, slew, load, pull, history)
                     control += [f"tran {number(step)} {number(stop)}"]
-                    control += edge_measures(tag, info, corner, arc.pin, stop, move)
+                    control += edge_measures(tag, info, corner, arc.pin, stop, move, start)
             if len(cases) > 1:
                 control.append("end")
     control += [".endc", ".end"]
@@ -450,7 +471,8 @@ def read_arc(job, text, cpu, names, screen_names):
         for i in range(7):
             delay.append([]), slew.append([]), energy.append([])
             for j in range(7):
-                stop, _ = window(index.slews[i], index.loads[j], corner)
+                start = edge_start(arc.kind)
+                stop, _ = window(index.slews[i], index.loads[j], corner, start)
                 tags = [f"g{side}{c}x{i}{j}" for c in swept[edge]]
                 transients += len(tags)
                 tag = max(tags, key=lambda tag: figures[f"d{tag}"])
@@ -466,7 +488,7 @@ def read_arc(job, text, cpu, names, screen_names):
                 drawn = 0.0
                 for port, level in SUPPLIES.items():
                     if level:
-                        charge = -figures[f"q{node(port)}{tag}"] + figures[f"i{node(port)}{tag}"] * (stop - EDGE_START)
+                        charge = -figures[f"q{node(port)}{tag}"] + figures[f"i{node(port)}{tag}"] * (stop - start)
                         drawn += corner.vdd * charge
                 energy[i].append(drawn - (index.loads[j] * corner.vdd ** 2 if edge else 0.0))
         tables[edge] = Table(delay, None if disable else slew, None if disable else energy)

@@ -152,15 +152,27 @@ def cell_group(info, static, arcs, index, area):
             for edge in (1, 0):
                 timing.groups.append(table(f"{EDGE_NAMES[edge]}_transition", DELAY_TEMPLATE, index.slews,
                                            index.loads, result.tables[edge].slew, NS))
+        else:
+            # Z's slew after the cell lets go is the net's other driver's, so these are 0, as hd's
+            for edge in (1, 0):
+                scalar = Group(f"{EDGE_NAMES[edge]}_transition", ["scalar"])
+                scalar.attributes.append(Attribute("values", [quoted("0.0")]))
+                timing.groups.append(scalar)
         output.groups.append(timing)
+    # one internal_power group a related pin: a select's two arcs give the mean of their energies
+    related = {}
     for result in arcs:
-        if result.arc.kind == "three_state_disable":
-            continue
+        if result.arc.kind != "three_state_disable":
+            related.setdefault(result.arc.pin, []).append(result)
+    for pin, results in related.items():
         power = Group("internal_power", [])
-        power.attributes.append(Attribute("related_pin", quoted(result.arc.pin)))
+        power.attributes.append(Attribute("related_pin", quoted(pin)))
         for edge in (1, 0):
+            energies = [result.tables[edge].energy for result in results]
+            mean = [[sum(values[i][j] for values in energies) / len(energies) for j in range(len(index.loads))]
+                    for i in range(len(index.slews))]
             power.groups.append(table(f"{EDGE_NAMES[edge]}_power", ENERGY_TEMPLATE, index.slews, index.loads,
-                                      result.tables[edge].energy, PJ))
+                                      mean, PJ))
         output.groups.append(power)
     cell.groups.append(output)
     return cell

@@ -332,3 +332,14 @@ def test_negative_leakage_fails(cells):
     with pytest.raises(CharacteriseError, match="leakage"):
         read_static(job, log_of(names, lambda name: -1e-12 if name == "leak2" else 1e-15), 1.0,
                     names, states, charges, off)
+
+
+def test_enable_arc_drives_disables_and_pulls_before_its_edge(cells):
+    job = job_of(cells, "adsel_sc_dh__einvp_4", "TE_enable")
+    deck, names, screen = arc_deck(job)
+    assert "alterparam pre_te=1" in deck and "alterparam pre_a=0" in deck
+    assert f"t0={characterise.number(characterise.ENABLE_START)}" in deck
+    # the pull closes after the quick disabling edge and opens just before the measured one
+    assert "vpullon pullon 0 pwl(0 0 'tpre+quick+10p' 0 'tpre+quick+11p' 1 't0-2p' 1 't0-1p' 0)" in deck
+    plain_arc = arc_deck(job_of(cells, "adsel_sc_dh__einvp_4", "A"))[0]
+    assert "alterparam pre_" not in plain_arc and f"t0={characterise.number(characterise.EDGE_START)}" in plain_arc
