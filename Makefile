@@ -216,8 +216,8 @@ $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 	$(RUN_PROOF)
 
 # Both runs come before the copy: a report copied early would mark the next run's commit as changed.
-reports: proof balance disturbance  ## fresh `make proof`, `make balance` and `make disturbance`, then their reports copied from build/reports/ to the committed reports/
-	cp build/reports/rule-proof.md build/reports/balance.md build/reports/disturbance.md reports/
+reports: proof balance disturbance three-state  ## fresh `make proof`, `make balance`, `make disturbance` and `make three-state`, then their reports copied from build/reports/ to the committed reports/
+	cp build/reports/rule-proof.md build/reports/balance.md build/reports/disturbance.md build/reports/three_state.md reports/
 
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
