@@ -226,9 +226,17 @@ def test_make_list_and_clean_need_no_kit(copy):
 
 
 # STALE VIEWS
-@pytest.mark.xfail(strict=True, reason="listed miss: make views builds each model from the tt Liberty, and this "
-                                       "branch has no rule that makes it until make lib comes")
+# The views that make test has built, copied with their times, so that make takes them as made: a
+# fresh copy would characterise every cell first.
+BUILT = ("gds", "lef", "pex", "extracted", "lib", "verilog", "benches")
+
+
 def test_views_and_copies_of_a_cell_no_longer_listed_are_removed(copy, kit):
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    for folder in BUILT:
+        if not (ROOT / "build" / folder).is_dir():
+            pytest.fail(f"build/{folder} is missing: the test reads the views that make test builds first")
+        shutil.copytree(ROOT / "build" / folder, copy / "build" / folder, symlinks=True)
     # a built cell whose row and folder are gone
     stale = [copy / "build" / "gds" / "adsel_sc_dh__gone_4.gds", copy / "build" / "lef" / "adsel_sc_dh__gone_4.lef",
              copy / "build" / "verilog" / "adsel_sc_dh__gone_4.v"]
