@@ -51,6 +51,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
     make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, three-state check, area check, junction check, signoff/pending, `signoff run` whole; CI runs it
     make pex      # each cell's simulation netlist from Magic (tech/magic/pex.tcl), into build/pex/CELL.spice
     make extracted  # `signoff extract` on build/pex, ports in CDL order, into build/extracted/CELL.spice
+    make lib      # Liberty at every corner from ngspice runs on build/extracted, into build/lib/CORNER/
     make proof    # the rule proof of rules/sky130.csv alone, into build/reports/rule-proof.md
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
@@ -93,7 +94,7 @@ build/extracted/CELL.spice with the CDL's port order. Its logs go to build/extra
 report of the last `signoff run` in build/signoff stays. build/extracted holds the netlists that the
 balance bench reads, and `make balance` builds build/pex first. LVS keeps signoff's own extraction.
 
-The junction check stage of `make test` runs `signoff extract`, then adsel.junctions: every
+The junction check stage of `make test` runs adsel.junctions on the netlists of `make extracted`: every
 device (X or M line) of each listed cell's build/extracted/CELL.spice must have ad, as, pd and ps
 above zero. The check fails on a missing netlist, a line it can't read, a missing key, a value that
 is zero, negative or not a number, and a netlist with no device. It prints one line per cell when it
@@ -103,7 +104,48 @@ The planted fault `pex_dropped_scale` (tests/faults/pex_dropped_scale.patch) mak
 einvp_4's W and L in 0.005 um grid units with no scale line, which is what a dropped scale leaves.
 signoff's pex check reports that netlist as an error, not a fail, and its faults check counts only a
 fail, so signoff/pending lists the fault with a `tool:` row. `signoff extract` refuses the same
-netlist, so `make extracted` and the junction check stage of `make test` stop on it.
+netlist, so `make extracted` stops on it. The fault `pex_dropped_scale_extract` plants the same patch
+and expects `make extracted` to print signoff's refusal, which stands in for the pex fail.
+
+## Characterisation
+
+`make lib` runs adsel.characterise on build/extracted/CELL.spice with the kit's models
+(libs.tech/combined) at each corner of signoff/adsel_sc_dh.limits.toml, and writes
+build/lib/CORNER/adsel_sc_dh__CORNER.lib through the liberty-parser package. `make views` copies both
+files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one just built.
+
+- Index: the hd neighbour's 7 x 7 index at the same corner (slews 0.01 to 1.5 ns at tt, to 5.0 ns at
+  ss). At a three-state output each load is hd's less hd's own Z pin capacitance, so that the load
+  index is the load outside the cell and the middle point (4, 4) is the same outside load as hd's.
+- Waveform and thresholds: a straight input ramp, slews from 20 to 80 %, delays from 50 % to the
+  output's last 50 % crossing.
+- Runs: one ngspice session for each cell, corner and arc, and one for leakage and capacitances.
+  Each loads the models once and loops over its points with `alterparam` and `reset`, on one
+  thread, in its own folder under build/char. `--jobs` sessions run at once (`CHARACTERISE_JOBS`,
+  default nproc).
+- Side states: every input state that shows an arc is tried at five points, (1,1), (1,7), (4,4),
+  (7,1) and (7,7). ngspice sweeps the full grid of the slowest state at (4, 4), and of any state
+  slower than every swept one by more than 0.25 % of (delay + ramp/2) plus 0.2 ps at another screen
+  point. Each entry is the slowest swept state's. A select moves the output both ways, so it gets
+  one arc of each sense, as hd's.
+- Arcs: combinational arcs of every data and select pin, and `three_state_enable` and
+  `three_state_disable` arcs from the enable pin. An enabled output starts at the other rail, pulled
+  there through a switch that opens just before the edge.
+- Power: internal power per arc, leakage per input state (`when`), the input pins' capacitance,
+  and a three-state output's capacitance with the driver off, which is the load index convention
+  of OpenSTA (it adds that capacitance to every driver on the net).
+- Definitions: the library's `comment` states how each figure is measured, among them the disable
+  delay: Z held at its driven level by the enabled cell, with the table's load outside and 10 kOhm
+  from Z to the other rail, from the enable pin's 50 % crossing to Z moving 10 % of vdd from that
+  level.
+- Output: each session's transients and CPU seconds, summed per cell and corner.
+  `python -m adsel.characterise --rewrite` writes the Liberty again from the last run's
+  measurements (build/char/measurements.pickle) without ngspice, which the fault
+  `liberty_enable_inverted` uses.
+
+adsel.verilog writes each model's specify block from the tt Liberty's (4, 4) entries (see the
+generator's comment on each path), and the three-state check below compares the disable delays and
+Z's capacitance with a second simulation.
 
 ## Tools this project needs
 
