@@ -83,7 +83,7 @@ STAGE = @echo "== make stage: $(1)"
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells views-built views area balance disturbance three-state route unit proof reports signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells layouts views-built views area balance disturbance three-state route unit proof reports signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test reports
 
 # signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
@@ -105,6 +105,8 @@ $(VENV): pyproject.toml
 	touch $@
 
 cells: $(GDS)  ## build/gds/CELL.gds for every cell of cells/cells.csv (adsel.draw)
+
+layouts: $(GDS) $(CELL_LEF) $(SITE_LEF)  ## GDS, LEF and the site LEF of every listed cell, with nothing simulated: the layout faults' build
 
 $(GDS): build/gds/%.gds: cells/%/topology.csv $(TABLES) $(PACKAGE) | $(VENV)  ## build/gds/CELL.gds: one cell's layout
 	$(PY) -m adsel.draw $*

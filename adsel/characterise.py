@@ -243,7 +243,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def deck_head(info, corner, ports, netlist, extra=(), start=EDGE_START):
+def deck_head(info, corner, ports, netlist, extra=(), start=EDGE_START, history=False):
     """Models, the cell and its sources; every input's level and the moving pin's start are parameters."""
     lines = [f"* adsel.characterise: {info.name} at {corner.name}",
              f'.lib "{ngspice.models_path()}" {corner.process}',
@@ -257,15 +257,20 @@ def deck_head(info, corner, ports, netlist, extra=(), start=EDGE_START):
     lines += [f".param lev_{node(pin)}=0" for pin in info.inputs]
     lines += ["", "* SUPPLIES"]
     lines += [f"v{node(port)} {node(port)} 0 '{'vdd' if level else '0'}'" for port, level in SUPPLIES.items()]
-    lines += ["", "* INPUTS", "* the pin whose move parameter is 1 ramps from its level to the other at t0; with",
-              "* pre 1 it starts at the other level and takes its own level by a quick edge at tpre"]
+    lines += ["", "* INPUTS", "* the pin whose move parameter is 1 ramps from its level to the other at t0"]
+    if history:
+        lines += ["* with pre 1 it starts at the other level and takes its own by a quick edge at tpre"]
     for pin in info.inputs:
         level, flip = f"lev_{node(pin)}", f"(1-2*lev_{node(pin)})"
-        before, at, after = (f"vdd*({level}+pre_{node(pin)}*{flip})", f"vdd*{level}",
-                             f"vdd*({level}+move_{node(pin)}*{flip})")
-        lines += [f".param move_{node(pin)}=0 pre_{node(pin)}=0",
-                  f"v{node(pin)} {node(pin)} 0 pwl(0 '{before}' 'tpre' '{before}' 'tpre+quick' '{at}' "
-                  f"'t0' '{at}' 't0+ramp' '{after}')"]
+        at, after = f"vdd*{level}", f"vdd*({level}+move_{node(pin)}*{flip})"
+        if history:
+            before = f"vdd*({level}+pre_{node(pin)}*{flip})"
+            lines += [f".param move_{node(pin)}=0 pre_{node(pin)}=0",
+                      f"v{node(pin)} {node(pin)} 0 pwl(0 '{before}' 'tpre' '{before}' 'tpre+quick' '{at}' "
+                      f"'t0' '{at}' 't0+ramp' '{after}')"]
+        else:
+            lines += [f".param move_{node(pin)}=0",
+                      f"v{node(pin)} {node(pin)} 0 pwl(0 '{at}' 't0' '{at}' 't0+ramp' '{after}')"]
     lines += ["", "* CELL AND LOAD", f"xdut {' '.join(node(port) for port in ports)} {info.name}",
               f"cload {node(info.output)} 0 'load'", *extra]
     return lines
@@ -347,7 +352,7 @@ def arc_deck(job):
     elif arc.kind == "three_state_disable":
         extra = ["vpullrail pullrail 0 'vdd*pull'",
                  f"rpull {node(info.output)} pullrail {number(DISABLE_PULL_OHMS)}"]
-    lines = deck_head(info, corner, job.ports, job.netlist, extra, start)
+    lines = deck_head(info, corner, job.ports, job.netlist, extra, start, history)
     # Each transient makes a new plot, and a vector of one plot is not seen from the next, so figures
     # that outlive their transient are kept in control variables (set), which every plot sees.
     control = [".control", "set num_threads=1"]

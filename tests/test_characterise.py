@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -343,3 +344,17 @@ def test_enable_arc_drives_disables_and_pulls_before_its_edge(cells):
     assert "vpullon pullon 0 pwl(0 0 'tpre+quick+10p' 0 'tpre+quick+11p' 1 't0-2p' 1 't0-1p' 0)" in deck
     plain_arc = arc_deck(job_of(cells, "adsel_sc_dh__einvp_4", "A"))[0]
     assert "alterparam pre_" not in plain_arc and f"t0={characterise.number(characterise.EDGE_START)}" in plain_arc
+
+
+@pytest.mark.parametrize("arc_name", [None, "A", "TE_enable", "TE_disable"])
+def test_every_source_steps_forward_in_time(cells, arc_name):
+    job = job_of(cells, "adsel_sc_dh__einvp_4", arc_name)
+    deck = (characterise.static_deck(job) if arc_name is None else arc_deck(job))[0]
+    params = {"t0": characterise.edge_start(job.arc.kind if job.arc else ""), "tpre": characterise.HISTORY_START,
+              "quick": characterise.QUICK_SLEW * characterise.RAMP_PER_SLEW, "ramp": 1e-12}
+    for line in deck.splitlines():
+        if " pwl(" not in line:
+            continue
+        words = line.split("pwl(")[1].rstrip(")").split()
+        times = [eval(re.sub(r"(\d)p\b", r"\1e-12", word.strip("'")), {}, dict(params)) for word in words[0::2]]
+        assert times == sorted(times) and len(set(times)) == len(times), line
