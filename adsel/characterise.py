@@ -310,7 +310,8 @@ def edge_measures(tag, info, corner, case_pin, stop, disable=None, start=EDGE_ST
     out, half = node(info.output), corner.vdd / 2
     lines = []
     if disable is None:
-        lines += [f"meas tran d{tag} trig v({node(case_pin)}) val={number(half)} cross=1 "
+        # the input's last crossing: an enable pin crosses first on its disabling edge
+        lines += [f"meas tran d{tag} trig v({node(case_pin)}) val={number(half)} cross=LAST "
                   f"targ v({out}) val={number(half)} cross=LAST",
                   f"meas tran lo{tag} when v({out})={number(0.2 * corner.vdd)} cross=LAST",
                   f"meas tran hi{tag} when v({out})={number(0.8 * corner.vdd)} cross=LAST",
@@ -323,7 +324,7 @@ def edge_measures(tag, info, corner, case_pin, stop, disable=None, start=EDGE_ST
         # Z's level before the edge, then its move of the given share of vdd toward the pull
         lines += [f"meas tran z{tag} find v({out}) at={number(start)}",
                   f"let goal{tag} = z{tag} + {number(disable)}",
-                  f"meas tran d{tag} trig v({node(case_pin)}) val={number(half)} cross=1 "
+                  f"meas tran d{tag} trig v({node(case_pin)}) val={number(half)} cross=LAST "
                   f"targ v({out}) val=$&goal{tag} cross=1"]
     return lines
 

@@ -358,3 +358,10 @@ def test_every_source_steps_forward_in_time(cells, arc_name):
         words = line.split("pwl(")[1].rstrip(")").split()
         times = [eval(re.sub(r"(\d)p\b", r"\1e-12", word.strip("'")), {}, dict(params)) for word in words[0::2]]
         assert times == sorted(times) and len(set(times)) == len(times), line
+
+
+def test_delays_start_at_the_measured_edge(cells):
+    # an enable pin crosses 50 % twice, the measured edge last
+    deck = arc_deck(job_of(cells, "adsel_sc_dh__einvp_4", "TE_enable"))[0]
+    delays = [line for line in deck.splitlines() if line.startswith("meas tran d")]
+    assert delays and all(" trig v(te) val=0.9 cross=LAST " in line for line in delays)

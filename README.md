@@ -178,14 +178,17 @@ Z's capacitance with a second simulation.
   adsel.area, adsel.ngspice (the one ngspice runner: a deck in, a log and its figures out, one
   thread, a folder a run), adsel.balance (the balance bench), adsel.disturbance (the source
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
-  test), adsel.junctions (the junction check of the extracted netlists), adsel.three_state (the
-  three-state check, below), and the checks the project writes itself.
+  test), adsel.junctions (the junction check of the extracted netlists), adsel.characterise and
+  adsel.liberty_file (the characteriser and its Liberty writer), adsel.corners (the corners of the
+  limits file), adsel.three_state (the three-state check, below), and the checks the project
+  writes itself.
 - `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
   grid and rail check (see "Using the library in a block").
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
   floorplan.
-- `lef/`, `verilog/`: the committed copies of the built views. `make views` makes them;
-  signoff holds each equal to the one just built.
+- `lef/`, `lib/CORNER/`, `verilog/`: the committed copies of the built views. `make views` makes
+  them; signoff holds each LEF and model equal to the one just built, and each Liberty figure
+  within 1 % or 0.5 ps of it.
 - `benches/`: the committed copy of the source disturbance bench's deck, `disturbance.sp`, which
   adsel.disturbance writes to build/benches/ and `make views` copies. signoff runs it as the
   [[bench]] `disturbance` at each corner on the extracted cells, and its post step
@@ -197,7 +200,7 @@ Z's capacitance with a second simulation.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
   `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
-- `reports/`: the committed copies of three generated reports, refreshed by `make reports`.
+- `reports/`: the committed copies of four generated reports, refreshed by `make reports`.
   `rule-proof.md` is the rule proof: for each row of the rule table, a shape at the rule that both
   decks must pass and one 0.005 um past it that each deck the table claims must flag under that
   rule. A row whose shapes hold diffusion is drawn in the periphery and again as each device of the
@@ -214,15 +217,16 @@ Z's capacitance with a second simulation.
   (tests/cases/mux2i_2_no_input_inverters.spice) at each corner, which must reach twice the limit,
   and a second way to its figure at one point, a charge-sharing estimate from two capacitances
   (tests/cases/disturbance_charge.sp), which the bench must meet within a factor of 1.5. `make
-  disturbance` writes it to build/reports/ and fails where either does not hold. Each report names
-  the commit of its run.
+  disturbance` writes it to build/reports/ and fails where either does not hold. `three_state.md`
+  is the three-state check (below). Each report names the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`), the notes on the drawn template and its
   check (`template.rst`) and, later, the datasheets.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
-- `build/`: everything built (venv, GDS, LEF, Verilog, the bench's deck, signoff's reports, the
-  proof, balance, disturbance and three-state reports of the last run). Not committed.
+- `build/`: everything built (venv, GDS, LEF, simulation netlists, Liberty, Verilog, the bench's
+  deck, the characteriser's runs in build/char, signoff's reports, the proof, balance,
+  disturbance and three-state reports of the last run). Not committed.
 
 ## The three-state check
 
