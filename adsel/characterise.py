@@ -37,6 +37,8 @@ SCREEN_SHARE = 0.0025
 SCREEN_FLOOR = 0.2e-12
 # the slew of edges that only set a state up, and the settling allowed after every edge
 QUICK_SLEW = 50e-12
+# the gmin of the leakage operating points, in S
+LEAKAGE_GMIN = 1e-15
 EDGE_START = 0.1e-9
 # An enable arc's cell first drives Z with the same data, is disabled by a quick edge at
 # HISTORY_START, and has Z pulled to the other rail until just before its edge at ENABLE_START, so
@@ -60,7 +62,7 @@ DEFINITIONS = (
     "disabled, and has Z pulled to the other rail until the edge; "
     "rise_power is the energy drawn from VPWR and VPB less the load's C vdd^2, fall_power the energy drawn "
     "from them, each less the standing current of the state before, a select's the mean of its two arcs; "
-    "leakage is VPWR and VPB's DC power; "
+    "leakage is VPWR and VPB's DC power at gmin 1e-15 S; "
     "an input's capacitance is its charge over vdd through an edge, the mean of each edge with the output "
     "switching and standing; a three-state output's capacitance is its charge over vdd with the driver off; "
     "three_state_disable: Z is held at its driven level by the enabled cell, with the table's load outside "
@@ -516,12 +518,16 @@ def static_deck(job):
     control, names = [".control", "set num_threads=1"], []
     states = list(itertools.product((0, 1), repeat=len(info.inputs)))
     # LEAKAGE
+    # At ngspice's default gmin of 1e-12 S the conductances across the junctions carry more than the
+    # devices leak, so the operating points take 1e-15 S.
+    control.append(f"option gmin={number(LEAKAGE_GMIN)}")
     for s, values in enumerate(states):
         control += [f"alterparam lev_{node(pin)}={level}" for pin, level in zip(info.inputs, values)]
         control += ["reset", "op"]
         supply = " + ".join(f"i(v{node(port)})" for port, level in SUPPLIES.items() if level)
         control += [f"let leak{s} = -({supply})*{number(corner.vdd)}", f"print leak{s}"]
         names.append(f"leak{s}")
+    control.append("option gmin=1e-12")
     # INPUT CHARGES
     # each pin's edge from each level, with the output switching and with it standing: the first state
     # of each kind in the table's order

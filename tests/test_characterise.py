@@ -365,3 +365,11 @@ def test_delays_start_at_the_measured_edge(cells):
     deck = arc_deck(job_of(cells, "adsel_sc_dh__einvp_4", "TE_enable"))[0]
     delays = [line for line in deck.splitlines() if line.startswith("meas tran d")]
     assert delays and all(" trig v(te) val=0.9 cross=LAST " in line for line in delays)
+
+
+def test_leakage_operating_points_take_a_small_gmin(cells):
+    deck = static_deck(job_of(cells, "adsel_sc_dh__einvp_4"))[0]
+    control = deck.split(".control")[1]
+    # gmin falls before the first operating point and rises again before the first transient
+    assert control.index("option gmin=1e-15") < control.index("\nop\n") < control.index("option gmin=1e-12")
+    assert control.index("option gmin=1e-12") < control.index("\ntran ")
