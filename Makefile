@@ -123,7 +123,7 @@ $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) $(TT_LI
 $(BENCH_DECK): $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.disturbance deck
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, Verilog and simulation netlist (build/pex) of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, simulation netlist (build/pex), Liberty at every corner and Verilog of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
 	$(PY) -m adsel.cells prune
 
 views: views-built  ## views-built, then the committed copies in lef/, lib/ and verilog/ of the listed cells and corners, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
@@ -224,7 +224,7 @@ reports: proof balance disturbance three-state  ## fresh `make proof`, `make bal
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) $(THREE_STATE_STAMP) area  ## unit tests, rule proof, balance bench, disturbance method check, routing test and three-state check (each when an input is newer), area, the junction check (when an input is newer), signoff/pending, then `signoff run` (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) $(THREE_STATE_STAMP) area  ## characterisation, unit tests, junction check, rule proof, balance bench, disturbance method check, routing test and three-state check (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
 	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list

@@ -29,6 +29,9 @@ ending SIGNOFF OPEN with every failing item on signoff/pending.
    G, ``bash .ci/run``, b8864b3, "160 s. 697 passed, 2 expected failures. Faults 5 of 5. Bench
    figures in the clone's build/signoff/adsel_sc_dh/spec/disturbance/CORNER/post.log."
    H, ``bash .ci/run``, 6860480, "439 s. 777 passed, 2 expected failures. ``make test`` alone."
+   T, "``make test``, twice, with these rows added", 9f824a7, "Characterisation 315 s on 8 workers,
+   2,259 CPU s. 994 passed, 2 expected failures. logic, liberty, arcs pass at both corners. Faults
+   7 of 8, the eighth on pending. rebuilt: no lib/ until ``make views``."
    P, "``make proof``, row 4 at 0.30 um in a copy", 6860480, "Names rules/sky130.csv:4 and :8."
    c143969, ``make balance BALANCE_JOBS=2``, c143969, "Tri-state delays, hd's muxes beside Liberty."
    1ede28c, ``make area``, 1ede28c, "einvp_4 and einvn_4 15.01 um2 against hd's 13.76."
@@ -57,12 +60,12 @@ Findings
    ``abutment``, the array's labels (83/44).", "Done in run B: drc clean, 90 junctions in 14 rows."
    DR4, "The 2-core budget summed past 60 min, left out installs and tests, and printed no stage
    times.", medium, "One ngspice process per arc, benches only inside signoff.", "Stage times beside
-   budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Stage times in runs B to I. Rehearsal
-   at this step: run J. Steps 5 and 9 (adsel:rehearsal:two_cores)."
+   budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Stage times in runs B to H and T.
+   Rehearsal: steps 4, 5 and 9 (adsel:rehearsal:two_cores)."
    DR5, "Magic's sky130 style writes W and L in um with no ``.option scale``, so a dropped-scale
    patch cannot apply and catches nothing.", medium, "The fault writes einvp_4's W and L in 0.005 um
    grid units with no scale line.", "[[fault]] pex_dropped_scale with ``fails = ""pex""``, and
-   pex_dropped_scale_extract through ``make extracted``.", "Done in run I. pex gives an error, not a
+   pex_dropped_scale_extract through ``make extracted``.", "Done in run T. pex gives an error, not a
    fail (CH7)."
    DR6, "The locked imbalance row bounded ours minus hd with max 0. A cell better than hd gives a
    negative figure, and signoff fails a lone max met only by one.", high, "The bench prints the
@@ -81,10 +84,10 @@ Findings
    by it and signoff takes the index as the load.", medium, "The load index is the load outside the
    cell, hd's less hd's own Z. The driver-off capacitance is the pin's.", "signoff ``arcs``.
    adsel.three_state: Z's pin capacitance against a current-charge simulation, within 10 %.", "Done
-   in run I."
+   in run T."
    DR10, "Every table point in every side state costs 3,136 transients a corner for mux4_4 alone and
    about 125,000 for mux8.", medium, "A five-point side-state screen, the full table for the slowest
-   state only (CH2).", "Transients and CPU seconds printed per cell and corner.", "Done in run I:
+   state only (CH2).", "Transients and CPU seconds printed per cell and corner.", "Done in run T:
    mux4_4 1,497 transients at tt."
    DR11, "One DRC run per proof shape: about 80 shapes at 7 s each, three passes with the
    fault.", medium, "At-rule shapes in one cell, past shapes one cell per layer, markers given to
@@ -140,7 +143,7 @@ Findings
    than ngspice by +13 to +21 ps a stage at tt. hd's table middle is a total load, ours an outside
    one.", medium, "The index is the outside load. The imbalance bench uses one outside load and slew
    for both cells, on hd's axes.", "The imbalance bench against a second simulation. The skew
-   study's term.", "Index done in run I. Steps 6, 7 (adsel:study:imbalance, adsel:study:skew)."
+   study's term.", "Index done in run T. Steps 6, 7 (adsel:study:imbalance, adsel:study:skew)."
    NU1, "detailed_route stops with DRT-0073 on einvn_4's TE_B in R0 and MX: the tei met1 strap wraps
    the pin, so no mcon with its met1 enclosure fits.", high, "The tei strap runs along the upper
    pmos row and goes up at u 3, clear of TE_B and its track.", "``make route``. tests/test_route.py
@@ -247,11 +250,11 @@ Findings
    CH1, "One select arc held both input edges, so its side states crossed: tmux2i_2's S rising and
    falling were 189 ps apart at (7,1), tt.", medium, "A pin that moves the output both ways gets one
    arc of each sense, as hd's.", "tests/test_characterise.py: mux4_4's S0 arcs each of one input
-   edge.", "Done in run I."
+   edge.", "Done in run T."
    CH2, "One pick per edge left a state 5 to 14 ps slower at (1,1) unswept, and near ties flipped
    on print precision.", medium, "The slowest at (4,4) is swept, and any state slower than every
    swept one by 0.25 % of (delay + ramp/2) plus 0.2 ps.", "tests/test_characterise.py: a state
-   just past the slack and one inside, a slower state left out.", "Done in run I."
+   just past the slack and one inside, a slower state left out.", "Done in run T."
    CH3, "A longest step of ramp/20 made mux4_4's runs about 4 s a transient.", medium, "1/500 of the
    window with trtol 1.", "einvp_4's A arc at tt by hand at a 40 times shorter step: within 0.75
    ps.", "Done."
@@ -259,25 +262,25 @@ Findings
    signoff's, which reaches that state from a driven Z.", medium, "The cell drives Z with the same
    data, is disabled, and Z is pulled to the other rail before the edge.", "tests/
    test_characterise.py: the history's sources step forward, delays from the last crossing.", "Done
-   in run I."
+   in run T."
    CH5, "Two internal_power groups of one pin add up in signoff's energy check: select energies read
    1.5 to 2 times ngspice's.", medium, "One group a related pin, a select's the mean of its two
-   arcs.", "tests/test_liberty_file.py: the select's one group of the mean.", "Done in run I."
+   arcs.", "tests/test_liberty_file.py: the select's one group of the mean.", "Done in run T."
    CH6, "Disable arcs without transition tables drew OpenSTA's warning 1210.", medium, "Scalar 0
    transitions, as hd's, said in the library comment.", "tests/test_liberty_file.py.", "Done in
-   run I: liberty passes."
+   run T: liberty passes."
    CH7, "signoff's pex reports a netlist in grid units as an error, which its faults check does not
    count.", medium, "A tool: row. The same patch through ``make extracted`` stands in.", "[[fault]]
    pex_dropped_scale_extract.", "Open: adsel_sc_dh:faults:pex_dropped_scale."
    CH8, "A fault built by ``make views-built`` would characterise again, about 6 min, and the lvs
    faults would stop in signoff extract.", medium, "``make layouts``, and ``make layouts pex`` for
-   the logic fault.", "signoff ``faults``.", "Done in run I."
+   the logic fault.", "signoff ``faults``.", "Done in run T."
    CH9, "The 10 kOhm disable pull holds Z 0.25 to 0.46 V off its rail, and some disable delays are
    negative. Verilog takes none.", medium, "A negative entry is written as 0 with the table's value in
-   the path's comment.", "tests/test_verilog.py: a negative entry.", "Done in run I."
+   the path's comment.", "tests/test_verilog.py: a negative entry.", "Done in run T."
    CH10, "Leakage at ngspice's default gmin was 4 times the devices' own.", medium, "The
    operating points take gmin 1e-15 S.", "tests/test_characterise.py: gmin around the operating
-   points.", "Done in run I."
+   points.", "Done in run T."
 
 Documents cited
 ---------------
