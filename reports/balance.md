@@ -2,7 +2,7 @@
 
 # Rise and fall balance beside hd
 
-Made by `make balance` at commit 0b250cf with uncommitted changes, in 48 s. Its last step is `python -m adsel.balance --jobs 4`.
+Made by `make balance` at commit 32bcab8, in 41 s. Its last step is `python -m adsel.balance --jobs 4`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 with ngspice and the kit's combined models at tt, 25 C, 1.8 V, one process a cell, in
@@ -28,13 +28,13 @@ tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).
 
 | cell | worst input | selects | other inputs | rise ps | fall ps | mean ps | \|rise - fall\| ps | imbalance % | margin points | slowest input | its mean ps | delay ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| adsel_sc_dh__einvp_4 | A | TE=1 | - | 176.5 | 101.6 | 139.0 | 74.8 | 53.8 | +9.3 | A | 139.0 | 1.330 |
+| adsel_sc_dh__einvp_4 | A | TE=1 | - | 176.5 | 101.6 | 139.1 | 74.8 | 53.8 | +9.3 | A | 139.1 | 1.330 |
 | sky130_fd_sc_hd__einvp_4 | A | TE=1 | - | 137.5 | 71.5 | 104.5 | 66.0 | 63.1 | - | A | 104.5 | - |
-| adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.0 | 110.5 | 143.7 | 66.6 | 46.3 | +17.0 | A | 143.7 | 1.386 |
+| adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.1 | 110.5 | 143.8 | 66.6 | 46.3 | +17.0 | A | 143.8 | 1.386 |
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 | - | A | 103.8 | - |
 | adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.9 | 136.7 | 21.7 | 15.9 | +60.3 | A1, others high | 136.8 | 1.051 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | high | 179.6 | 80.5 | 130.1 | 99.1 | 76.2 | - | A0, others high | 130.1 | - |
-| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.2 | +45.0 | A0, others low | 182.6 | 1.404 |
+| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.3 | +45.0 | A0, others low | 182.6 | 1.404 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | high | 179.6 | 80.5 | 130.1 | 99.1 | 76.2 | - | A0, others high | 130.1 | - |
 | adsel_sc_dh__mux4_4 | A3 | S1=1 S0=1 | low | 321.7 | 327.6 | 324.7 | 5.9 | 1.8 | +70.6 | A0, others high | 329.3 | 0.630 |
 | sky130_fd_sc_hd__mux4_4 | A3 | S1=1 S0=1 | high | 332.6 | 710.4 | 521.5 | 377.8 | 72.4 | - | A3, others low | 522.2 | - |
@@ -56,8 +56,8 @@ tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).
 
 | cell | input | selects | other inputs | rise ps | fall ps | mean ps | \|rise - fall\| ps | imbalance % |
 |---|---|---|---|---|---|---|---|---|
-| adsel_sc_dh__einvp_4 | A | TE=1 | - | 176.5 | 101.6 | 139.0 | 74.8 | 53.8 |
-| adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.0 | 110.5 | 143.7 | 66.6 | 46.3 |
+| adsel_sc_dh__einvp_4 | A | TE=1 | - | 176.5 | 101.6 | 139.1 | 74.8 | 53.8 |
+| adsel_sc_dh__einvn_4 | A | TE_B=0 | - | 177.1 | 110.5 | 143.8 | 66.6 | 46.3 |
 | adsel_sc_dh__mux2i_2 | A0 | S=0 | low | 145.8 | 126.8 | 136.3 | 19.1 | 14.0 |
 | adsel_sc_dh__mux2i_2 | A1 | S=1 | low | 147.6 | 125.9 | 136.7 | 21.7 | 15.9 |
 | adsel_sc_dh__mux2i_2 | A0 | S=0 | high | 145.8 | 126.8 | 136.3 | 19.1 | 14.0 |
@@ -65,15 +65,15 @@ tests/cases/balance.sp as adsel.balance fills it (build/balance/CELL/deck.sp).
 | adsel_sc_dh__tmux2i_2 | A0 | S=0 | low | 189.7 | 175.5 | 182.6 | 14.2 | 7.8 |
 | adsel_sc_dh__tmux2i_2 | A1 | S=1 | low | 189.3 | 175.5 | 182.4 | 13.8 | 7.6 |
 | adsel_sc_dh__tmux2i_2 | A0 | S=0 | high | 201.6 | 147.2 | 174.4 | 54.4 | 31.2 |
-| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.2 |
+| adsel_sc_dh__tmux2i_2 | A1 | S=1 | high | 201.3 | 146.9 | 174.1 | 54.4 | 31.3 |
 | adsel_sc_dh__mux4_4 | A0 | S1=0 S0=0 | low | 328.2 | 330.3 | 329.3 | 2.1 | 0.6 |
 | adsel_sc_dh__mux4_4 | A1 | S1=0 S0=1 | low | 327.3 | 330.9 | 329.1 | 3.7 | 1.1 |
 | adsel_sc_dh__mux4_4 | A2 | S1=1 S0=0 | low | 322.0 | 326.2 | 324.1 | 4.2 | 1.3 |
 | adsel_sc_dh__mux4_4 | A3 | S1=1 S0=1 | low | 321.7 | 327.6 | 324.7 | 5.9 | 1.8 |
-| adsel_sc_dh__mux4_4 | A0 | S1=0 S0=0 | high | 328.3 | 330.3 | 329.3 | 2.0 | 0.6 |
-| adsel_sc_dh__mux4_4 | A1 | S1=0 S0=1 | high | 327.3 | 330.9 | 329.1 | 3.6 | 1.1 |
+| adsel_sc_dh__mux4_4 | A0 | S1=0 S0=0 | high | 328.2 | 330.3 | 329.3 | 2.1 | 0.6 |
+| adsel_sc_dh__mux4_4 | A1 | S1=0 S0=1 | high | 327.3 | 330.9 | 329.1 | 3.7 | 1.1 |
 | adsel_sc_dh__mux4_4 | A2 | S1=1 S0=0 | high | 322.0 | 326.2 | 324.1 | 4.2 | 1.3 |
-| adsel_sc_dh__mux4_4 | A3 | S1=1 S0=1 | high | 321.8 | 327.6 | 324.7 | 5.9 | 1.8 |
+| adsel_sc_dh__mux4_4 | A3 | S1=1 S0=1 | high | 321.7 | 327.6 | 324.7 | 5.9 | 1.8 |
 | sky130_fd_sc_hd__einvp_4 | A | TE=1 | - | 137.5 | 71.5 | 104.5 | 66.0 | 63.1 |
 | sky130_fd_sc_hd__einvn_4 | A | TE_B=0 | - | 136.6 | 70.9 | 103.8 | 65.7 | 63.3 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | S=0 | low | 154.5 | 91.0 | 122.7 | 63.5 | 51.8 |
