@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from adsel import ngspice
+from adsel.corners import Corner
 from adsel.kit import KitError, kit_root
 from adsel.runs import commit_name, write_report
 from adsel.template import ROOT
@@ -329,14 +330,6 @@ def figure_lines(excursions):
 
 
 # LIMITS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 def read_limits(path=LIMITS):
     """The corners and the bound of the source_disturbance row of the locked file."""
     path = Path(path)
