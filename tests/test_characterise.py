@@ -191,9 +191,9 @@ def test_unsettled_output_fails(cells):
     deck, names, screen = arc_deck(job)
 
     def values(name):
-        return 1.7 if name == "endgr0x66" else plain(name)
-    # 0.1 V short of the rail is 5.6 % of vdd, past the 2 % allowed
-    with pytest.raises(CharacteriseError, match="ends at 1.7 V"):
+        return 1.7635 if name == "endgr0x66" else plain(name)
+    # 36.5 mV short of the rail is 2.03 % of vdd, just past the 2 % allowed
+    with pytest.raises(CharacteriseError, match="ends at 1.76 V"):
         read_arc(job, log_of(every_name(job, names), values), 1.0, names, screen)
 
 
