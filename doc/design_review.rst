@@ -13,7 +13,7 @@ ss_100C_1v60, loads lie outside the cell. The template notes are in doc/template
 Runs cited
 ----------
 
-Runs B to J are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores (J on 2),
+Runs B to K are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores (J on 2),
 each ending SIGNOFF OPEN with every failing item on signoff/pending.
 
 .. csv-table::
@@ -32,7 +32,9 @@ each ending SIGNOFF OPEN with every failing item on signoff/pending.
    I, ``bash .ci/run``, ed444e5, "723 s. 994 passed, 2 expected failures. Characterisation 284 s on 8
    workers. logic, liberty, arcs and rebuilt pass. Faults 7 of 8, the eighth on pending."
    J, "``taskset -c 0,1 bash .ci/run``", ed444e5, "1718 s against 3000. Characterisation 1148 s against
-   900, on pending. Every other stage within its 2-core budget."
+   900, on pending (adsel:budget:characterise). Every other stage within its 2-core budget."
+   K, ``bash .ci/run``, f70dab4, "742 s. 994 passed, 2 expected failures. Characterisation 302 s
+   against 300, on pending (adsel:budget:characterise)."
    T, "``make test``, twice, with these rows added", 9f824a7, "Characterisation 315 s on 8 workers,
    2,259 CPU s. 994 passed, 2 expected failures. logic, liberty, arcs pass at both corners. Faults
    7 of 8, the eighth on pending. rebuilt: no lib/ until ``make views``."
@@ -64,8 +66,8 @@ Findings
    ``abutment``, the array's labels (83/44).", "Done in run B: drc clean, 90 junctions in 14 rows."
    DR4, "The 2-core budget summed past 60 min, left out installs and tests, and printed no stage
    times.", medium, "One ngspice process per arc, benches only inside signoff.", "Stage times beside
-   budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Stage times in runs B to J. Rehearsal at
-   this step: run J, characterisation over (adsel:budget:characterise_two_cores). Steps 5 and 9
+   budgets in .ci/run. ``taskset -c 0,1 bash .ci/run``.", "Stage times in runs B to K. Rehearsal at
+   this step: run J, characterisation over (adsel:budget:characterise). Steps 5 and 9
    (adsel:rehearsal:two_cores)."
    DR5, "Magic's sky130 style writes W and L in um with no ``.option scale``, so a dropped-scale
    patch cannot apply and catches nothing.", medium, "The fault writes einvp_4's W and L in 0.005 um
