@@ -63,7 +63,7 @@ PEX     := $(CELLS:%=build/pex/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACT_JOBS ?= 4
 
-# the junction check reruns when a simulation netlist, the package, the configuration or a schematic changes
+# the junction check reruns when an extracted netlist or the package changes
 JUNCTION_STAMP  := build/junctions/passed
 JUNCTION_INPUTS := $(EXTRACTED) $(PACKAGE)
 
@@ -123,7 +123,7 @@ $(VERILOG): build/verilog/%.v: cells/%/topology.csv $(TABLES) $(PACKAGE) $(TT_LI
 $(BENCH_DECK): $(PACKAGE) | $(VENV)
 	$(PY) -m adsel.disturbance deck
 
-views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, simulation netlist (build/pex), Liberty at every corner and Verilog of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
+views-built: $(GDS) $(CELL_LEF) $(SITE_LEF) $(PEX) $(LIBERTY) $(VERILOG) $(BENCH_DECK)  ## GDS, LEF, the adsel_dh site LEF, simulation netlist (build/pex), Liberty at every corner and Verilog of every listed cell under build/, less the views of cells no longer listed, and the disturbance bench's deck
 	$(PY) -m adsel.cells prune
 
 views: views-built  ## views-built, then the committed copies in lef/, lib/ and verilog/ of the listed cells and corners, less those of cells no longer listed, and in benches/ of the deck (CI never runs it)
@@ -138,19 +138,20 @@ area: views-built  ## each cell's area beside its hd neighbour's, failing where 
 	$(PY) -m adsel.area
 
 # signoff extract empties its --out folder, so it gets its own and leaves signoff run's report alone.
-# The bench names the cells to extract: each listed cell it has a pair for, and every hd neighbour.
+# Our cells' netlists are make extracted's. The bench names the kit cells to extract, its hd
+# neighbours, so that no netlist of ours is written again and taken for newer than its Liberty.
 define RUN_BALANCE
 	$(call STAGE,balance bench)
-	cells=$$($(PY) -m adsel.balance --netlists) && \
+	cells=$$($(PY) -m adsel.balance --kit-netlists) && \
 		signoff extract $(CONFIG) $$cells -j $(BALANCE_JOBS) --out build/balance/extract
 	$(PY) -m adsel.balance --jobs $(BALANCE_JOBS)
 	@mkdir -p $(dir $(BALANCE_STAMP)) && touch $(BALANCE_STAMP)
 endef
 
-balance: views-built  ## rise and fall delay of every data input of each cell beside its hd neighbour's after extraction, into build/reports/balance.md (adsel.balance)
+balance: views-built $(EXTRACTED)  ## rise and fall delay of every data input of each cell beside its hd neighbour's after extraction, into build/reports/balance.md (adsel.balance)
 	$(RUN_BALANCE)
 
-$(BALANCE_STAMP): $(BALANCE_INPUTS) | $(VENV)
+$(BALANCE_STAMP): $(BALANCE_INPUTS) $(EXTRACTED) | $(VENV)
 	$(RUN_BALANCE)
 
 define RUN_DISTURBANCE
@@ -264,11 +265,6 @@ endef
 $(JUNCTION_STAMP): $(JUNCTION_INPUTS) | $(VENV)
 	$(RUN_JUNCTIONS)
 
-# The simulation netlists are views too: make test builds them with the others, before its first
-# stage marker, and the balance bench reads them through signoff extract.
-views-built: $(PEX) $(LIBERTY)
-$(UNIT_STAMP): | $(PEX)
-$(BALANCE_STAMP): $(PEX)
 test: $(JUNCTION_STAMP)
 
 # CHARACTERISATION

@@ -684,14 +684,15 @@ def main(argv=None):
     parser.add_argument("--timeout", type=float, default=TIMEOUT_SECONDS, help="seconds for one run")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--markdown", default=str(REPORT_MD.relative_to(ROOT)))
-    parser.add_argument("--netlists", action="store_true",
-                        help="print the cells whose extracted netlists the bench reads, and stop")
+    parser.add_argument("--kit-netlists", action="store_true",
+                        help="print the kit cells whose extracted netlists the bench reads, and stop "
+                             "(our cells' come from make extracted)")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         listed, unlisted, runs = prepare()
-        if args.netlists:
-            print(" ".join(runs))
+        if args.kit_netlists:
+            print(" ".join(cell for cell in runs if cell.startswith(HD)))
             return 0
         template = read_deck()
         library = liberty_path()

@@ -91,8 +91,9 @@ signoff/adsel_sc_dh.toml names this netlist in [library] (`extracted = "build/pe
 so signoff's pex check judges it and the checks that simulate a cell simulate it. `make extracted`
 runs `signoff extract`, which matches each netlist against the cell's CDL and writes
 build/extracted/CELL.spice with the CDL's port order. Its logs go to build/extract, so that the
-report of the last `signoff run` in build/signoff stays. build/extracted holds the netlists that the
-balance bench reads, and `make balance` builds build/pex first. LVS keeps signoff's own extraction.
+report of the last `signoff run` in build/signoff stays. The balance bench reads our cells'
+netlists from there and extracts only the kit's hd neighbours itself, so that it writes none of ours
+again and leaves the Liberty up to date. LVS keeps signoff's own extraction.
 
 The junction check stage of `make test` runs adsel.junctions on the netlists of `make extracted`: every
 device (X or M line) of each listed cell's build/extracted/CELL.spice must have ad, as, pd and ps
