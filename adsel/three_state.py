@@ -535,7 +535,7 @@ def netlist_ports(cell, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
     """The netlist and its port order, which must be the cell's pins and supplies."""
     path = Path(netlist_dir) / f"{cell.name}.spice"
     if not path.is_file():
-        raise ThreeStateError(f"{display_path(path)}: no netlist, `make three-state` extracts it")
+        raise ThreeStateError(f"{display_path(path)}: no netlist, `make extracted` writes it")
     match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", path.read_text(), re.M | re.I)
     ports = tuple(match.group(1).split()) if match else ()
     expected = {cell.data, cell.enable, cell.output, *SUPPLIES}
@@ -545,7 +545,7 @@ def netlist_ports(cell, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
     layout = Path(gds_dir) / f"{cell.name}.gds"
     if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
         raise ThreeStateError(f"{display_path(path)}: older than {display_path(layout)}, "
-                              "`make three-state` extracts it again")
+                              "`make extracted` writes it again")
     return path, ports
 
 
@@ -674,8 +674,6 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_SECONDS, help="seconds for one run")
     parser.add_argument("--markdown", default=str(REPORT_MD.relative_to(ROOT)))
-    parser.add_argument("--netlists", action="store_true",
-                        help="print the cells whose extracted netlists the check reads, and stop")
     args = parser.parse_args(argv)
     unknown = [check for check in args.checks if check not in CHECKS]
     if unknown:
@@ -690,9 +688,6 @@ def main(argv=None):
             cells = three_state_cells(load_cells())
         except CellTableError as error:
             raise ThreeStateError(str(error)) from None
-        if args.netlists:
-            print(" ".join(cell.name for cell in cells))
-            return 0
         figures = {}
         for corner in CORNERS:
             path = liberty_path(corner)
