@@ -53,6 +53,12 @@ THREE_STATE_INPUTS := $(LIBERTY) $(EXTRACTED) $(PACKAGE) cells/cells.csv
 # ngspice runs of the three-state check at once
 THREE_STATE_JOBS   ?= 2
 
+# the STA agreement bench reruns when a Liberty, an extracted netlist, the package or the cell list changes
+STA_AGREEMENT_STAMP  := build/sta_agreement/passed
+STA_AGREEMENT_INPUTS := $(LIBERTY) $(EXTRACTED) $(PACKAGE) cells/cells.csv
+# cells and corners of the STA agreement bench at once
+STA_AGREEMENT_JOBS   ?= 2
+
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed
 ROUTE_INPUTS := $(CELL_LEF) $(SITE_LEF) $(PACKAGE) tech/openroad/route_cell.tcl tech/openroad/adsel_power.tcl
@@ -83,7 +89,7 @@ STAGE = @echo "== make stage: $(1)"
 
 # TARGETS
 .DEFAULT_GOAL := all
-.PHONY: all venv cells layouts views-built views area balance disturbance three-state route unit proof reports signoff test list clean lib block imbalance skew datasheets
+.PHONY: all venv cells layouts views-built views area balance disturbance three-state sta-agreement route unit proof reports signoff test list clean lib block imbalance skew datasheets
 .NOTPARALLEL: all test reports
 
 # signoff's verdict is the last line of `make` and `make test`, so the pending list comes before it.
@@ -178,6 +184,18 @@ three-state: $(LIBERTY) $(EXTRACTED) | $(VENV)  ## three_state_disable delays an
 $(THREE_STATE_STAMP): $(THREE_STATE_INPUTS) | $(VENV)
 	$(RUN_THREE_STATE)
 
+define RUN_STA_AGREEMENT
+	$(call STAGE,STA agreement bench)
+	$(PY) -m adsel.sta_agreement --jobs $(STA_AGREEMENT_JOBS)
+	@mkdir -p $(dir $(STA_AGREEMENT_STAMP)) && touch $(STA_AGREEMENT_STAMP)
+endef
+
+sta-agreement: $(LIBERTY) $(EXTRACTED) | $(VENV)  ## each three-state cell's delay and slew as OpenSTA reads them from build/lib against ngspice with the same load outside the cell, at (1, 1), (4, 4) and (7, 7) of both corners, into build/reports/sta_agreement.md (adsel.sta_agreement)
+	$(RUN_STA_AGREEMENT)
+
+$(STA_AGREEMENT_STAMP): $(STA_AGREEMENT_INPUTS) | $(VENV)
+	$(RUN_STA_AGREEMENT)
+
 define RUN_ROUTE
 	$(call STAGE,routing test)
 	$(PY) -m adsel.route
@@ -219,13 +237,14 @@ $(PROOF_STAMP): $(PROOF_INPUTS) | $(VENV)
 	$(RUN_PROOF)
 
 # Both runs come before the copy: a report copied early would mark the next run's commit as changed.
-reports: proof balance disturbance three-state  ## fresh `make proof`, `make balance`, `make disturbance` and `make three-state`, then their reports copied from build/reports/ to the committed reports/
-	cp build/reports/rule-proof.md build/reports/balance.md build/reports/disturbance.md build/reports/three_state.md reports/
+reports: proof balance disturbance three-state sta-agreement  ## fresh `make proof`, `make balance`, `make disturbance`, `make three-state` and `make sta-agreement`, then their reports copied from build/reports/ to the committed reports/
+	cp build/reports/rule-proof.md build/reports/balance.md build/reports/disturbance.md build/reports/three_state.md \
+	   build/reports/sta_agreement.md reports/
 
 signoff: views-built  ## `signoff run signoff/adsel_sc_dh.toml` on the built views
 	signoff run $(CONFIG)
 
-test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) $(THREE_STATE_STAMP) area  ## characterisation, unit tests, junction check, rule proof, balance bench, disturbance method check, routing test and three-state check (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
+test: $(UNIT_STAMP) $(PROOF_STAMP) $(BALANCE_STAMP) $(DISTURBANCE_STAMP) $(ROUTE_STAMP) $(BENCH_DECK) $(THREE_STATE_STAMP) $(STA_AGREEMENT_STAMP) area  ## characterisation, unit tests, junction check, rule proof, balance bench, disturbance method check, routing test, three-state check and STA agreement bench (each when an input is newer), area, signoff/pending, then `signoff run` (.ci/run calls it)
 	$(PENDING_THEN_SIGNOFF)
 
 list:  ## this list

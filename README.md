@@ -48,7 +48,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
 ## Quickstart
 
     make          # the main job: builds every cell's views, prints signoff/pending, then runs signoff
-    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, three-state check, area check, junction check, signoff/pending, `signoff run` whole; CI runs it
+    make test     # builds every view it needs, then unit tests, rule proof, balance bench, disturbance method check, routing test, three-state check, STA agreement bench, area check, junction check, signoff/pending, `signoff run` whole; CI runs it
     make pex      # each cell's simulation netlist from Magic (tech/magic/pex.tcl), into build/pex/CELL.spice
     make extracted  # `signoff extract` on build/pex, ports in CDL order, into build/extracted/CELL.spice
     make lib      # Liberty at every corner from ngspice runs on build/extracted, into build/lib/CORNER/
@@ -57,8 +57,9 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
     make three-state  # the Liberty's three_state_disable delays and Z's driver-off capacitance against a second simulation, into build/reports/three_state.md
+    make sta-agreement  # each three-state cell's delays and slews as OpenSTA reads them against ngspice with the same outside load, into build/reports/sta_agreement.md
     make route    # each cell placed R0, MX, MY and R180 on a rail-checked grid and routed by OpenROAD, every pin's access points in a table, failing where a pin has fewer than two
-    make reports  # fresh proof, balance and disturbance runs, then their reports copied to the committed reports/
+    make reports  # fresh proof, balance, disturbance, three-state and STA agreement runs, then their reports copied to the committed reports/
     make list     # every target, one line each
     make clean    # removes build/ and adsel.egg-info/
 
@@ -181,7 +182,8 @@ Z's capacitance with a second simulation.
   disturbance bench's deck, its post step, method check and second way), adsel.route (the routing
   test), adsel.junctions (the junction check of the extracted netlists), adsel.characterise and
   adsel.liberty_file (the characteriser and its Liberty writer), adsel.corners (the corners of the
-  limits file), adsel.three_state (the three-state check, below), and the checks the project
+  limits file), adsel.three_state (the three-state check, below), adsel.sta_agreement (the STA
+  agreement bench, below), and the checks the project
   writes itself.
 - `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
   grid and rail check (see "Using the library in a block").
@@ -201,7 +203,7 @@ Z's capacitance with a second simulation.
 - `signoff/`: `adsel_sc_dh.toml` (the configuration), `adsel_sc_dh.limits.toml` (locked),
   `proof.toml` (the rule proof's cells, for `signoff run signoff/proof.toml --only drc`) and
   `pending` (every open item, one row each with its reason).
-- `reports/`: the committed copies of four generated reports, refreshed by `make reports`.
+- `reports/`: the committed copies of five generated reports, refreshed by `make reports`.
   `rule-proof.md` is the rule proof: for each row of the rule table, a shape at the rule that both
   decks must pass and one 0.005 um past it that each deck the table claims must flag under that
   rule. A row whose shapes hold diffusion is drawn in the periphery and again as each device of the
@@ -219,7 +221,8 @@ Z's capacitance with a second simulation.
   and a second way to its figure at one point, a charge-sharing estimate from two capacitances
   (tests/cases/disturbance_charge.sp), which the bench must meet within a factor of 1.5. `make
   disturbance` writes it to build/reports/ and fails where either does not hold. `three_state.md`
-  is the three-state check (below). Each report names the commit of its run.
+  is the three-state check and `sta_agreement.md` the STA agreement bench (both below). Each report
+  names the commit of its run.
 - `tests/`: unit tests; `tests/cases/` holds the inputs the project writes, `tests/fixtures/` files
   from elsewhere, `tests/faults/` the planted faults.
 - `doc/`: the design review table (`design_review.rst`), the notes on the drawn template and its
@@ -227,7 +230,7 @@ Z's capacitance with a second simulation.
 - `Makefile`: every target; `make list` prints them, one line each. `.ci/run` is the CI script.
 - `build/`: everything built (venv, GDS, LEF, simulation netlists, Liberty, Verilog, the bench's
   deck, the characteriser's runs in build/char, signoff's reports, the proof, balance,
-  disturbance and three-state reports of the last run). Not committed.
+  disturbance, three-state and STA agreement reports of the last run). Not committed.
 
 ## The three-state check
 
@@ -245,6 +248,24 @@ and reads build/lib/CORNER/adsel_sc_dh__CORNER.lib at both corners.
 
 `make three-state` writes build/reports/three_state.md. It fails on a figure past its limit, on a
 missing Liberty, cell, arc or table, on an ngspice failure and on a crossing not found.
+
+## The STA agreement bench
+
+A block's skew is read by OpenSTA, so adsel.sta_agreement times each cell with a three_state
+expression in cells/cells.csv through OpenSTA and compares it with ngspice. The cell drives Z
+alone, enabled, into one capacitor outside the cell.
+
+- Points: the slew and the outside load of the characteriser's grid at (1, 1), (4, 4) and (7, 7),
+  at both corners.
+- OpenSTA reads build/lib/CORNER/adsel_sc_dh__CORNER.lib, holds the enable with
+  `set_case_analysis`, sets the slew with `set_input_transition` and the capacitor with `set_load`,
+  and reports each edge of Z with `report_dcalc`. It adds Z's own pin capacitance to the load.
+- ngspice runs the `signoff extract` netlist, each edge from the operating point of the data level
+  before it, with a straight ramp of slew / 0.6 and a 1 ps step. We find the crossings in Python.
+- Each delay and slew of Z must lie within 5 % of the ngspice figure or 2 ps, whichever is larger.
+
+`make sta-agreement` writes build/reports/sta_agreement.md. It fails on a figure past its limit, on
+a missing Liberty, netlist or figure, on an OpenSTA error and on an ngspice failure.
 
 ## The cell list
 
