@@ -56,8 +56,9 @@ DISABLE_PULL_OHMS = 10e3
 DISABLE_MOVE_SHARE = 0.1
 DEFINITIONS = (
     "delays run from the input's 50 % crossing to the output's last 50 % crossing and slews from 20 to 80 % "
-    "of vdd, with a straight input ramp; index_1 is the input slew (20 to 80 %) and index_2 the load "
-    "outside the cell; each delay is that of the slowest side state, found at five points of the grid; "
+    "of vdd, with a straight input ramp; index_1 is the input slew (20 to 80 %); index_2 is the net's total "
+    "capacitance as OpenSTA sums it, which in a timing table of a three-state output is the load outside the "
+    "cell plus the output's own capacitance, and elsewhere the load outside the cell; each delay is that of the slowest side state, found at five points of the grid; "
     "a select has one arc of each sense; an enable arc's cell first drives Z with the same data, is "
     "disabled, and has Z pulled to the other rail until the edge; "
     "rise_power is the energy drawn from VPWR and VPB less the load's C vdd^2, fall_power the energy drawn "
@@ -65,7 +66,7 @@ DEFINITIONS = (
     "leakage is VPWR and VPB's DC power at gmin 1e-15 S; "
     "an input's capacitance is its charge over vdd through an edge, the mean of each edge with the output "
     "switching and standing; a three-state output's capacitance is its charge over vdd with the driver off; "
-    "three_state_disable: Z is held at its driven level by the enabled cell, with the table's load outside "
+    "three_state_disable: Z is held at its driven level by the enabled cell, with the load outside the cell "
     "and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving "
     "10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z; its transition tables are 0, "
     "as Z's slew after the cell lets go is the net's other driver's")

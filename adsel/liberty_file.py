@@ -104,8 +104,22 @@ def pg_pins():
     return pins
 
 
+def timing_loads(info, static, index):
+    """A timing table's load index: the net's total capacitance as OpenSTA sums it. At a three-state
+    output OpenSTA adds the output's own capacitance to the load outside the cell, so the index holds
+    it too, at the value the pin states."""
+    if not info.three_state:
+        return index.loads
+    if static.off_capacitance is None or not static.off_capacitance > 0:
+        raise LibertyWriteError(f"{info.name}: no driver-off capacitance of {info.output} for the timing index")
+    own = float(f"{static.off_capacitance * PF:.7g}") / PF
+    return tuple(load + own for load in index.loads)
+
+
 def cell_group(info, static, arcs, index, area):
     """arcs: [ArcResult] of the cell at this corner."""
+    # the power tables keep the load outside the cell as their index, as hd's do
+    loads = timing_loads(info, static, index)
     cell = Group("cell", [quoted(info.name)])
     cell.attributes.append(Attribute("area", area))
     mean = sum(static.leakage.values()) / len(static.leakage)
@@ -142,12 +156,12 @@ def cell_group(info, static, arcs, index, area):
                               Attribute("timing_type", arc.kind)]
         for edge in (1, 0):
             tables = result.tables[edge]
-            timing.groups.append(table(f"cell_{EDGE_NAMES[edge]}", DELAY_TEMPLATE, index.slews, index.loads,
+            timing.groups.append(table(f"cell_{EDGE_NAMES[edge]}", DELAY_TEMPLATE, index.slews, loads,
                                        tables.delay, NS))
         if arc.kind != "three_state_disable":
             for edge in (1, 0):
                 timing.groups.append(table(f"{EDGE_NAMES[edge]}_transition", DELAY_TEMPLATE, index.slews,
-                                           index.loads, result.tables[edge].slew, NS))
+                                           loads, result.tables[edge].slew, NS))
         else:
             # Z's slew after the cell lets go is the net's other driver's, so these are 0, as hd's
             for edge in (1, 0):

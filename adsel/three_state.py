@@ -51,8 +51,8 @@ CAPACITANCE_LIMIT_PERCENT = 10.0
 
 # The definition our disable bench simulates. A Liberty whose comment no longer holds it defines
 # its arcs another way, so the check fails rather than compare two different figures.
-DEFINITION = ("three_state_disable: Z is held at its driven level by the enabled cell, with the table's load "
-              "outside and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing "
+DEFINITION = ("three_state_disable: Z is held at its driven level by the enabled cell, with the load outside "
+              "the cell and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing "
               "to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z")
 # the middle point (4, 4) of a 7 x 7 table, 0-based
 TABLE_SIZE = 7
@@ -203,14 +203,16 @@ def output_pin(library, cell, where):
 
 @dataclass(frozen=True)
 class DisablePoint:
-    """The three_state_disable tables at (4, 4): input slew in ns, load outside in pF, delays in ns."""
+    """The three_state_disable tables at (4, 4): input slew in ns, the load outside the cell in pF (the
+    table's load index less Z's own capacitance), delays in ns."""
     slew_ns: float
     load_pf: float
     rise_ns: float
     fall_ns: float
 
 
-def disable_point(library, cell, where):
+def disable_point(library, cell, where, own_pf):
+    """own_pf is Z's capacitance, which the timing index holds beside the load outside the cell."""
     pin = output_pin(library, cell, where)
     arcs = [group for group in pin.get_groups("timing")
             if text_of(group.get("timing_type")) == "three_state_disable" and text_of(group.get("related_pin")) == cell.enable]
@@ -234,10 +236,11 @@ def disable_point(library, cell, where):
         point[kind] = (index_1[MIDDLE], index_2[MIDDLE], float(values[MIDDLE][MIDDLE]))
     if point["cell_rise"][:2] != point["cell_fall"][:2]:
         raise ThreeStateError(f"{where}: {cell.name} three_state_disable cell_rise and cell_fall differ at (4, 4)")
-    slew, load, rise = point["cell_rise"]
-    if not (slew > 0 and load >= 0):
-        raise ThreeStateError(f"{where}: {cell.name} three_state_disable at (4, 4): slew {slew} ns, load {load} pF")
-    return DisablePoint(slew, load, rise, point["cell_fall"][2])
+    slew, total, rise = point["cell_rise"]
+    if not (slew > 0 and total > own_pf):
+        raise ThreeStateError(f"{where}: {cell.name} three_state_disable at (4, 4): slew {slew} ns, load index "
+                              f"{total} pF, not above {cell.output}'s own {own_pf} pF")
+    return DisablePoint(slew, total - own_pf, rise, point["cell_fall"][2])
 
 
 def output_capacitance(library, cell, where):
@@ -326,8 +329,11 @@ class LibertyFigures:
 def liberty_figures(library, corner, cells, where):
     """{cell name: LibertyFigures} after the library's own checks; the first problem fails."""
     check_library(library, corner, where)
-    return {cell.name: LibertyFigures(disable_point(library, cell, where), output_capacitance(library, cell, where))
-            for cell in cells}
+    figures = {}
+    for cell in cells:
+        own = output_capacitance(library, cell, where)
+        figures[cell.name] = LibertyFigures(disable_point(library, cell, where, own), own)
+    return figures
 
 
 def judge(figures, corner, cell, simulated, checks=CHECKS):
@@ -640,11 +646,12 @@ def write_markdown(cells, rows, results, problems, command, commit, seconds, pat
         "waveforms that `wrdata` writes there.",
         "",
         "- Disable delay: the definition in the Liberty's library comment, which the check finds there",
-        "  before it runs. The enabled cell holds Z with the table's load outside and 10 kOhm to the other",
+        "  before it runs. The enabled cell holds Z with the load outside the cell and 10 kOhm to the other",
         "  rail, its data input at the level that drives Z. The enable pin is a straight ramp of slew / 0.6",
         "  from enabled to disabled. The delay runs from the enable's 50 % crossing to Z moving 10 % of vdd",
-        "  from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. Slew and load are",
-        "  the tables' (4, 4) index point. Limit: 5 % of our figure or 2 ps, whichever is larger.",
+        "  from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. The slew is the",
+        "  tables' (4, 4) index. The load outside is their (4, 4) load index less Z's capacitance, which",
+        "  the index holds as OpenSTA sums a net. Limit: 5 % of our figure or 2 ps, whichever is larger.",
         f"- Output capacitance, driver off: the enable at its disabled level and no load. A current of "
         f"{CHARGE_CURRENT_A * 1e6:g} uA",
         "  pulls Z below 0 V, pushes it above vdd and pulls it below 0 V again. C = I t / vdd, t being the",

@@ -97,3 +97,36 @@ def test_a_run_without_result_fails(tmp_path):
     (tmp_path / f"{info.name}.lef").write_text(f"MACRO {info.name}\n  SIZE 2.76 BY 5.44 ;\nEND {info.name}\n")
     with pytest.raises(liberty_file.LibertyWriteError, match="a run has no result"):
         liberty_file.liberty_text(TT, {info.name: info}, jobs, "definitions", lef_dir=tmp_path)
+
+
+
+def indices(output, kind):
+    """Every load index of the output's tables under kind (timing or internal_power), in pF to 7 places."""
+    return {tuple(round(value, 7) for value in table.get_array("index_2").flatten())
+            for group in output.get_groups(kind) for table in group.groups if str(table.args[0]) != "scalar"}
+
+
+def test_three_state_timing_index_holds_z_capacitance(tmp_path):
+    library, cell = written(tmp_path, "adsel_sc_dh__einvp_4")
+    z = output_of(cell, "Z")
+    # the 6 fF driver-off capacitance on top of each outside load
+    assert indices(z, "timing") == {tuple(round(load * 1e12 + 0.006, 7) for load in LOADS)}
+    assert indices(z, "internal_power") == {tuple(round(load * 1e12, 7) for load in LOADS)}
+
+
+def test_plain_output_timing_index_is_the_outside_load(tmp_path):
+    library, cell = written(tmp_path, "adsel_sc_dh__mux2i_2")
+    y = output_of(cell, "Y")
+    outside = {tuple(round(load * 1e12, 7) for load in LOADS)}
+    assert indices(y, "timing") == outside
+    assert indices(y, "internal_power") == outside
+
+
+def test_three_state_output_without_its_capacitance_fails(tmp_path):
+    cells = load_cells()
+    info = cells["adsel_sc_dh__einvp_4"]
+    jobs = jobs_of(info)
+    jobs[0].result.off_capacitance = None
+    (tmp_path / f"{info.name}.lef").write_text(f"MACRO {info.name}\n  SIZE 2.76 BY 5.44 ;\nEND {info.name}\n")
+    with pytest.raises(liberty_file.LibertyWriteError, match="no driver-off capacitance of Z"):
+        liberty_file.liberty_text(TT, {info.name: info}, jobs, "definitions", lef_dir=tmp_path)

@@ -51,7 +51,9 @@ def failed(rows):
 def test_case_figures_read():
     figures = liberty_figures(read_library(CASE), TT, CELLS, "case")
     point = figures[EINVP.name].point
-    assert (point.slew_ns, point.load_pf, point.rise_ns, point.fall_ns) == (0.122474, 0.0108681, 0.0041, 0.1032)
+    # the load outside the cell: the (4, 4) load index less Z's capacitance
+    assert (point.slew_ns, point.rise_ns, point.fall_ns) == (0.122474, 0.0041, 0.1032)
+    assert point.load_pf == pytest.approx(0.0175481 - 0.00668, abs=1e-12)
     assert figures[EINVP.name].capacitance_pf == 0.00668
     assert figures[EINVN.name].point.fall_ns == 0.1163
 
@@ -143,6 +145,13 @@ def test_missing_capacitance_fails(tmp_path):
         figures_of(text, tmp_path)
 
 
+def test_load_index_not_above_z_capacitance_fails(tmp_path):
+    # einvp_4's disable tables indexed by the load outside the cell alone: 4.0 fF at (4, 4), below Z's 6.68 fF
+    text = case_text().replace("0.0175481", "0.0040000")
+    with pytest.raises(ThreeStateError, match="not above Z's own 0.00668 pF"):
+        figures_of(text, tmp_path)
+
+
 # DEFINITION
 def test_missing_comment_fails(tmp_path):
     text = re.sub(r'^  comment : ".*";\n', "", case_text(), flags=re.M)
@@ -156,6 +165,7 @@ def test_missing_comment_fails(tmp_path):
     ("50 % crossing", "90 % crossing"),
     ("cell_rise is 0 to Z, cell_fall is 1 to Z", "cell_rise is 1 to Z, cell_fall is 0 to Z"),
     ("to the other rail", "to half of vdd"),
+    ("with the load outside the cell", "with the table's load outside"),
 ])
 def test_changed_definition_fails(tmp_path, old, new):
     assert old in DEFINITION
@@ -164,7 +174,9 @@ def test_changed_definition_fails(tmp_path, old, new):
 
 
 def test_definition_across_lines_passes(tmp_path):
-    text = case_text().replace("with the table's load outside", "with the table's\\\n  load   outside")
+    old = "with the load outside the cell"
+    assert old in case_text()
+    text = case_text().replace(old, "with the load\\\n  outside   the cell")
     assert figures_of(text, tmp_path)[EINVP.name].point.fall_ns == 0.1032
 
 

@@ -18,9 +18,9 @@ module adsel_sc_dh__einvn_4 (Z, A, TE_B
 `endif
   assign Z = (TE_B) ? 1'bz : (!A);
   specify
-    // A => Z: combinational cell_rise and cell_fall, entry (4, 4) at slew 0.122474 ns, load 0.011055 pF
+    // A => Z: combinational cell_rise and cell_fall, entry (4, 4) at slew 0.122474 ns, load 0.01780011 pF
     (A => Z) = (0.1470457, 0.09493345);
-    // TE_B => Z: tz1 tz0 three_state_enable cell_rise cell_fall, t0z t1z three_state_disable cell_rise cell_fall, t01 t10 three_state_enable cell_rise cell_fall (TE_B can't cause 0 to 1 or 1 to 0), entry (4, 4) at slew 0.122474 ns, load 0.011055 pF; three_state_disable cell_fall is -0.003934011 ns, written as 0
+    // TE_B => Z: tz1 tz0 three_state_enable cell_rise cell_fall, t0z t1z three_state_disable cell_rise cell_fall, t01 t10 three_state_enable cell_rise cell_fall (TE_B can't cause 0 to 1 or 1 to 0), entry (4, 4) at slew 0.122474 ns, load 0.01780011 pF; three_state_disable cell_fall is -0.003934011 ns, written as 0
     (TE_B => Z) = (0.1628398, 0.1353281, 0.08085586, 0.1628398, 0, 0.1353281);
   endspecify
 endmodule

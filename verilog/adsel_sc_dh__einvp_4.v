@@ -18,9 +18,9 @@ module adsel_sc_dh__einvp_4 (Z, A, TE
 `endif
   assign Z = (!TE) ? 1'bz : (!A);
   specify
-    // A => Z: combinational cell_rise and cell_fall, entry (4, 4) at slew 0.122474 ns, load 0.010868 pF
+    // A => Z: combinational cell_rise and cell_fall, entry (4, 4) at slew 0.122474 ns, load 0.01766035 pF
     (A => Z) = (0.1450094, 0.08708976);
-    // TE => Z: tz1 tz0 three_state_enable cell_rise cell_fall, t0z t1z three_state_disable cell_rise cell_fall, t01 t10 three_state_enable cell_rise cell_fall (TE can't cause 0 to 1 or 1 to 0), entry (4, 4) at slew 0.122474 ns, load 0.010868 pF
+    // TE => Z: tz1 tz0 three_state_enable cell_rise cell_fall, t0z t1z three_state_disable cell_rise cell_fall, t01 t10 three_state_enable cell_rise cell_fall (TE can't cause 0 to 1 or 1 to 0), entry (4, 4) at slew 0.122474 ns, load 0.01766035 pF
     (TE => Z) = (0.1932607, 0.0837546, 0.003393883, 0.1932607, 0.1031428, 0.0837546);
   endspecify
 endmodule

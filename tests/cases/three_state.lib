@@ -1,5 +1,5 @@
 library (adsel_sc_dh__tt_025C_1v80) {
-  comment : "Delays run from 50 % of the input to 50 % of the output and slews from 20 to 80 %, each input a straight ramp; three_state_disable: Z is held at its driven level by the enabled cell, with the table's load outside and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z; three_state_enable: Z starts at the other rail";
+  comment : "Delays run from 50 % of the input to 50 % of the output and slews from 20 to 80 %, each input a straight ramp; three_state_disable: Z is held at its driven level by the enabled cell, with the load outside the cell and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z; three_state_enable: Z starts at the other rail";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -76,7 +76,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0380000, 0.0433747, 0.0583675, 0.1002086, 0.2169782, 0.5428544, 1.4522960", \
                   "0.0445253, 0.0499000, 0.0648928, 0.1067339, 0.2235035, 0.5493797, 1.4588213", \
                   "0.0595664, 0.0649411, 0.0799339, 0.1217750, 0.2385446, 0.5644209, 1.4738624", \
@@ -87,7 +87,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0250000, 0.0285831, 0.0385783, 0.0664724, 0.1443188, 0.3615696, 0.9678640", \
                   "0.0289152, 0.0324983, 0.0424935, 0.0703876, 0.1482340, 0.3654848, 0.9717792", \
                   "0.0379399, 0.0415230, 0.0515182, 0.0794123, 0.1572587, 0.3745095, 0.9808039", \
@@ -98,7 +98,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0260000, 0.0331662, 0.0531566, 0.1089448, 0.2646376, 0.6991392, 1.9117280", \
                   "0.0286101, 0.0357764, 0.0557668, 0.1115549, 0.2672477, 0.7017493, 1.9143381", \
                   "0.0346266, 0.0417928, 0.0617832, 0.1175714, 0.2732642, 0.7077658, 1.9203546", \
@@ -109,7 +109,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0145000, 0.0189789, 0.0314729, 0.0663405, 0.1636485, 0.4352120, 1.1930800", \
                   "0.0171101, 0.0215890, 0.0340830, 0.0689506, 0.1662586, 0.4378221, 1.1956901", \
                   "0.0231266, 0.0276055, 0.0400995, 0.0749671, 0.1722751, 0.4438386, 1.2017066", \
@@ -125,7 +125,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : three_state_enable;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0480000, 0.0533747, 0.0683675, 0.1102086, 0.2269782, 0.5528544, 1.4622960", \
                   "0.0545253, 0.0599000, 0.0748928, 0.1167339, 0.2335035, 0.5593797, 1.4688213", \
                   "0.0695665, 0.0749411, 0.0899339, 0.1317751, 0.2485446, 0.5744209, 1.4838624", \
@@ -136,7 +136,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0350000, 0.0385831, 0.0485783, 0.0764724, 0.1543188, 0.3715696, 0.9778640", \
                   "0.0389152, 0.0424983, 0.0524935, 0.0803876, 0.1582340, 0.3754848, 0.9817792", \
                   "0.0479399, 0.0515230, 0.0615182, 0.0894123, 0.1672587, 0.3845095, 0.9908039", \
@@ -147,7 +147,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0260000, 0.0331662, 0.0531566, 0.1089448, 0.2646376, 0.6991392, 1.9117280", \
                   "0.0286101, 0.0357764, 0.0557668, 0.1115549, 0.2672477, 0.7017493, 1.9143381", \
                   "0.0346266, 0.0417928, 0.0617832, 0.1175714, 0.2732642, 0.7077658, 1.9203546", \
@@ -158,7 +158,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0145000, 0.0189789, 0.0314729, 0.0663405, 0.1636485, 0.4352120, 1.1930800", \
                   "0.0171101, 0.0215890, 0.0340830, 0.0689506, 0.1662586, 0.4378221, 1.1956901", \
                   "0.0231266, 0.0276055, 0.0400995, 0.0749671, 0.1722751, 0.4438386, 1.2017066", \
@@ -174,7 +174,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : three_state_disable;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0021500, 0.0022396, 0.0024895, 0.0031868, 0.0051330, 0.0105642, 0.0257216", \
                   "0.0022805, 0.0023701, 0.0026200, 0.0033173, 0.0052635, 0.0106947, 0.0258521", \
                   "0.0025813, 0.0026709, 0.0029208, 0.0036181, 0.0055643, 0.0109956, 0.0261529", \
@@ -185,7 +185,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0013958, 0.0038946, 0.0108681, 0.0303297, 0.0846424, 0.2362160");
+          index_2 ("0.0071800, 0.0080758, 0.0105746, 0.0175481, 0.0370097, 0.0913224, 0.2428960");
           values ("0.0625000, 0.0633958, 0.0658946, 0.0728681, 0.0923297, 0.1466424, 0.2982160", \
                   "0.0651101, 0.0660059, 0.0685047, 0.0754782, 0.0949398, 0.1492525, 0.3008261", \
                   "0.0711266, 0.0720224, 0.0745212, 0.0814947, 0.1009563, 0.1552690, 0.3068426", \
@@ -236,7 +236,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0380000, 0.0434185, 0.0586319, 0.1013324, 0.2211818, 0.5575706, 1.5017300", \
                   "0.0445253, 0.0499438, 0.0651572, 0.1078577, 0.2277071, 0.5640959, 1.5082553", \
                   "0.0595664, 0.0649849, 0.0801984, 0.1228989, 0.2427482, 0.5791371, 1.5232965", \
@@ -247,7 +247,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0250000, 0.0286123, 0.0387546, 0.0672216, 0.1471212, 0.3713804, 1.0008200", \
                   "0.0289152, 0.0325275, 0.0426698, 0.0711368, 0.1510364, 0.3752956, 1.0047352", \
                   "0.0379399, 0.0415522, 0.0516945, 0.0801615, 0.1600611, 0.3843203, 1.0137599", \
@@ -258,7 +258,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0260000, 0.0332246, 0.0535092, 0.1104432, 0.2702424, 0.7187608, 1.9776400", \
                   "0.0286101, 0.0358348, 0.0561193, 0.1130533, 0.2728525, 0.7213709, 1.9802501", \
                   "0.0346266, 0.0418512, 0.0621358, 0.1190698, 0.2788690, 0.7273874, 1.9862666", \
@@ -269,7 +269,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0145000, 0.0190154, 0.0316933, 0.0672770, 0.1671515, 0.4474755, 1.2342750", \
                   "0.0171101, 0.0216255, 0.0343034, 0.0698871, 0.1697616, 0.4500856, 1.2368851", \
                   "0.0231266, 0.0276420, 0.0403198, 0.0759036, 0.1757781, 0.4561021, 1.2429016", \
@@ -285,7 +285,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : three_state_enable;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0480000, 0.0534185, 0.0686319, 0.1113324, 0.2311818, 0.5675706, 1.5117300", \
                   "0.0545253, 0.0599438, 0.0751572, 0.1178577, 0.2377071, 0.5740959, 1.5182553", \
                   "0.0695665, 0.0749849, 0.0901983, 0.1328989, 0.2527483, 0.5891370, 1.5332965", \
@@ -296,7 +296,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0350000, 0.0386123, 0.0487546, 0.0772216, 0.1571212, 0.3813804, 1.0108200", \
                   "0.0389152, 0.0425275, 0.0526698, 0.0811368, 0.1610364, 0.3852956, 1.0147352", \
                   "0.0479399, 0.0515522, 0.0616945, 0.0901615, 0.1700611, 0.3943203, 1.0237599", \
@@ -307,7 +307,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0260000, 0.0332246, 0.0535092, 0.1104432, 0.2702424, 0.7187608, 1.9776400", \
                   "0.0286101, 0.0358348, 0.0561193, 0.1130533, 0.2728525, 0.7213709, 1.9802501", \
                   "0.0346266, 0.0418512, 0.0621358, 0.1190698, 0.2788690, 0.7273874, 1.9862666", \
@@ -318,7 +318,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0145000, 0.0190154, 0.0316933, 0.0672770, 0.1671515, 0.4474755, 1.2342750", \
                   "0.0171101, 0.0216255, 0.0343034, 0.0698871, 0.1697616, 0.4500856, 1.2368851", \
                   "0.0231266, 0.0276420, 0.0403198, 0.0759036, 0.1757781, 0.4561021, 1.2429016", \
@@ -334,7 +334,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         timing_type : three_state_disable;
         cell_rise (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0021500, 0.0022403, 0.0024939, 0.0032055, 0.0052030, 0.0108095, 0.0265455", \
                   "0.0022805, 0.0023708, 0.0026244, 0.0033360, 0.0053335, 0.0109400, 0.0266760", \
                   "0.0025813, 0.0026716, 0.0029252, 0.0036369, 0.0056344, 0.0112408, 0.0269768", \
@@ -345,7 +345,7 @@ library (adsel_sc_dh__tt_025C_1v80) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-          index_2 ("0.0005000, 0.0014031, 0.0039387, 0.0110554, 0.0310303, 0.0870951, 0.2444550");
+          index_2 ("0.0075100, 0.0084131, 0.0109487, 0.0180654, 0.0380403, 0.0941051, 0.2514650");
           values ("0.0625000, 0.0634031, 0.0659387, 0.0730554, 0.0930303, 0.1490951, 0.3064550", \
                   "0.0651101, 0.0660132, 0.0685488, 0.0756655, 0.0956404, 0.1517052, 0.3090651", \
                   "0.0711266, 0.0720297, 0.0745652, 0.0816820, 0.1016569, 0.1577217, 0.3150816", \

@@ -117,8 +117,12 @@ build/lib/CORNER/adsel_sc_dh__CORNER.lib through the liberty-parser package. `ma
 files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one just built.
 
 - Index: the hd neighbour's 7 x 7 index at the same corner (slews 0.01 to 1.5 ns at tt, to 5.0 ns at
-  ss). At a three-state output each load is hd's less hd's own Z pin capacitance, so that the load
-  index is the load outside the cell and the middle point (4, 4) is the same outside load as hd's.
+  ss). ngspice places each load outside the cell. At a three-state output that load is hd's index
+  less hd's own Z pin capacitance, so that each point is the same outside load as hd's.
+- Load index: a timing table's index_2 is the net's total capacitance as OpenSTA sums it. At a
+  three-state output that is the outside load plus our own Z capacitance at that corner, as hd
+  indexes its three-state tables. The power tables keep the outside load as their index, as hd's
+  do. Elsewhere both indices are the outside load.
 - Waveform and thresholds: a straight input ramp, slews from 20 to 80 %, delays from 50 % to the
   output's last 50 % crossing.
 - Runs: one ngspice session for each cell, corner and arc, and one for leakage and capacitances.
@@ -134,10 +138,10 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
   `three_state_disable` arcs from the enable pin. An enabled output starts at the other rail, pulled
   there through a switch that opens just before the edge.
 - Power: internal power per arc, leakage per input state (`when`), the input pins' capacitance,
-  and a three-state output's capacitance with the driver off, which is the load index convention
-  of OpenSTA (it adds that capacitance to every driver on the net).
+  and a three-state output's capacitance with the driver off. OpenSTA adds that capacitance to the
+  load of every driver on the net, its own included.
 - Definitions: the library's `comment` states how each figure is measured, among them the disable
-  delay: Z held at its driven level by the enabled cell, with the table's load outside and 10 kOhm
+  delay: Z held at its driven level by the enabled cell, with the load outside the cell and 10 kOhm
   from Z to the other rail, from the enable pin's 50 % crossing to Z moving 10 % of vdd from that
   level.
 - Output: each session's transients and CPU seconds, summed per cell and corner.
@@ -242,8 +246,8 @@ and reads build/lib/CORNER/adsel_sc_dh__CORNER.lib at both corners.
   simulates. A changed definition fails.
 - It runs the `signoff extract` netlist in ngspice, one process a cell and corner, with two plain
   transients, and finds each crossing in Python from the waveforms that `wrdata` writes.
-- The disable delay at the table's (4, 4) point must lie within 5 % of our figure or 2 ps,
-  whichever is larger. Z's capacitance must lie within 10 % of a charge simulation with the
+- The disable delay at the table's (4, 4) point, with the load outside the cell (the load index
+  less Z's capacitance), must lie within 5 % of our figure or 2 ps, whichever is larger. Z's capacitance must lie within 10 % of a charge simulation with the
   driver off.
 
 `make three-state` writes build/reports/three_state.md. It fails on a figure past its limit, on a
