@@ -2,7 +2,7 @@
 
 # Three-state outputs against a second simulation
 
-Made by `make three-state` at commit 32bcab8, in 28 s. Its last step is `python -m adsel.three_state --jobs 2`.
+Made by `make three-state` at commit 0c70733, in 33 s. Its last step is `python -m adsel.three_state --jobs 2`.
 
 We read the three_state_disable arcs and the output capacitance of each cell with a three_state
 expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and simulate the
@@ -12,11 +12,12 @@ two plain transients, one for each disable edge. We find every crossing in Pytho
 waveforms that `wrdata` writes there.
 
 - Disable delay: the definition in the Liberty's library comment, which the check finds there
-  before it runs. The enabled cell holds Z with the table's load outside and 10 kOhm to the other
+  before it runs. The enabled cell holds Z with the load outside the cell and 10 kOhm to the other
   rail, its data input at the level that drives Z. The enable pin is a straight ramp of slew / 0.6
   from enabled to disabled. The delay runs from the enable's 50 % crossing to Z moving 10 % of vdd
-  from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. Slew and load are
-  the tables' (4, 4) index point. Limit: 5 % of our figure or 2 ps, whichever is larger.
+  from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. The slew is the
+  tables' (4, 4) index. The load outside is their (4, 4) load index less Z's capacitance, which
+  the index holds as OpenSTA sums a net. Limit: 5 % of our figure or 2 ps, whichever is larger.
 - Output capacitance, driver off: the enable at its disabled level and no load. A current of 20 uA
   pulls Z below 0 V, pushes it above vdd and pulls it below 0 V again. C = I t / vdd, t being the
   time from 0 V to vdd and from vdd to 0 V at full current. The figure is the mean of both edges
