@@ -57,7 +57,7 @@ THREE_STATE_JOBS   ?= 2
 STA_AGREEMENT_STAMP  := build/sta_agreement/passed
 STA_AGREEMENT_INPUTS := $(LIBERTY) $(EXTRACTED) $(PACKAGE) cells/cells.csv
 # cells and corners of the STA agreement bench at once
-STA_AGREEMENT_JOBS   ?= 2
+STA_AGREEMENT_JOBS   ?= 4
 
 # the routing test reruns when a cell's LEF, the script or the package changes
 ROUTE_STAMP  := build/route/passed

@@ -42,11 +42,13 @@ FIGURES = ("delay", "slew")
 EDGE_START_PS = 100.0
 # a straight ramp takes slew / 0.6 from 0 to 100 %, the slew being 20 to 80 %
 RAMP_PER_SLEW = 1 / 0.6
-# after the slowest ramp, time for the heaviest output edge: at (7, 7) Z's edge takes about as long
-# as the ramp
-SETTLE_RAMPS = 2.0
+# after the ramp, time for the output edge: at (7, 7) Z's edge takes about as long as the ramp
+SETTLE_RAMPS = 1.0
 SETTLE_PS = 2000.0
+# Each point has its own transient, with the longest step a thousandth of its ramp and no more than
+# 1 ps where the ramp is short, so that the slow points do not run at the quick ones' step.
 STEP_PS = 1.0
+STEPS_PER_RAMP = 1000
 # Z must start within this share of vdd of the rail it leaves
 START_SHARE = 0.05
 
@@ -216,17 +218,21 @@ def start_level(cell, edge):
     return cell.data_for[0] if edge == "rise" else cell.data_for[1]
 
 
-def stop_ps(points):
-    return EDGE_START_PS + max(point.slew_ps for point in points) * RAMP_PER_SLEW * (1 + SETTLE_RAMPS) + SETTLE_PS
+def stop_ps(point):
+    return EDGE_START_PS + point.slew_ps * RAMP_PER_SLEW * (1 + SETTLE_RAMPS) + SETTLE_PS
 
 
-def columns(points):
-    return [f"v({point.prefix(edge)}_{name})" for point in points for edge in EDGES for name in ("data", "z")]
+def step_ps(point):
+    return max(STEP_PS, point.slew_ps * RAMP_PER_SLEW / STEPS_PER_RAMP)
+
+
+def columns(point):
+    return [f"v({point.prefix(edge)}_{name})" for edge in EDGES for name in ("data", "z")]
 
 
 def deck_text(cell, corner, points, ports, netlist, models):
-    """Every point and edge as its own copy of the cell in one transient, each from the operating point
-    of its data level before the edge, with its load outside on Z."""
+    """Every point and edge as its own copy of the cell, each from the operating point of its data level
+    before the edge, with its load outside on Z. Each point's transient writes its own copies."""
     vdd = corner.vdd
     lines = [f"* sta_agreement: {cell.name}, {describe(corner)}",
              "",
@@ -253,10 +259,13 @@ def deck_text(cell, corner, points, ports, netlist, models):
                       f"{EDGE_START_PS + ramp:.4f}p {last:g})",
                       f"x{prefix} {' '.join(nets[port] for port in ports)} {cell.name}",
                       f"c{prefix} {prefix}_z 0 {point.load_ff:.6f}f"]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP_PS:g}p {stop_ps(points):.0f}p 0 {STEP_PS:g}p",
-              f"wrdata waves.txt {' '.join(columns(points))}",
-              "let rows = length(time)", "print rows", ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for point in points:
+        step = f"{step_ps(point):.4g}p"
+        lines += [f"tran {step} {stop_ps(point):.0f}p 0 {step}",
+                  f"wrdata point{point.place}.txt {' '.join(columns(point))}",
+                  f"let rows{point.place} = length(time)", f"print rows{point.place}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -283,12 +292,14 @@ def run_ngspice(cell, corner, points, ports, netlist, models, folder, timeout):
     what = f"{cell.name} {corner.name}"
     try:
         log = ngspice.simulate(what, deck_text(cell, corner, points, ports, netlist, models), folder, timeout)
-        rows = ngspice.read_figures(log, ["rows"])["rows"]
-        wave = read_waveform(Path(folder) / "waves.txt", columns(points), rows)
+        rows = ngspice.read_figures(log, [f"rows{point.place}" for point in points])
+        waves = {point.place: read_waveform(Path(folder) / f"point{point.place}.txt", columns(point),
+                                            rows[f"rows{point.place}"]) for point in points}
     except (ngspice.NgspiceError, ThreeStateError) as error:
         raise AgreementError(str(error)) from None
     figures = {}
     for point in points:
+        wave = waves[point.place]
         for edge in EDGES:
             prefix = point.prefix(edge)
             delay, slew = edge_figures(wave.times, wave.values[f"v({prefix}_data)"], wave.values[f"v({prefix}_z)"],
@@ -359,8 +370,9 @@ def write_markdown(rows, problems, command, commit, seconds, path=REPORT_MD):
         "  `set_case_analysis`, `set_input_transition` on the data port and `set_load` on Z's port, and",
         "  reports each edge with `report_dcalc`. It adds Z's own pin capacitance to the load.",
         "- ngspice simulates build/extracted/CELL.spice with the kit's combined models, each edge from the",
-        "  operating point of the data level before it, at a 1 ps step. We find the crossings in Python from",
-        "  the waveforms that `wrdata` writes under build/sta_agreement/CORNER/CELL.",
+        "  operating point of the data level before it. Each point has its own transient, whose longest",
+        "  step is 1 ps, or a thousandth of the ramp where that is longer. We find the crossings in Python",
+        "  from the waveforms that `wrdata` writes under build/sta_agreement/CORNER/CELL.",
         "- Delay is 50 % to 50 %, slew Z's 20 to 80 %. Limit: 5 % of the ngspice figure or 2 ps, whichever",
         "  is larger.",
         "",

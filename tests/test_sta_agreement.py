@@ -40,41 +40,22 @@ def test_sta_figures_read_in_ps():
     assert len(figures) == 8
 
 
-def test_sta_missing_edge_fails():
-    with pytest.raises(AgreementError, match="delay of Z rise at point 4"):
-        read_sta(sta_text(skip=(4, "^")), EINVP, POINTS)
+BAD_OUTPUTS = {
+    "missing edge": (lambda: sta_text(skip=(4, "^")), "delay of Z rise at point 4"),
+    "missing point": (lambda: sta_text(points=POINTS[:1]), "at point 4"),
+    "garbled number": (lambda: sta_text(garble=(1, "v")), "not a number"),
+    "error line": (lambda: "Error: sta.tcl line 1, cannot read file.\n" + sta_text(), "Error: sta.tcl line 1"),
+    "other arc": (lambda: sta_text().replace("A ^ -> Z v", "TE ^ -> Z v", 1), "is not A to Z"),
+    "second figure": (lambda: sta_text() + block("^", "v", "0.1", "0.1") + "\n", "a second delay"),
+    "empty output": (lambda: "", "no figure"),
+}
 
 
-def test_sta_missing_point_fails():
-    with pytest.raises(AgreementError, match="at point 4"):
-        read_sta(sta_text(points=POINTS[:1]), EINVP, POINTS)
-
-
-def test_sta_garbled_number_fails():
-    with pytest.raises(AgreementError, match="not a number"):
-        read_sta(sta_text(garble=(1, "v")), EINVP, POINTS)
-
-
-def test_sta_error_line_fails():
-    with pytest.raises(AgreementError, match="Error: sta.tcl line 1"):
-        read_sta("Error: sta.tcl line 1, cannot read file.\n" + sta_text(), EINVP, POINTS)
-
-
-def test_sta_other_arc_fails():
-    text = sta_text().replace("A ^ -> Z v", "TE ^ -> Z v", 1)
-    with pytest.raises(AgreementError, match="is not A to Z"):
-        read_sta(text, EINVP, POINTS)
-
-
-def test_sta_second_figure_fails():
-    text = sta_text() + block("^", "v", "0.1", "0.1") + "\n"
-    with pytest.raises(AgreementError, match="a second delay"):
-        read_sta(text, EINVP, POINTS)
-
-
-def test_sta_empty_output_fails():
-    with pytest.raises(AgreementError, match="no figure"):
-        read_sta("", EINVP, POINTS)
+@pytest.mark.parametrize("case", BAD_OUTPUTS)
+def test_bad_sta_output_fails(case):
+    text, message = BAD_OUTPUTS[case]
+    with pytest.raises(AgreementError, match=message):
+        read_sta(text(), EINVP, POINTS)
 
 
 def test_sta_script_units_and_enable():
@@ -161,5 +142,15 @@ def test_deck_loads_outside_and_enable():
     # Z rises when A falls: A starts high
     assert "vrise4 rise4_data 0 pwl(0 1.8 100.0000p 1.8 304.1233p 0)" in deck
     assert "xrise4 rise4_data enable vgnd vnb vpb vpwr rise4_z adsel_sc_dh__einvp_4" in deck
+    # each point's own transient and waveform: 1 ps at most where the ramp is short
+    assert "tran 1p 2133p 0 1p\nwrdata point1.txt v(rise1_data) v(rise1_z) v(fall1_data) v(fall1_z)" in deck
+    assert "tran 1p 2508p 0 1p\nwrdata point4.txt" in deck
     ports = tuple("TE_B" if port == "TE" else port for port in PORTS)
     assert "venable enable 0 dc 0" in deck_text(EINVN, SS, POINTS, ports, "/x/cell.spice", "/x/models.lib")
+
+
+def test_slow_point_steps_at_a_thousandth_of_its_ramp():
+    slow = Point(7, 1500.0, 236.216)
+    deck = deck_text(EINVP, TT, (slow,), PORTS, "/x/cell.spice", "/x/models.lib")
+    # ramp 2500 ps: step 2.5 ps, stop 100 + 2 x 2500 + 2000 ps
+    assert "tran 2.5p 7100p 0 2.5p\nwrdata point7.txt" in deck

@@ -187,8 +187,7 @@ Z's capacitance with a second simulation.
   test), adsel.junctions (the junction check of the extracted netlists), adsel.characterise and
   adsel.liberty_file (the characteriser and its Liberty writer), adsel.corners (the corners of the
   limits file), adsel.three_state (the three-state check, below), adsel.sta_agreement (the STA
-  agreement bench, below), and the checks the project
-  writes itself.
+  agreement bench, below), and the checks the project writes itself.
 - `tech/openroad/adsel_power.tcl`: the Tcl a block's OpenROAD flow sources for its taps, power
   grid and rail check (see "Using the library in a block").
 - `tech/openroad/route_cell.tcl`: the routing test's OpenROAD script, set up as the block's
@@ -247,8 +246,8 @@ and reads build/lib/CORNER/adsel_sc_dh__CORNER.lib at both corners.
 - It runs the `signoff extract` netlist in ngspice, one process a cell and corner, with two plain
   transients, and finds each crossing in Python from the waveforms that `wrdata` writes.
 - The disable delay at the table's (4, 4) point, with the load outside the cell (the load index
-  less Z's capacitance), must lie within 5 % of our figure or 2 ps, whichever is larger. Z's capacitance must lie within 10 % of a charge simulation with the
-  driver off.
+  less Z's capacitance), must lie within 5 % of our figure or 2 ps, whichever is larger. Z's
+  capacitance must lie within 10 % of a charge simulation with the driver off.
 
 `make three-state` writes build/reports/three_state.md. It fails on a figure past its limit, on a
 missing Liberty, cell, arc or table, on an ngspice failure and on a crossing not found.
@@ -265,7 +264,8 @@ alone, enabled, into one capacitor outside the cell.
   `set_case_analysis`, sets the slew with `set_input_transition` and the capacitor with `set_load`,
   and reports each edge of Z with `report_dcalc`. It adds Z's own pin capacitance to the load.
 - ngspice runs the `signoff extract` netlist, each edge from the operating point of the data level
-  before it, with a straight ramp of slew / 0.6 and a 1 ps step. We find the crossings in Python.
+  before it, with a straight ramp of slew / 0.6. Each point has its own transient, whose longest
+  step is 1 ps, or a thousandth of the ramp where that is longer. We find the crossings in Python.
 - Each delay and slew of Z must lie within 5 % of the ngspice figure or 2 ps, whichever is larger.
 
 `make sta-agreement` writes build/reports/sta_agreement.md. It fails on a figure past its limit, on
