@@ -30,10 +30,14 @@ def jobs_of(info, energy=lambda arc, edge: 10e-15):
     return jobs
 
 
+def write_lef(folder, name):
+    (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 2.76 BY 5.44 ;\nEND {name}\n")
+
+
 def written(tmp_path, name, **kind):
     cells = load_cells()
     info = cells[name]
-    (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 2.76 BY 5.44 ;\nEND {name}\n")
+    write_lef(tmp_path, name)
     text = liberty_file.liberty_text(TT, {name: info}, jobs_of(info, **kind), "definitions", lef_dir=tmp_path)
     library = parse_liberty(text)
     return library, library.get_groups("cell")[0]
@@ -94,7 +98,7 @@ def test_a_run_without_result_fails(tmp_path):
     info = cells["adsel_sc_dh__einvp_4"]
     jobs = jobs_of(info)
     jobs[1].result = None
-    (tmp_path / f"{info.name}.lef").write_text(f"MACRO {info.name}\n  SIZE 2.76 BY 5.44 ;\nEND {info.name}\n")
+    write_lef(tmp_path, info.name)
     with pytest.raises(liberty_file.LibertyWriteError, match="a run has no result"):
         liberty_file.liberty_text(TT, {info.name: info}, jobs, "definitions", lef_dir=tmp_path)
 
@@ -127,6 +131,6 @@ def test_three_state_output_without_its_capacitance_fails(tmp_path):
     info = cells["adsel_sc_dh__einvp_4"]
     jobs = jobs_of(info)
     jobs[0].result.off_capacitance = None
-    (tmp_path / f"{info.name}.lef").write_text(f"MACRO {info.name}\n  SIZE 2.76 BY 5.44 ;\nEND {info.name}\n")
+    write_lef(tmp_path, info.name)
     with pytest.raises(liberty_file.LibertyWriteError, match="no driver-off capacitance of Z"):
         liberty_file.liberty_text(TT, {info.name: info}, jobs, "definitions", lef_dir=tmp_path)
