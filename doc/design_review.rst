@@ -13,7 +13,7 @@ ss_100C_1v60, loads lie outside the cell. The template notes are in doc/template
 Runs cited
 ----------
 
-Runs B to K are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores (J on 2),
+Runs B to L are ``bash .ci/run`` on a clean clone with ``env -i``, an empty HOME and 8 cores (J on 2),
 each ending SIGNOFF OPEN with every failing item on signoff/pending.
 
 .. csv-table::
@@ -35,6 +35,9 @@ each ending SIGNOFF OPEN with every failing item on signoff/pending.
    900, on pending (adsel:budget:characterise). Every other stage within its 2-core budget."
    K, ``bash .ci/run``, f70dab4, "742 s. 994 passed, 2 expected failures. Characterisation 302 s
    against 300, on pending (adsel:budget:characterise)."
+   L, ``bash .ci/run``, 864ac73, "819 s. 1022 passed, 2 expected failures. STA agreement bench 48 of
+   48 within -0.2 to +0.8 %, in 78 s against 60, cut in cc9a7c9. arcs open on the tool: rows of einvp_4
+   and einvn_4."
    T, "``make test``, twice, with these rows added", 9f824a7, "Characterisation 315 s on 8 workers,
    2,259 CPU s. 994 passed, 2 expected failures. logic, liberty, arcs pass at both corners. Faults
    7 of 8, the eighth on pending. rebuilt: no lib/ until ``make views``."
@@ -88,10 +91,12 @@ Findings
    library lane holds the cells that no bit uses.", "signoff ``routed`` uses every cell. The skew
    study names the bits it covers.", "Step 9 (adsel:block:library_lane)."
    DR9, "OpenSTA adds each driver's own Z capacitance to a tri-state net, hd shifts its table index
-   by it and signoff takes the index as the load.", medium, "The load index is the load outside the
-   cell, hd's less hd's own Z. The driver-off capacitance is the pin's.", "signoff ``arcs``.
-   adsel.three_state: Z's pin capacitance against a current-charge simulation, within 10 %.", "Done
-   in run T."
+   by it and signoff takes the index as the load.", medium, "ngspice places hd's index less hd's own
+   Z outside the cell. A timing table's load index adds our own Z capacitance, as hd's. The power
+   index is the outside load. The driver-off capacitance is the pin's.", "adsel.sta_agreement:
+   OpenSTA against ngspice at (1,1), (4,4) and (7,7). adsel.three_state: Z's pin capacitance against
+   a current-charge simulation, within 10 %.", "Done in run L. signoff ``arcs`` places the index
+   outside the cell: tool: rows adsel_sc_dh:arcs of einvp_4 and einvn_4."
    DR10, "Every table point in every side state costs 3,136 transients a corner for mux4_4 alone and
    about 125,000 for mux8.", medium, "A five-point side-state screen, the full table for the slowest
    state only (CH2).", "Transients and CPU seconds printed per cell and corner.", "Done in run T:
@@ -148,9 +153,10 @@ Findings
    test.", "Step 7 (adsel:study:skew)."
    RR3, "OpenSTA adds a three-state driver's own pin capacitance to its own load, so STA is slower
    than ngspice by +13 to +21 ps a stage at tt. hd's table middle is a total load, ours an outside
-   one.", medium, "The index is the outside load. The imbalance bench uses one outside load and slew
-   for both cells, on hd's axes.", "The imbalance bench against a second simulation. The skew
-   study's term.", "Index done in run T. Steps 6, 7 (adsel:study:imbalance, adsel:study:skew)."
+   one.", medium, "The timing index is the net's total, as hd's, so OpenSTA reads each point at the
+   load it was made at. The imbalance bench uses one outside load and slew for both cells, on hd's
+   axes.", "adsel.sta_agreement. The imbalance bench against a second simulation.", "Index done in
+   run L. Step 6 (adsel:study:imbalance)."
    NU1, "detailed_route stops with DRT-0073 on einvn_4's TE_B in R0 and MX: the tei met1 strap wraps
    the pin, so no mcon with its met1 enclosure fits.", high, "The tei strap runs along the upper
    pmos row and goes up at u 3, clear of TE_B and its track.", "``make route``. tests/test_route.py
@@ -288,6 +294,9 @@ Findings
    CH10, "Leakage at ngspice's default gmin was 4 times the devices' own.", medium, "The
    operating points take gmin 1e-15 S.", "tests/test_characterise.py: gmin around the operating
    points.", "Done in run T."
+   CH11, "Three-state timing tables were indexed by the outside load, so OpenSTA read them 6.8 to
+   7.0 fF heavy, +124 % at (1,1).", high, "The timing index adds Z's own capacitance.", "adsel.
+   sta_agreement.", "Done in run L."
 
 Documents cited
 ---------------
