@@ -2,7 +2,7 @@
 
 # Rise and fall balance beside hd
 
-Made by `make balance` at commit 0c70733, in 42 s. Its last step is `python -m adsel.balance --jobs 4`.
+Made by `make balance` at commit 25200e6, in 46 s. Its last step is `python -m adsel.balance --jobs 4`.
 
 We simulate each cell's extracted netlist (build/extracted/CELL.spice from `signoff extract`)
 with ngspice and the kit's combined models at tt, 25 C, 1.8 V, one process a cell, in

@@ -2,7 +2,7 @@
 
 # Source disturbance: the bench, its method check and a second way
 
-Made by `make disturbance` at commit 0c70733, in 18 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
+Made by `make disturbance` at commit 25200e6, in 16 s. Its last step is `python -m adsel.disturbance check --jobs 2`.
 
 ## The bench
 

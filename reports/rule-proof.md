@@ -2,7 +2,7 @@
 
 # Rule proof of rules/sky130.csv
 
-Made by `make proof` at commit 0c70733, in 8 s.
+Made by `make proof` at commit 25200e6, in 7 s.
 
 Each rule has a shape drawn at the rule and one drawn 0.005 um past it (an exact size both
 0.005 um below and above). Magic and KLayout check them through signoff's drc. A rule is

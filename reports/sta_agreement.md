@@ -2,7 +2,7 @@
 
 # Three-state outputs: OpenSTA's reading of the Liberty against ngspice
 
-Made by `make sta-agreement` at commit 0c70733, in 64 s. Its last step is `python -m adsel.sta_agreement --jobs 2`.
+Made by `make sta-agreement` at commit 25200e6, in 16 s. Its last step is `python -m adsel.sta_agreement --jobs 4`.
 
 Each cell with a three_state expression in cells/cells.csv drives Z alone, enabled, into one
 capacitor outside the cell. The data input is a straight ramp of the table's slew / 0.6.
@@ -12,8 +12,9 @@ We take the slew and the outside load of the grid points (1, 1), (4, 4) and (7, 
   `set_case_analysis`, `set_input_transition` on the data port and `set_load` on Z's port, and
   reports each edge with `report_dcalc`. It adds Z's own pin capacitance to the load.
 - ngspice simulates build/extracted/CELL.spice with the kit's combined models, each edge from the
-  operating point of the data level before it, at a 1 ps step. We find the crossings in Python from
-  the waveforms that `wrdata` writes under build/sta_agreement/CORNER/CELL.
+  operating point of the data level before it. Each point has its own transient, whose longest
+  step is 1 ps, or a thousandth of the ramp where that is longer. We find the crossings in Python
+  from the waveforms that `wrdata` writes under build/sta_agreement/CORNER/CELL.
 - Delay is 50 % to 50 %, slew Z's 20 to 80 %. Limit: 5 % of the ngspice figure or 2 ps, whichever
   is larger.
 
@@ -32,7 +33,7 @@ We take the slew and the outside load of the grid points (1, 1), (4, 4) and (7, 
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 236.2160 | rise | delay | 2092.73 | 2092.89 | -0.16 | -0.0 % | 104.64 | pass |
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 236.2160 | rise | slew | 2015.94 | 2015.59 | +0.35 | +0.0 % | 100.78 | pass |
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 236.2160 | fall | delay | 1150.29 | 1150.46 | -0.16 | -0.0 % | 57.52 | pass |
-| adsel_sc_dh__einvp_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 236.2160 | fall | slew | 955.63 | 954.62 | +1.01 | +0.1 % | 47.73 | pass |
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 236.2160 | fall | slew | 955.63 | 954.63 | +1.01 | +0.1 % | 47.73 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | rise | delay | 58.75 | 58.72 | +0.03 | +0.1 % | 2.94 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | rise | slew | 60.03 | 60.01 | +0.03 | +0.0 % | 3.00 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | fall | delay | 39.86 | 39.93 | -0.07 | -0.2 % | 2.00 | pass |
@@ -42,9 +43,9 @@ We take the slew and the outside load of the grid points (1, 1), (4, 4) and (7, 
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (4, 4) | 223.6 | 15.7590 | fall | delay | 195.48 | 195.53 | -0.04 | -0.0 % | 9.78 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (4, 4) | 223.6 | 15.7590 | fall | slew | 132.76 | 132.44 | +0.32 | +0.2 % | 6.62 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | rise | delay | 6584.98 | 6586.08 | -1.10 | -0.0 % | 329.30 | pass |
-| adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | rise | slew | 5973.91 | 5971.43 | +2.48 | +0.0 % | 298.57 | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | rise | slew | 5973.91 | 5971.43 | +2.47 | +0.0 % | 298.57 | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | fall | delay | 4375.92 | 4377.17 | -1.25 | -0.0 % | 218.86 | pass |
-| adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | fall | slew | 3413.02 | 3406.95 | +6.07 | +0.2 % | 170.35 | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 496.6840 | fall | slew | 3413.02 | 3406.96 | +6.06 | +0.2 % | 170.35 | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (1, 1) | 10.0 | 0.5000 | rise | delay | 39.92 | 39.83 | +0.09 | +0.2 % | 2.00 | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (1, 1) | 10.0 | 0.5000 | rise | slew | 42.92 | 42.88 | +0.05 | +0.1 % | 2.14 | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (1, 1) | 10.0 | 0.5000 | fall | delay | 26.12 | 26.16 | -0.04 | -0.2 % | 2.00 | pass |
@@ -56,7 +57,7 @@ We take the slew and the outside load of the grid points (1, 1), (4, 4) and (7, 
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 244.4550 | rise | delay | 2133.89 | 2134.08 | -0.18 | -0.0 % | 106.70 | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 244.4550 | rise | slew | 2068.58 | 2068.20 | +0.38 | +0.0 % | 103.41 | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 244.4550 | fall | delay | 1271.00 | 1271.10 | -0.11 | -0.0 % | 63.56 | pass |
-| adsel_sc_dh__einvn_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 244.4550 | fall | slew | 1117.25 | 1116.20 | +1.04 | +0.1 % | 55.81 | pass |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | (7, 7) | 1500.0 | 244.4550 | fall | slew | 1117.25 | 1116.21 | +1.04 | +0.1 % | 55.81 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | rise | delay | 61.25 | 61.19 | +0.06 | +0.1 % | 3.06 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | rise | slew | 61.08 | 61.06 | +0.02 | +0.0 % | 3.05 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (1, 1) | 10.0 | 0.5000 | fall | delay | 46.25 | 46.28 | -0.03 | -0.1 % | 2.31 | pass |
@@ -65,7 +66,7 @@ We take the slew and the outside load of the grid points (1, 1), (4, 4) and (7, 
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (4, 4) | 223.6 | 16.1290 | rise | slew | 246.47 | 246.33 | +0.14 | +0.1 % | 12.32 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (4, 4) | 223.6 | 16.1290 | fall | delay | 212.44 | 212.49 | -0.04 | -0.0 % | 10.62 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (4, 4) | 223.6 | 16.1290 | fall | slew | 155.72 | 155.47 | +0.25 | +0.2 % | 7.77 | pass |
-| adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | rise | delay | 6762.45 | 6763.59 | -1.14 | -0.0 % | 338.18 | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | rise | delay | 6762.45 | 6763.58 | -1.14 | -0.0 % | 338.18 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | rise | slew | 6199.80 | 6197.27 | +2.53 | +0.0 % | 309.86 | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | fall | delay | 4836.81 | 4838.04 | -1.23 | -0.0 % | 241.90 | pass |
-| adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | fall | slew | 4052.93 | 4047.26 | +5.67 | +0.1 % | 202.36 | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | (7, 7) | 5000.0 | 520.3340 | fall | slew | 4052.93 | 4047.28 | +5.66 | +0.1 % | 202.36 | pass |

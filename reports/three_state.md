@@ -2,7 +2,7 @@
 
 # Three-state outputs against a second simulation
 
-Made by `make three-state` at commit 0c70733, in 33 s. Its last step is `python -m adsel.three_state --jobs 2`.
+Made by `make three-state` at commit 25200e6, in 26 s. Its last step is `python -m adsel.three_state --jobs 2`.
 
 We read the three_state_disable arcs and the output capacitance of each cell with a three_state
 expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and simulate the
