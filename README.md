@@ -146,8 +146,8 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
   level.
 - Output: each session's transients and CPU seconds, summed per cell and corner.
   `python -m adsel.characterise --rewrite` writes the Liberty again from the last run's
-  measurements (build/char/measurements.pickle) without ngspice, which the fault
-  `liberty_enable_inverted` uses.
+  measurements (build/char/measurements.pickle) without ngspice, which the faults
+  `liberty_enable_inverted` and `liberty_outside_index` use.
 
 adsel.verilog writes each model's specify block from the tt Liberty's (4, 4) entries (see the
 generator's comment on each path), and the three-state check below compares the disable delays and
@@ -269,7 +269,9 @@ alone, enabled, into one capacitor outside the cell.
 - Each delay and slew of Z must lie within 5 % of the ngspice figure or 2 ps, whichever is larger.
 
 `make sta-agreement` writes build/reports/sta_agreement.md. It fails on a figure past its limit, on
-a missing Liberty, netlist or figure, on an OpenSTA error and on an ngspice failure.
+a missing Liberty, netlist or figure, on an OpenSTA error and on an ngspice failure. The planted fault
+`liberty_outside_index` writes every timing table with the outside load as its index, and the bench
+must fail on it.
 
 ## The cell list
 
