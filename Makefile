@@ -212,8 +212,10 @@ unit: views-built | $(VENV)  ## unit tests over tests/, after the views they rea
 	$(PYTEST)
 	@touch $(UNIT_STAMP)
 
-# The tests read back every built view: GDS, both LEFs, Verilog and the bench's deck.
-$(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK) | $(VENV)
+# The tests read back every built view: GDS, both LEFs, Verilog, the bench's deck and the extracted
+# netlists, with the committed Liberty.
+$(UNIT_STAMP): $(UNIT_INPUTS) $(GDS) $(CELL_LEF) $(SITE_LEF) $(VERILOG) $(BENCH_DECK) $(EXTRACTED) \
+               $(wildcard lib/*/*.lib) | $(VENV)
 	$(call STAGE,unit tests)
 	$(PYTEST)
 	@touch $@
