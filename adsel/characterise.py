@@ -521,15 +521,14 @@ def static_deck(job):
     states = list(itertools.product((0, 1), repeat=len(info.inputs)))
     # LEAKAGE
     # At ngspice's default gmin of 1e-12 S the conductances across the junctions carry more than the
-    # devices leak, so the operating points take 1e-15 S.
-    control.append(f"option gmin={number(LEAKAGE_GMIN)}")
+    # devices leak, so the operating points take 1e-15 S. reset brings back the default, so the option
+    # follows each reset, and the transients below run at the default after theirs.
     for s, values in enumerate(states):
         control += [f"alterparam lev_{node(pin)}={level}" for pin, level in zip(info.inputs, values)]
-        control += ["reset", "op"]
+        control += ["reset", f"option gmin={number(LEAKAGE_GMIN)}", "op"]
         supply = " + ".join(f"i(v{node(port)})" for port, level in SUPPLIES.items() if level)
         control += [f"let leak{s} = -({supply})*{number(corner.vdd)}", f"print leak{s}"]
         names.append(f"leak{s}")
-    control.append("option gmin=1e-12")
     # INPUT CHARGES
     # each pin's edge from each level, with the output switching and with it standing: the first state
     # of each kind in the table's order

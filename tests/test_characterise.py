@@ -369,7 +369,11 @@ def test_delays_start_at_the_measured_edge(cells):
 
 def test_leakage_operating_points_take_a_small_gmin(cells):
     deck = static_deck(job_of(cells, "adsel_sc_dh__einvp_4"))[0]
-    control = deck.split(".control")[1]
-    # gmin falls before the first operating point and rises again before the first transient
-    assert control.index("option gmin=1e-15") < control.index("\nop\n") < control.index("option gmin=1e-12")
-    assert control.index("option gmin=1e-12") < control.index("\ntran ")
+    lines = deck.split(".control")[1].splitlines()
+    # reset brings back the default gmin: each op has the small one given after its reset, and no
+    # transient has
+    runs = [number for number, line in enumerate(lines) if line == "op" or line.startswith("tran ")]
+    assert sum(lines[number] == "op" for number in runs) == 4
+    for number in runs:
+        since = lines[max(n for n in range(number) if lines[n] == "reset"):number]
+        assert ("option gmin=1e-15" in since) == (lines[number] == "op"), lines[number]
