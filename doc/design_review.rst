@@ -41,6 +41,8 @@ each ending SIGNOFF OPEN with every failing item on signoff/pending.
    T, "``make test``, twice, with these rows added", 9f824a7, "Characterisation 315 s on 8 workers,
    2,259 CPU s. 994 passed, 2 expected failures. logic, liberty, arcs pass at both corners. Faults
    7 of 8, the eighth on pending. rebuilt: no lib/ until ``make views``."
+   U, "``pytest tests/test_leakage.py``", 861ca21, "einvp_4 at tt against operating points at gmin
+   1e-15 S: !A&!TE 8.307e-05 nW against 8.180e-05, A&TE 0.01615 nW against 0.01615."
    P, "``make proof``, row 4 at 0.30 um in a copy", 6860480, "Names rules/sky130.csv:4 and :8."
    c143969, ``make balance BALANCE_JOBS=2``, c143969, "Tri-state delays, hd's muxes beside Liberty."
    1ede28c, ``make area``, 1ede28c, "einvp_4 and einvn_4 15.01 um2 against hd's 13.76."
@@ -291,9 +293,9 @@ Findings
    CH9, "The 10 kOhm disable pull holds Z 0.25 to 0.46 V off its rail, and some disable delays are
    negative. Verilog takes none.", medium, "A negative entry is written as 0 with the table's value in
    the path's comment.", "tests/test_verilog.py: a negative entry.", "Done in run T."
-   CH10, "Leakage at ngspice's default gmin was 4 times the devices' own.", medium, "The
-   operating points take gmin 1e-15 S.", "tests/test_characterise.py: gmin around the operating
-   points.", "Done in run T."
+   CH10, "gmin 1e-15 S came before each operating point's reset, which brings back 1e-12 S, so
+   einvp_4's leakage read up to 152 times its own at tt.", medium, "The option follows each
+   reset.", "tests/test_leakage.py.", "Done in run U."
    CH11, "Three-state timing tables were indexed by the outside load, so OpenSTA read them 6.8 to
    7.0 fF heavy, +124 % at (1,1).", high, "The timing index adds Z's own capacitance.", "adsel.
    sta_agreement.", "Done in run L."
