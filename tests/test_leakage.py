@@ -1,5 +1,5 @@
 import pytest
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from adsel import ngspice
 from adsel.corners import load_corners
@@ -22,11 +22,14 @@ def leakage_nw(text, cell, when):
     found = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if len(found) != 1:
         raise ValueError(f"{cell}: {len(found)} cell groups")
-    values = [float(group["value"]) for group in found[0].get_groups("leakage_power")
+    values = [str(group["value"]) for group in found[0].get_groups("leakage_power")
               if str(group["when"]).strip('"') == when]
     if len(values) != 1:
         raise ValueError(f"{cell}: {len(values)} leakage_power groups when {when}")
-    return values[0]
+    try:
+        return float(values[0])
+    except ValueError:
+        raise ValueError(f"{cell}: leakage when {when} is not a number: {values[0]}") from None
 
 
 def within(liberty, simulated, share=SHARE):
@@ -65,6 +68,16 @@ def test_a_state_the_liberty_lacks_fails():
         leakage_nw(text, CELL, "A&!A")
     with pytest.raises(ValueError, match="nokit_cell: 0 cell groups"):
         leakage_nw(text, "nokit_cell", "A&TE")
+
+
+def test_a_garbled_liberty_fails():
+    text = LIBERTY.read_text()
+    with pytest.raises(LibertyParserError):
+        leakage_nw(text[:len(text) // 2], CELL, "A&TE")
+    garbled = text.replace("value : 0.01615146;", "value : 0.016x;")
+    assert garbled != text
+    with pytest.raises(ValueError, match="leakage when A&TE is not a number: 0.016x"):
+        leakage_nw(garbled, CELL, "A&TE")
 
 
 def test_einvp_4_leakage_matches_operating_points_at_small_gmin(kit, tmp_path):
