@@ -21,18 +21,18 @@ command.
 | taps | none inside a cell; a block places the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` with OpenROAD's `tapcell -distance 13.8`, which staggers the rows: taps 27.6 um apart within a row and offset by 13.8 um from the rows above and below, so that no diffusion lies over 15 um from a tap (kit rules LU.2, LU.3). A double-height cell meets a tap every 13.8 um across its two rows and fits in the 13.34 um (29 sites) between them |
 | rows | four device rows, bottom to top: nmos (from y = 0.275 um, at most 0.89 um), lower pmos (ending at 2.485 um), upper pmos (from 2.955 um), nmos (mirrored). The 0.47 um between the pmos rows is the poly cut under the VPWR rail: two poly.8 end caps and poly.2. A column may draw one pfet across the rail as a strip instead. Poly contacts and li1 rows sit in the gaps between the nmos and pmos rows. nsdm covers the nmos rows (at most to y = 1.015 um, the hd tap's room), psdm the pmos rows, hvtp the n-well band, areaid.standardc the cell A transmission gate's nfet sits in one nmos row only, so that its pmos gate reaches across the gap whose nmos row is empty to a poly bar of its net from the neighbouring nfet |
 | pins | li1, centred on the hd li1 track grid: x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um. A pin's LEF PORT also lists the met1 of its net, where the net crosses a gap in met1 (Y of mux2i_2, X of mux4_4) |
-| corners planned | tt_025C_1v80 and ss_100C_1v60 first; ff_n40C_1v95 and a temperature sweep at the next release. No Liberty is built yet. |
-| timing thresholds planned | as hd: delay 50 % / 50 %, slew 20 % to 80 % |
+| corners planned | tt_025C_1v80 and ss_100C_1v60 first. The Liberty of both is in `lib/CORNER/`. ff_n40C_1v95 and a temperature sweep come at the next release. |
+| timing thresholds | as hd: delay 50 % / 50 %, slew 20 % to 80 % |
 
 ## Cells
 
 | cell | function | construction | hd neighbour | state |
 |---|---|---|---|---|
-| adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
-| adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
-| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn with pmos strips, 7 sites: GDS, LEF, functional Verilog |
-| adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | an inverter on each data input, a transmission-gate tree, output inverter 4x | sky130_fd_sc_hd__mux4_4 | drawn with pmos strips, 21 sites: GDS, LEF, functional Verilog |
-| adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn on the split-row template, 6 sites: GDS, LEF, functional Verilog |
+| adsel_sc_dh__einvp_4 | Z = TE ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvp_4 | drawn on the split-row template, 6 sites: GDS, LEF, Liberty, Verilog with delays |
+| adsel_sc_dh__einvn_4 | Z = !TE_B ? !A : z | tri-state inverter, 4x | sky130_fd_sc_hd__einvn_4 | drawn on the split-row template, 6 sites: GDS, LEF, Liberty, Verilog with delays |
+| adsel_sc_dh__mux2i_2 | Y = !(S ? A1 : A0) | an inverter on each data input, then transmission gates onto Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn with pmos strips, 7 sites: GDS, LEF, Liberty, Verilog with delays |
+| adsel_sc_dh__mux4_4 | X = A0..A3 selected by S1 S0 | an inverter on each data input, a transmission-gate tree, output inverter 4x | sky130_fd_sc_hd__mux4_4 | drawn with pmos strips, 21 sites: GDS, LEF, Liberty, Verilog with delays |
+| adsel_sc_dh__tmux2i_2 | Y = !(S ? A1 : A0) | two tri-state inverters sharing Y, 2x | sky130_fd_sc_hd__mux2i_2 | drawn on the split-row template, 6 sites: GDS, LEF, Liberty, Verilog with delays |
 | adsel_sc_dh__mux2i_4 | as mux2i_2 | 4x | sky130_fd_sc_hd__mux2i_2 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux4i_2 | inverted mux4 | 2x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
 | adsel_sc_dh__mux4_2 | as mux4_4 | 2x | sky130_fd_sc_hd__mux4_4 | not built yet, see signoff/pending |
@@ -291,10 +291,11 @@ first and stops at the first wrong row, naming the file and line.
 ## Using the library in a block
 
 A block reads our cells beside hd's. It reads the LEFs from the committed `lef/`: the site LEF
-`lef/adsel_dh_site.lef` and one LEF per cell, `lef/adsel_sc_dh__CELL.lef`. The functional Verilog
-is in `verilog/`. The GDS is never committed: `make` builds it in build/gds, so run `make` before
-streaming out. No Liberty exists yet, so OpenROAD warns that each adsel cell has no Liberty cell,
-and timing through our cells is not known.
+`lef/adsel_dh_site.lef` and one LEF per cell, `lef/adsel_sc_dh__CELL.lef`. The Liberty of each
+corner is `lib/CORNER/adsel_sc_dh__CORNER.lib`, and a flow reads the corner's file beside hd's
+Liberty of the same corner. The Verilog models in `verilog/` carry specify delays from the tt
+Liberty. The GDS is never committed: `make` builds it in build/gds, so run `make` before streaming
+out.
 
 An OpenROAD flow runs these commands in this order. `$adsel` is this checkout and `$kit` is
 `$PDK_ROOT/sky130A`. The die and core areas are examples.
@@ -307,6 +308,8 @@ An OpenROAD flow runs these commands in this order. `$adsel` is this checkout an
     foreach lef [glob $adsel/lef/adsel_sc_dh__*.lef] {
       read_lef $lef
     }
+    read_liberty $hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_liberty $adsel/lib/tt_025C_1v80/adsel_sc_dh__tt_025C_1v80.lib
     read_verilog block.v
     link_design block
 
@@ -370,4 +373,4 @@ An OpenROAD flow runs these commands in this order. `$adsel` is this checkout an
 tech/openroad/route_cell.tcl is a short working example of these steps: the routing test
 (`make route`, adsel.route) sources it for each cell and orientation after a settings file that
 names the LEFs, the netlist and the floorplan, so that every placement of the routing test runs
-the rail check. build/route/CELL/ORIENT/ holds each run's settings.tcl, netlist and log.
+the rail check. It reads no Liberty, as the routing test times nothing. build/route/CELL/ORIENT/ holds each run's settings.tcl, netlist and log.
