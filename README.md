@@ -124,7 +124,8 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
   indexes its three-state tables. The power tables keep the outside load as their index, as hd's
   do. Elsewhere both indices are the outside load.
 - Waveform and thresholds: a straight input ramp, slews from 20 to 80 %, delays from 50 % to the
-  output's last 50 % crossing.
+  output's last 50 % crossing. Each edge of a combinational or disable arc starts from the DC
+  operating point of the input state before it.
 - Runs: one ngspice session for each cell, corner and arc, and one for leakage and capacitances.
   Each loads the models once and loops over its points with `alterparam` and `reset`, on one
   thread, in its own folder under build/char. `--jobs` sessions run at once (`CHARACTERISE_JOBS`,
@@ -132,8 +133,8 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
 - Side states: every input state that shows an arc is tried at five points, (1,1), (1,7), (4,4),
   (7,1) and (7,7). ngspice sweeps the full grid of the slowest state at (4, 4), and of any state
   slower than every swept one by more than 0.25 % of (delay + ramp/2) plus 0.2 ps at another screen
-  point. Each entry is the slowest swept state's. A select moves the output both ways, so it gets
-  one arc of each sense, as hd's.
+  point. Each delay is the slowest swept state's, and each slew is that of the state whose delay is
+  kept. A select moves the output both ways, so it gets one arc of each sense, as hd's.
 - Arcs: combinational arcs of every data and select pin, and `three_state_enable` and
   `three_state_disable` arcs from the enable pin. An enabled output starts at the other rail, pulled
   there through a switch that opens just before the edge.
