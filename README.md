@@ -136,8 +136,9 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
   point. Each delay is the slowest swept state's, and each slew is that of the state whose delay is
   kept. A select moves the output both ways, so it gets one arc of each sense, as hd's.
 - Arcs: combinational arcs of every data and select pin, and `three_state_enable` and
-  `three_state_disable` arcs from the enable pin. An enabled output starts at the other rail, pulled
-  there through a switch that opens just before the edge.
+  `three_state_disable` arcs from the enable pin. An enable arc's cell first drives Z with the same
+  data. A 50 ps edge at 0.1 ns disables it, and a 50 Ohm switch pulls Z to the other rail from 10 ps
+  after that edge to 1 ps before the enable edge at 0.6 ns.
 - Power: internal power per arc, leakage per input state (`when`), the input pins' capacitance,
   and a three-state output's capacitance with the driver off. OpenSTA adds that capacitance to the
   load of every driver on the net, its own included.
