@@ -142,6 +142,11 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
 - Power: internal power per arc, leakage per input state (`when`), the input pins' capacitance,
   and a three-state output's capacitance with the driver off. OpenSTA adds that capacitance to the
   load of every driver on the net, its own included.
+- Input capacitance: the mean of an input's charge over vdd through 50 ps edges, with the grid's
+  first load outside the cell. For each start level we take the first input state with the output
+  switching and the first with it standing. States run in binary order of the inputs in cells.csv
+  order, the first input the most significant bit. An edge with a three-state output disabled before
+  or after it counts as standing.
 - Definitions: the library's `comment` states how each figure is measured, among them the disable
   delay: Z held at its driven level by the enabled cell, with the load outside the cell and 10 kOhm
   from Z to the other rail, from the enable pin's 50 % crossing to Z moving 10 % of vdd from that
