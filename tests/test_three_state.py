@@ -18,6 +18,9 @@ EINVN = ThreeStateCell("adsel_sc_dh__einvn_4", "Z", "A", "TE_B", 1, (1, 0))
 CELLS = (EINVP, EINVN)
 # the case's (4, 4) figures of einvp_4: disable rise and fall in ps, Z's capacitance in fF
 RISE_PS, FALL_PS, Z_FF = 4.1, 103.2, 6.68
+# the same of each cell
+CASE_FIGURES = {EINVP.name: (RISE_PS, FALL_PS, Z_FF), EINVN.name: (5.2, 116.3, 7.01)}
+ENABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # the case's disable tables of einvp_4 hold these at (4, 4), each once in the file
 RISE_TEXT, FALL_TEXT, Z_TEXT = "0.0041000", "0.1032000", "capacitance : 0.00668;"
 PORTS = ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z")
@@ -38,9 +41,13 @@ def simulated(rise=RISE_PS, fall=FALL_PS, capacitance=Z_FF):
     return Simulated(rise, fall, (0.25, 1.2), charges)
 
 
-def rows_of(text, tmp_path, ours):
+def simulated_of(cell):
+    return simulated(*CASE_FIGURES[cell.name])
+
+
+def rows_of(text, tmp_path, ours, cell=EINVP):
     figures = figures_of(text, tmp_path)
-    return judge(figures[EINVP.name], TT, EINVP, ours)
+    return judge(figures[cell.name], TT, cell, ours)
 
 
 def failed(rows):
@@ -81,10 +88,10 @@ def test_value_twice_or_half_fails(tmp_path, old, new, figure):
     assert failed(rows_of(case_text().replace(old, new), tmp_path, simulated())) == [figure]
 
 
-def disable_arc(text, cell):
-    """The span of a cell's three_state_disable timing group in the case."""
+def timing_arc(text, cell, timing_type="three_state_disable"):
+    """The span of a cell's timing group of one type in the case."""
     start = text.index(f"cell (adsel_sc_dh__{cell})")
-    kind = text.index("timing_type : three_state_disable;", start)
+    kind = text.index(f"timing_type : {timing_type};", start)
     opening = text.rindex("timing () {", start, kind)
     closing = text.index("\n      }\n", kind) + len("\n      }\n")
     return opening, closing
@@ -92,7 +99,7 @@ def disable_arc(text, cell):
 
 def test_rise_and_fall_swapped_fails(tmp_path):
     text = case_text()
-    opening, closing = disable_arc(text, "einvp_4")
+    opening, closing = timing_arc(text, "einvp_4")
     arc = text[opening:closing].replace("cell_rise", "cell_swap").replace("cell_fall", "cell_rise") \
         .replace("cell_swap", "cell_fall")
     assert failed(rows_of(text[:opening] + arc + text[closing:], tmp_path, simulated())) == [
@@ -102,14 +109,14 @@ def test_rise_and_fall_swapped_fails(tmp_path):
 @pytest.mark.parametrize("cell", ["einvp_4", "einvn_4"])
 def test_missing_disable_arc_fails(tmp_path, cell):
     text = case_text()
-    opening, closing = disable_arc(text, cell)
+    opening, closing = timing_arc(text, cell)
     with pytest.raises(ThreeStateError, match="0 three_state_disable arcs"):
         figures_of(text[:opening] + text[closing:], tmp_path)
 
 
 def test_disable_arc_from_another_pin_fails(tmp_path):
     text = case_text()
-    opening, closing = disable_arc(text, "einvp_4")
+    opening, closing = timing_arc(text, "einvp_4")
     arc = text[opening:closing].replace('related_pin : "TE"', 'related_pin : "A"')
     with pytest.raises(ThreeStateError, match="0 three_state_disable arcs from TE"):
         figures_of(text[:opening] + arc + text[closing:], tmp_path)
@@ -118,7 +125,7 @@ def test_disable_arc_from_another_pin_fails(tmp_path):
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
 def test_missing_disable_table_fails(tmp_path, kind):
     text = case_text()
-    opening, closing = disable_arc(text, "einvp_4")
+    opening, closing = timing_arc(text, "einvp_4")
     arc = text[opening:closing]
     table = re.search(rf"\n *{kind} \(delay_7x7\) {{.*?\n *}}", arc, re.S)
     with pytest.raises(ThreeStateError, match=f"{kind}: 0 tables"):
@@ -127,7 +134,7 @@ def test_missing_disable_table_fails(tmp_path, kind):
 
 def test_table_not_seven_by_seven_fails(tmp_path):
     text = case_text()
-    opening, closing = disable_arc(text, "einvp_4")
+    opening, closing = timing_arc(text, "einvp_4")
     arc = re.sub(r'index_1 \("[^"]*"\)', 'index_1 ("0.01, 0.1, 1")', text[opening:closing], count=1)
     with pytest.raises(ThreeStateError, match="not 7 x 7"):
         figures_of(text[:opening] + arc + text[closing:], tmp_path)
@@ -150,6 +157,38 @@ def test_load_index_not_above_z_capacitance_fails(tmp_path):
     text = case_text().replace("0.0175481", "0.0040000")
     with pytest.raises(ThreeStateError, match="not above Z's own 0.00668 pF"):
         figures_of(text, tmp_path)
+
+
+# ENABLE TABLES
+def scaled_at_middle(text, cell, kind, ratio):
+    """The case with the (4, 4) value of one of a cell's three_state_enable tables times ratio."""
+    opening, closing = timing_arc(text, cell, "three_state_enable")
+    arc = text[opening:closing]
+    table = re.search(rf"{kind} \(delay_7x7\) {{.*?\n *}}", arc, re.S)
+    values = table.group(0).index("values (")
+    row = list(re.finditer(r'"([^"]*)"', table.group(0)[values:]))[3]
+    fields = row.group(1).split(", ")
+    fields[3] = f"{float(fields[3]) * ratio:.7f}"
+    start, end = opening + table.start() + values + row.start(1), opening + table.start() + values + row.end(1)
+    return text[:start] + ", ".join(fields) + text[end:]
+
+
+def test_enable_value_scaled_in_its_table_only():
+    text = scaled_at_middle(case_text(), "einvn_4", "rise_transition", 1.07)
+    changed = [(old, new) for old, new in zip(case_text().splitlines(), text.splitlines()) if old != new]
+    assert len(changed) == 1
+    assert changed[0][1] == changed[0][0].replace(", 0.1900000, ", ", 0.2033000, ")
+    opening, closing = timing_arc(text, "einvn_4", "three_state_enable")
+    assert opening < text.index("0.2033000") < closing
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: no check reads a three_state_enable table yet")
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+@pytest.mark.parametrize("kind", ENABLE_KINDS)
+def test_enable_value_seven_percent_off_fails(tmp_path, cell, kind):
+    text = scaled_at_middle(case_text(), cell.short, kind, 1.07)
+    rows = rows_of(text, tmp_path, simulated_of(cell), cell)
+    assert [figure.split(" (")[0] for figure in failed(rows)] == [f"three_state_enable {kind}"]
 
 
 # DEFINITION
