@@ -178,7 +178,7 @@ define RUN_THREE_STATE
 	@mkdir -p $(dir $(THREE_STATE_STAMP)) && touch $(THREE_STATE_STAMP)
 endef
 
-three-state: $(LIBERTY) $(EXTRACTED) | $(VENV)  ## three_state_disable delays and Z's driver-off capacitance of each three-state cell in build/lib against a second ngspice simulation at both corners, into build/reports/three_state.md (adsel.three_state)
+three-state: $(LIBERTY) $(EXTRACTED) | $(VENV)  ## three_state_disable delays, three_state_enable delays and slews, and Z's driver-off capacitance of each three-state cell in build/lib against a second ngspice simulation at both corners, into build/reports/three_state.md (adsel.three_state)
 	$(RUN_THREE_STATE)
 
 $(THREE_STATE_STAMP): $(THREE_STATE_INPUTS) | $(VENV)

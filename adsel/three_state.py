@@ -22,7 +22,7 @@ RUN_DIR = ROOT / "build" / "three_state"
 REPORT_MD = ROOT / "build" / "reports" / "three_state.md"
 LIBRARY = "adsel_sc_dh"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-CHECKS = ("disable", "capacitance")
+CHECKS = ("disable", "enable", "capacitance")
 TIMEOUT_SECONDS = 300
 JOBS = 2
 
@@ -54,6 +54,13 @@ CAPACITANCE_LIMIT_PERCENT = 10.0
 DEFINITION = ("three_state_disable: Z is held at its driven level by the enabled cell, with the load outside "
               "the cell and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing "
               "to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z")
+# The definitions our enable bench simulates: how a delay and a slew are measured, and the edges
+# before the enable edge, which set the cell's inner nodes as a bus handover leaves them.
+ENABLE_DEFINITIONS = (
+    "delays run from the input's 50 % crossing to the output's last 50 % crossing and slews from 20 to 80 % of "
+    "vdd, with a straight input ramp",
+    "an enable arc's cell first drives Z with the same data, is disabled by a 50 ps edge at 0.1 ns, and has Z "
+    "pulled to the other rail through 50 Ohm from 10 ps after that edge to 1 ps before the enable edge at 0.6 ns")
 # the middle point (4, 4) of a 7 x 7 table, 0-based
 TABLE_SIZE = 7
 MIDDLE = 3
@@ -62,6 +69,17 @@ MIDDLE = 3
 PULL_OHMS = 10e3
 MOVE_SHARE = 0.1
 ENABLE_SHARE = 0.5
+# the enable bench's slew thresholds, and how near its rail Z must end
+SLEW_LOW_SHARE = 0.2
+SLEW_HIGH_SHARE = 0.8
+SETTLED_SHARE = 0.02
+# The enable bench's history. An edge is named by its slew, so the 50 ps edge is a 83.3 ps ramp.
+HISTORY_START_PS = 100.0
+HISTORY_SLEW_PS = 50.0
+ENABLE_START_PS = 600.0
+HISTORY_PULL_OHMS = 50.0
+PULL_AFTER_PS = 10.0
+PULL_BEFORE_PS = 1.0
 # a straight ramp takes slew / 0.6 from 0 to 100 %, the slew being 20 to 80 %
 RAMP_PER_SLEW = 1 / 0.6
 EDGE_START_PS = 1000.0
@@ -144,14 +162,18 @@ def read_library(path):
 
 
 def check_definition(library, where):
-    """The library comment must hold DEFINITION, a line continued with a backslash and runs of white
-    space taken as one space."""
+    """The library comment must hold DEFINITION and each of ENABLE_DEFINITIONS, a line continued with a
+    backslash and runs of white space taken as one space."""
     comment = library.get("comment")
     if comment is None:
-        raise ThreeStateError(f"{where}: no library comment, so no three_state_disable definition")
-    if " ".join(DEFINITION.split()) not in " ".join(text_of(comment).replace("\\\n", " ").split()):
-        raise ThreeStateError(f"{where}: the library comment does not hold the three_state_disable definition "
-                              f"that adsel.three_state simulates: {DEFINITION!r}")
+        raise ThreeStateError(f"{where}: no library comment, so no three_state_disable or three_state_enable "
+                              "definition")
+    text = " ".join(text_of(comment).replace("\\\n", " ").split())
+    for kind, definition in [("three_state_disable", DEFINITION)] + [("three_state_enable", definition)
+                                                                       for definition in ENABLE_DEFINITIONS]:
+        if " ".join(definition.split()) not in text:
+            raise ThreeStateError(f"{where}: the library comment does not hold the {kind} definition that "
+                                  f"adsel.three_state simulates: {definition!r}")
 
 
 def number_of(group, name, where):
@@ -211,18 +233,39 @@ class DisablePoint:
     fall_ns: float
 
 
-def disable_point(library, cell, where, own_pf):
-    """own_pf is Z's capacitance, which the timing index holds beside the load outside the cell."""
+# the three_state_enable tables, each with the edge of Z it times
+ENABLE_TABLES = {"cell_rise": 1, "cell_fall": 0, "rise_transition": 1, "fall_transition": 0}
+
+
+@dataclass(frozen=True)
+class EnablePoint:
+    """The three_state_enable tables at (4, 4): input slew in ns, the load outside the cell in pF (the
+    table's load index less Z's own capacitance), and each table's value in ns."""
+    slew_ns: float
+    load_pf: float
+    values: dict  # {table: ns}
+
+
+def timing_arc(library, cell, timing_type, where):
+    """The output's one timing group of this type from the enable pin."""
     pin = output_pin(library, cell, where)
     arcs = [group for group in pin.get_groups("timing")
-            if text_of(group.get("timing_type")) == "three_state_disable" and text_of(group.get("related_pin")) == cell.enable]
+            if text_of(group.get("timing_type")) == timing_type and text_of(group.get("related_pin")) == cell.enable]
     if len(arcs) != 1:
-        raise ThreeStateError(f"{where}: {cell.name} {cell.output} has {len(arcs)} three_state_disable arcs from "
+        raise ThreeStateError(f"{where}: {cell.name} {cell.output} has {len(arcs)} {timing_type} arcs from "
                               f"{cell.enable}")
+    return arcs[0]
+
+
+def middle_points(library, cell, timing_type, kinds, where, own_pf):
+    """(slew in ns, load outside the cell in pF, {kind: value in ns}) at (4, 4) of each table, which
+    must share their indices there. own_pf is Z's capacitance, which the timing index holds beside the
+    load outside the cell."""
+    arc = timing_arc(library, cell, timing_type, where)
     point = {}
-    for kind in ("cell_rise", "cell_fall"):
-        table = f"{where}: {cell.name} {cell.enable} to {cell.output} three_state_disable {kind}"
-        tables = arcs[0].get_groups(kind)
+    for kind in kinds:
+        table = f"{where}: {cell.name} {cell.enable} to {cell.output} {timing_type} {kind}"
+        tables = arc.get_groups(kind)
         if len(tables) != 1:
             raise ThreeStateError(f"{table}: {len(tables)} tables")
         try:
@@ -234,13 +277,23 @@ def disable_point(library, cell, where, own_pf):
         if (len(index_1), len(index_2), values.shape) != (TABLE_SIZE, TABLE_SIZE, (TABLE_SIZE, TABLE_SIZE)):
             raise ThreeStateError(f"{table}: not {TABLE_SIZE} x {TABLE_SIZE}")
         point[kind] = (index_1[MIDDLE], index_2[MIDDLE], float(values[MIDDLE][MIDDLE]))
-    if point["cell_rise"][:2] != point["cell_fall"][:2]:
-        raise ThreeStateError(f"{where}: {cell.name} three_state_disable cell_rise and cell_fall differ at (4, 4)")
-    slew, total, rise = point["cell_rise"]
+    if len({point[kind][:2] for kind in kinds}) != 1:
+        raise ThreeStateError(f"{where}: {cell.name} {timing_type} {', '.join(kinds)} differ in their index at (4, 4)")
+    slew, total, _ = point[kinds[0]]
     if not (slew > 0 and total > own_pf):
-        raise ThreeStateError(f"{where}: {cell.name} three_state_disable at (4, 4): slew {slew} ns, load index "
+        raise ThreeStateError(f"{where}: {cell.name} {timing_type} at (4, 4): slew {slew} ns, load index "
                               f"{total} pF, not above {cell.output}'s own {own_pf} pF")
-    return DisablePoint(slew, total - own_pf, rise, point["cell_fall"][2])
+    return slew, total - own_pf, {kind: point[kind][2] for kind in kinds}
+
+
+def disable_point(library, cell, where, own_pf):
+    slew, load, values = middle_points(library, cell, "three_state_disable", ("cell_rise", "cell_fall"), where,
+                                       own_pf)
+    return DisablePoint(slew, load, values["cell_rise"], values["cell_fall"])
+
+
+def enable_point(library, cell, where, own_pf):
+    return EnablePoint(*middle_points(library, cell, "three_state_enable", tuple(ENABLE_TABLES), where, own_pf))
 
 
 def output_capacitance(library, cell, where):
@@ -288,12 +341,14 @@ def capacitance_limit_ff(simulated_ff):
 
 @dataclass(frozen=True)
 class Simulated:
-    """Our figures of one cell at one corner. Delays in ps, levels in V, capacitance in fF; either
-    part may be None where its check did not run."""
+    """Our figures of one cell at one corner. Delays and slews in ps, levels in V, capacitance in fF;
+    any part may be None where its check did not run."""
     rise_ps: float = None
     fall_ps: float = None
-    held: tuple = None  # Z's level held low, then high, before the enable edge
+    held: tuple = None  # Z's level held low, then high, before the disable edge
     charges: tuple = None  # ((data level, "up" or "down", fF), ...)
+    enable: dict = None  # {three_state_enable table: ps}
+    pulled: tuple = None  # Z's level before the enable edge that raises it, then before the one that lowers it
 
     @property
     def capacitance_ff(self):
@@ -311,6 +366,19 @@ def disable_rows(point, corner, cell, simulated):
     return rows
 
 
+def enable_rows(point, corner, cell, simulated):
+    condition = f"slew {point.slew_ns * 1e3:.3f} ps, load {point.load_pf * 1e3:.4f} fF"
+    rows = []
+    for kind, edge in ENABLE_TABLES.items():
+        figure = f"three_state_enable {kind} (Z to {edge})"
+        ours = (simulated.enable or {}).get(kind)
+        if ours is None:
+            raise ThreeStateError(f"{cell.name} {corner.name}: no simulated {figure}")
+        rows.append(Row(cell.name, corner.name, figure, "ps", point.values[kind] * 1e3, ours, delay_limit_ps(ours),
+                        condition))
+    return rows
+
+
 def capacitance_row(capacitance_pf, corner, cell, simulated):
     if not simulated.charges:
         raise ThreeStateError(f"{cell.name} {corner.name}: no simulated capacitance")
@@ -324,6 +392,7 @@ def capacitance_row(capacitance_pf, corner, cell, simulated):
 class LibertyFigures:
     point: DisablePoint
     capacitance_pf: float
+    enable: EnablePoint = None
 
 
 def liberty_figures(library, corner, cells, where):
@@ -332,7 +401,8 @@ def liberty_figures(library, corner, cells, where):
     figures = {}
     for cell in cells:
         own = output_capacitance(library, cell, where)
-        figures[cell.name] = LibertyFigures(disable_point(library, cell, where, own), own)
+        figures[cell.name] = LibertyFigures(disable_point(library, cell, where, own), own,
+                                            enable_point(library, cell, where, own))
     return figures
 
 
@@ -340,6 +410,8 @@ def judge(figures, corner, cell, simulated, checks=CHECKS):
     rows = []
     if "disable" in checks:
         rows += disable_rows(figures.point, corner, cell, simulated)
+    if "enable" in checks:
+        rows += enable_rows(figures.enable, corner, cell, simulated)
     if "capacitance" in checks:
         rows.append(capacitance_row(figures.capacitance_pf, corner, cell, simulated))
     return rows
@@ -348,23 +420,26 @@ def judge(figures, corner, cell, simulated, checks=CHECKS):
 # DECK
 @dataclass(frozen=True)
 class Run:
-    """One transient: the disable edge it holds and the charge bench's data level."""
+    """One transient: the disable edge it holds, the enable edge and the charge bench's data level."""
     name: str
     held: int  # the level at which the enabled cell holds Z
     charge_data: int
+    enable_to: int  # the level to which the enable edge takes Z
 
 
-RUNS = (Run("rise", 0, 0), Run("fall", 1, 1))
+RUNS = (Run("rise", 0, 0, 1), Run("fall", 1, 1, 0))
 
 
 def ramp_ps(point):
     return point.slew_ns * 1e3 * RAMP_PER_SLEW
 
 
-def stop_ps(checks, point):
+def stop_ps(checks, figures):
     ends = []
     if "disable" in checks:
-        ends.append(EDGE_START_PS + ramp_ps(point) + PHASE_PS)
+        ends.append(EDGE_START_PS + ramp_ps(figures.point) + PHASE_PS)
+    if "enable" in checks:
+        ends.append(ENABLE_START_PS + ramp_ps(figures.enable) + PHASE_PS)
     if "capacitance" in checks:
         ends.append(3 * PHASE_PS)
     return max(ends)
@@ -384,6 +459,8 @@ def columns(checks):
     names = []
     if "disable" in checks:
         names += ["v(d_z)", "v(d_enable)"]
+    if "enable" in checks:
+        names += ["v(e_z)", "v(e_enable)"]
     if "capacitance" in checks:
         names.append("v(c_z)")
     return names
@@ -395,8 +472,9 @@ def instance(name, cell, ports, prefix):
     return f"x{name} {' '.join(nets[port] for port in ports)} {cell.name}"
 
 
-def deck_text(cell, corner, point, ports, netlist, models, checks=CHECKS):
+def deck_text(cell, corner, figures, ports, netlist, models, checks=CHECKS):
     vdd = corner.vdd
+    point, enable = figures.point, figures.enable
     first = RUNS[0]
     lines = [f"* three_state: {cell.name}, {describe(corner)}",
              "",
@@ -420,6 +498,26 @@ def deck_text(cell, corner, point, ports, netlist, models, checks=CHECKS):
                   instance("disable", cell, ports, "d"),
                   f"rd_pull d_z d_pull {PULL_OHMS:g}",
                   f"cd_load d_z 0 {point.load_pf * 1e3:.6f}f"]
+    if "enable" in checks:
+        enabled, disabled = (1 - cell.disabled) * vdd, cell.disabled * vdd
+        history_end = HISTORY_START_PS + HISTORY_SLEW_PS * RAMP_PER_SLEW
+        on, off = history_end + PULL_AFTER_PS, ENABLE_START_PS - PULL_BEFORE_PS
+        start, end = ENABLE_START_PS, ENABLE_START_PS + ramp_ps(enable)
+        lines += ["",
+                  f"* ENABLE BENCH: slew {enable.slew_ns * 1e3:.3f} ps, load {enable.load_pf * 1e3:.4f} fF",
+                  f"* {cell.enable} disables the driving cell by a quick edge, then enables it by a straight ramp "
+                  "of slew / 0.6",
+                  f"ve_data e_data 0 dc {cell.data_for[first.enable_to] * vdd:g}",
+                  f"ve_enable e_enable 0 pwl(0 {enabled:g} {HISTORY_START_PS:.4f}p {enabled:g} {history_end:.4f}p "
+                  f"{disabled:g} {start:.4f}p {disabled:g} {end:.4f}p {enabled:g})",
+                  "* the pull switch turns at the middle of each 1 ps step of its control",
+                  f".model pullswitch sw vt=0.5 vh=0 ron={HISTORY_PULL_OHMS:g} roff=1e12",
+                  f"ve_pull e_pull 0 dc {(1 - first.enable_to) * vdd:g}",
+                  f"ve_switch e_switch 0 pwl(0 0 {on - 0.5:.4f}p 0 {on + 0.5:.4f}p 1 {off - 0.5:.4f}p 1 "
+                  f"{off + 0.5:.4f}p 0)",
+                  instance("enable", cell, ports, "e"),
+                  "se_pull e_z e_pull e_switch 0 pullswitch",
+                  f"ce_load e_z 0 {enable.load_pf * 1e3:.6f}f"]
     if "capacitance" in checks:
         lines += ["",
                   f"* CHARGE BENCH: {cell.enable} disabled, no load, {CHARGE_CURRENT_A * 1e6:g} uA into Z",
@@ -427,7 +525,7 @@ def deck_text(cell, corner, point, ports, netlist, models, checks=CHECKS):
                   f"vc_enable c_enable 0 dc {cell.disabled * vdd:g}",
                   instance("charge", cell, ports, "c"),
                   f"ic_z 0 c_z pwl({current_pwl()})"]
-    stop = f"{stop_ps(checks, point):.0f}p"
+    stop = f"{stop_ps(checks, figures):.0f}p"
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, run in enumerate(RUNS):
         if index:
@@ -435,6 +533,9 @@ def deck_text(cell, corner, point, ports, netlist, models, checks=CHECKS):
             if "disable" in checks:
                 lines += [f"alter vd_data dc = {cell.data_for[run.held] * vdd:g}",
                           f"alter vd_pull dc = {(1 - run.held) * vdd:g}"]
+            if "enable" in checks:
+                lines += [f"alter ve_data dc = {cell.data_for[run.enable_to] * vdd:g}",
+                          f"alter ve_pull dc = {(1 - run.enable_to) * vdd:g}"]
             if "capacitance" in checks:
                 lines.append(f"alter vc_data dc = {run.charge_data * vdd:g}")
         lines += [f"tran {STEP_PS:g}p {stop} 0 {STEP_PS:g}p",
@@ -494,6 +595,19 @@ def crossing(times, values, level, rising, after, what):
                           f"{after * 1e12:.1f} ps")
 
 
+def last_crossing(times, values, level, rising, after, what):
+    """The last time after `after` that values cross level in the given direction, interpolated
+    linearly. None fails."""
+    for k in range(len(times) - 1, 0, -1):
+        if times[k - 1] < after:
+            break
+        low, high = values[k - 1], values[k]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return times[k - 1] + (level - low) * (times[k] - times[k - 1]) / (high - low)
+    raise ThreeStateError(f"{what} never {'rises' if rising else 'falls'} through {level:.4f} V after "
+                          f"{after * 1e12:.1f} ps")
+
+
 def level_before(times, values, when):
     """The last value at or before a time."""
     earlier = [k for k, t in enumerate(times) if t <= when]
@@ -516,6 +630,32 @@ def disable_delay(wave, run, cell, vdd, what):
     target = held + (MOVE_SHARE * vdd if run.held == 0 else -MOVE_SHARE * vdd)
     moved = crossing(times, z, target, run.held == 0, start, f"{what}: Z")
     return (moved - enable) * 1e12, held
+
+
+def enable_figures(wave, run, cell, vdd, what):
+    """({table: ps}, pulled level in V): the delay from the enable's 50 % crossing to Z's last 50 %
+    crossing, and Z's slew between its last 20 % and 80 % crossings, after Z was pulled to the other
+    rail."""
+    start = ENABLE_START_PS * 1e-12
+    times, z = wave.times, wave.values["v(e_z)"]
+    rising = run.enable_to == 1
+    pulled = level_before(times, z, start)
+    if (pulled < vdd / 2) != rising:
+        raise ThreeStateError(f"{what}: Z is {pulled:.3f} V before the enable edge, where the pull should hold it "
+                              f"{'low' if rising else 'high'}")
+    goal = run.enable_to * vdd
+    if abs(z[-1] - goal) > SETTLED_SHARE * vdd:
+        raise ThreeStateError(f"{what}: Z ends at {z[-1]:.3f} V, not within {SETTLED_SHARE * 100:g} % of vdd of "
+                              f"{goal:g} V")
+    enable = crossing(times, wave.values["v(e_enable)"], ENABLE_SHARE * vdd, cell.disabled == 0, start,
+                      f"{what}: {cell.enable}")
+    middle, low, high = (last_crossing(times, z, share * vdd, rising, start, f"{what}: Z")
+                         for share in (ENABLE_SHARE, SLEW_LOW_SHARE, SLEW_HIGH_SHARE))
+    slew = (high - low) if rising else (low - high)
+    if not slew > 0:
+        raise ThreeStateError(f"{what}: Z's last 20 % and 80 % crossings are in the wrong order")
+    delay_kind, slew_kind = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
+    return {delay_kind: (middle - enable) * 1e12, slew_kind: slew * 1e12}, pulled
 
 
 def charge_capacitances(wave, vdd, what):
@@ -555,24 +695,30 @@ def netlist_ports(cell, netlist_dir=NETLIST_DIR, gds_dir=GDS_DIR):
     return path, ports
 
 
-def simulate(cell, corner, point, ports, netlist, models, folder, checks, timeout):
+def simulate(cell, corner, figures, ports, netlist, models, folder, checks, timeout):
     """One ngspice process with both runs; our figures of the cell at the corner."""
     what = f"{cell.name} {corner.name}"
     try:
-        log = ngspice.simulate(what, deck_text(cell, corner, point, ports, netlist, models, checks), folder, timeout)
+        log = ngspice.simulate(what, deck_text(cell, corner, figures, ports, netlist, models, checks), folder,
+                               timeout)
         rows = ngspice.read_figures(log, [f"rows_{run.name}" for run in RUNS])
     except ngspice.NgspiceError as error:
         raise ThreeStateError(str(error)) from None
-    delays, held, charges = {}, [], []
+    delays, held, charges, enable, pulled = {}, [], [], {}, []
     for run in RUNS:
         wave = read_waveform(Path(folder) / f"{run.name}.txt", columns(checks), rows[f"rows_{run.name}"])
         if "disable" in checks:
             delays[run.name], level = disable_delay(wave, run, cell, corner.vdd, f"{what} {run.name}")
             held.append(level)
+        if "enable" in checks:
+            found, level = enable_figures(wave, run, cell, corner.vdd, f"{what} enable {run.name}")
+            enable.update(found)
+            pulled.append(level)
         if "capacitance" in checks:
             charges += [(run.charge_data, name, farads)
                         for name, farads in charge_capacitances(wave, corner.vdd, f"{what} {cell.data}={run.charge_data}")]
-    return Simulated(delays.get("rise"), delays.get("fall"), tuple(held) or None, tuple(charges) or None)
+    return Simulated(delays.get("rise"), delays.get("fall"), tuple(held) or None, tuple(charges) or None,
+                     enable or None, tuple(pulled) or None)
 
 
 def run_all(cells, figures, checks, jobs, timeout):
@@ -582,8 +728,7 @@ def run_all(cells, figures, checks, jobs, timeout):
     for cell in cells:
         netlist, ports = netlist_ports(cell)
         for corner in CORNERS:
-            point = figures[corner.name][cell.name].point
-            work[cell.name, corner.name] = (cell, corner, point, ports, netlist, models,
+            work[cell.name, corner.name] = (cell, corner, figures[corner.name][cell.name], ports, netlist, models,
                                             RUN_DIR / corner.name / cell.short, checks, timeout)
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -610,13 +755,14 @@ def figure_lines(rows):
 
 
 def detail_lines(cells, results):
-    lines = ["| cell | corner | Z held low V | Z held high V | C up, data 0 fF | C down, data 0 fF "
-             "| C up, data 1 fF | C down, data 1 fF |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| cell | corner | Z held low V | Z held high V | Z pulled low V | Z pulled high V | C up, data 0 fF "
+             "| C down, data 0 fF | C up, data 1 fF | C down, data 1 fF |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         for corner in CORNERS:
             result = results[cell.name, corner.name]
             held = [f"{level:.3f}" for level in result.held] if result.held else ["-", "-"]
+            held += [f"{level:.3f}" for level in result.pulled] if result.pulled else ["-", "-"]
             charges = {(data, name): farads for data, name, farads in result.charges or ()}
             charge = [f"{charges[key]:.3f}" if key in charges else "-"
                       for key in ((0, "up"), (0, "down"), (1, "up"), (1, "down"))]
@@ -638,12 +784,12 @@ def header_lines(command, commit, seconds):
 def write_markdown(cells, rows, results, problems, command, commit, seconds, path=REPORT_MD):
     corners = ", ".join(f"{corner.name} ({describe(corner)})" for corner in CORNERS)
     lines = header_lines(command, commit, seconds) + [
-        "We read the three_state_disable arcs and the output capacitance of each cell with a three_state",
-        "expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and simulate the",
-        "extracted netlist build/extracted/CELL.spice again with ngspice and the kit's combined models at",
-        f"{corners}. Each cell and corner is one ngspice process (build/three_state/CORNER/CELL/deck.sp) with",
-        "two plain transients, one for each disable edge. We find every crossing in Python from the",
-        "waveforms that `wrdata` writes there.",
+        "We read the three_state_disable and three_state_enable arcs and the output capacitance of each cell",
+        "with a three_state expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and",
+        "simulate the extracted netlist build/extracted/CELL.spice again with ngspice and the kit's combined",
+        f"models at {corners}. Each cell and corner is one ngspice process",
+        "(build/three_state/CORNER/CELL/deck.sp) with two plain transients, one for each edge of Z. We find",
+        "every crossing in Python from the waveforms that `wrdata` writes there.",
         "",
         "- Disable delay: the definition in the Liberty's library comment, which the check finds there",
         "  before it runs. The enabled cell holds Z with the load outside the cell and 10 kOhm to the other",
@@ -652,6 +798,14 @@ def write_markdown(cells, rows, results, problems, command, commit, seconds, pat
         "  from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. The slew is the",
         "  tables' (4, 4) index. The load outside is their (4, 4) load index less Z's capacitance, which",
         "  the index holds as OpenSTA sums a net. Limit: 5 % of our figure or 2 ps, whichever is larger.",
+        "- Enable delay and slew: the definitions in the library comment, which the check finds there",
+        "  before it runs. The cell drives Z with the data of the edge to come, its enable falls back to the",
+        "  disabled level by a 50 ps edge at 0.1 ns, and a 50 Ohm switch pulls Z to the other rail from",
+        "  10 ps after that edge to 1 ps before the enable edge at 0.6 ns. The enable edge is a straight ramp",
+        "  of slew / 0.6. The delay runs from the enable's 50 % crossing to Z's last 50 % crossing, the slew",
+        "  from Z's last 20 % to its last 80 % crossing. cell_rise and rise_transition take Z to 1, cell_fall",
+        "  and fall_transition to 0. The slew and the load outside are taken at (4, 4) as for the disable",
+        "  delay. Limit: 5 % of our figure or 2 ps, whichever is larger.",
         f"- Output capacitance, driver off: the enable at its disabled level and no load. A current of "
         f"{CHARGE_CURRENT_A * 1e6:g} uA",
         "  pulls Z below 0 V, pushes it above vdd and pulls it below 0 V again. C = I t / vdd, t being the",
@@ -662,7 +816,7 @@ def write_markdown(cells, rows, results, problems, command, commit, seconds, pat
         "",
     ]
     lines += figure_lines(rows)
-    lines += ["", "## Held levels and each edge's capacitance", ""]
+    lines += ["", "## Held and pulled levels and each edge's capacitance", ""]
     lines += detail_lines(cells, results)
     write_report(path, lines, problems)
 
@@ -675,9 +829,10 @@ def write_failure(problems, command, commit, seconds, path):
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adsel.three_state",
-                                     description="three_state_disable delays and driver-off output capacitance of "
-                                                 "the Liberty against a second simulation")
-    parser.add_argument("checks", nargs="*", metavar="CHECK", help="disable, capacitance or both (default)")
+                                     description="three_state_disable delays, three_state_enable delays and slews "
+                                                 "and driver-off output capacitance of the Liberty against a second "
+                                                 "simulation")
+    parser.add_argument("checks", nargs="*", metavar="CHECK", help="disable, enable or capacitance (default: all)")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_SECONDS, help="seconds for one run")
     parser.add_argument("--markdown", default=str(REPORT_MD.relative_to(ROOT)))

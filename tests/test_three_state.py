@@ -5,9 +5,10 @@ import pytest
 from adsel import three_state
 from adsel.cells import CellInfo
 from adsel.cells import evaluate
-from adsel.three_state import (CORNERS, DEFINITION, EDGE_START_PS, PHASE_PS, RUNS, DisablePoint, Simulated,
-                               ThreeStateCell, ThreeStateError, charge_capacitances, columns, crossing, deck_text,
-                               disable_delay, judge, liberty_figures, read_library, read_waveform,
+from adsel.three_state import (CORNERS, DEFINITION, EDGE_START_PS, ENABLE_DEFINITIONS, ENABLE_START_PS, PHASE_PS,
+                               RUNS, DisablePoint, EnablePoint, LibertyFigures, Simulated, ThreeStateCell,
+                               ThreeStateError, charge_capacitances, columns, crossing, deck_text, disable_delay,
+                               enable_figures, judge, last_crossing, liberty_figures, read_library, read_waveform,
                                three_state_cell, three_state_cells)
 from adsel.template import ROOT
 
@@ -21,6 +22,10 @@ RISE_PS, FALL_PS, Z_FF = 4.1, 103.2, 6.68
 # the same of each cell
 CASE_FIGURES = {EINVP.name: (RISE_PS, FALL_PS, Z_FF), EINVN.name: (5.2, 116.3, 7.01)}
 ENABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the case's three_state_enable tables at (4, 4), in ps, alike in both cells
+ENABLE_PS = {"cell_rise": 210.0, "cell_fall": 130.0, "rise_transition": 190.0, "fall_transition": 120.0}
+ENABLE_NAMES = ["three_state_enable cell_rise (Z to 1)", "three_state_enable cell_fall (Z to 0)",
+                "three_state_enable rise_transition (Z to 1)", "three_state_enable fall_transition (Z to 0)"]
 # the case's disable tables of einvp_4 hold these at (4, 4), each once in the file
 RISE_TEXT, FALL_TEXT, Z_TEXT = "0.0041000", "0.1032000", "capacitance : 0.00668;"
 PORTS = ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z")
@@ -36,9 +41,9 @@ def figures_of(text, tmp_path, corner=TT):
     return liberty_figures(read_library(path), corner, CELLS, "case")
 
 
-def simulated(rise=RISE_PS, fall=FALL_PS, capacitance=Z_FF):
+def simulated(rise=RISE_PS, fall=FALL_PS, capacitance=Z_FF, **enable):
     charges = tuple((data, edge, capacitance) for data in (0, 1) for edge in ("up", "down"))
-    return Simulated(rise, fall, (0.25, 1.2), charges)
+    return Simulated(rise, fall, (0.25, 1.2), charges, {**ENABLE_PS, **enable}, (0.0, 1.8))
 
 
 def simulated_of(cell):
@@ -73,7 +78,8 @@ def test_case_values_are_unique():
 def test_matching_figures_pass(tmp_path):
     rows = rows_of(case_text(), tmp_path, simulated())
     assert [row.figure for row in rows] == ["three_state_disable cell_rise (0 to Z)",
-                                            "three_state_disable cell_fall (1 to Z)", "Z capacitance, driver off"]
+                                            "three_state_disable cell_fall (1 to Z)", *ENABLE_NAMES,
+                                            "Z capacitance, driver off"]
     assert failed(rows) == []
 
 
@@ -182,13 +188,69 @@ def test_enable_value_scaled_in_its_table_only():
     assert opening < text.index("0.2033000") < closing
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: no check reads a three_state_enable table yet")
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
 @pytest.mark.parametrize("kind", ENABLE_KINDS)
 def test_enable_value_seven_percent_off_fails(tmp_path, cell, kind):
     text = scaled_at_middle(case_text(), cell.short, kind, 1.07)
     rows = rows_of(text, tmp_path, simulated_of(cell), cell)
     assert [figure.split(" (")[0] for figure in failed(rows)] == [f"three_state_enable {kind}"]
+
+
+def enable_arc_text(cell="einvp_4"):
+    text = case_text()
+    opening, closing = timing_arc(text, cell, "three_state_enable")
+    return text, opening, closing
+
+
+@pytest.mark.parametrize("cell", ["einvp_4", "einvn_4"])
+def test_missing_enable_arc_fails(tmp_path, cell):
+    text, opening, closing = enable_arc_text(cell)
+    with pytest.raises(ThreeStateError, match="0 three_state_enable arcs"):
+        figures_of(text[:opening] + text[closing:], tmp_path)
+
+
+def test_enable_arc_from_another_pin_fails(tmp_path):
+    text, opening, closing = enable_arc_text()
+    arc = text[opening:closing].replace('related_pin : "TE"', 'related_pin : "A"')
+    with pytest.raises(ThreeStateError, match="0 three_state_enable arcs from TE"):
+        figures_of(text[:opening] + arc + text[closing:], tmp_path)
+
+
+@pytest.mark.parametrize("kind", ENABLE_KINDS)
+def test_missing_enable_table_fails(tmp_path, kind):
+    text, opening, closing = enable_arc_text()
+    arc = text[opening:closing]
+    table = re.search(rf"\n *{kind} \(delay_7x7\) {{.*?\n *}}", arc, re.S)
+    with pytest.raises(ThreeStateError, match=f"three_state_enable {kind}: 0 tables"):
+        figures_of(text[:opening] + arc[:table.start()] + arc[table.end():] + text[closing:], tmp_path)
+
+
+def test_enable_tables_of_another_index_fail(tmp_path):
+    # the fall_transition table alone indexed at 0.2 ns in place of 0.122474 ns
+    text, opening, closing = enable_arc_text()
+    arc = text[opening:closing]
+    table = re.search(r"\n *fall_transition \(delay_7x7\) {.*?\n *}", arc, re.S)
+    changed = table.group(0).replace("0.1224740", "0.2000000", 1)
+    with pytest.raises(ThreeStateError, match="three_state_enable cell_rise, cell_fall, rise_transition, "
+                                              "fall_transition differ in their index at"):
+        figures_of(text[:opening] + arc[:table.start()] + changed + arc[table.end():] + text[closing:], tmp_path)
+
+
+def test_garbled_enable_table_fails(tmp_path):
+    text = case_text().replace("0.1300000", "0.13x0000", 1)
+    with pytest.raises(ThreeStateError, match="three_state_enable cell_fall: index_1, index_2 or values"):
+        figures_of(text, tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
+                                           ("cell_rise", "rise_transition")])
+def test_enable_tables_swapped_fail(tmp_path, first, second):
+    text, opening, closing = enable_arc_text()
+    arc = text[opening:closing].replace(f"{first} (", "swap (").replace(f"{second} (", f"{first} (") \
+        .replace("swap (", f"{second} (")
+    rows = rows_of(text[:opening] + arc + text[closing:], tmp_path, simulated())
+    assert [figure.split(" (")[0] for figure in failed(rows)] == [
+        f"three_state_enable {kind}" for kind in ENABLE_KINDS if kind in (first, second)]
 
 
 # DEFINITION
@@ -210,6 +272,30 @@ def test_changed_definition_fails(tmp_path, old, new):
     assert old in DEFINITION
     with pytest.raises(ThreeStateError, match="does not hold the three_state_disable definition"):
         figures_of(case_text().replace(old, new), tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("50 % crossing to the output's last 50 %", "50 % crossing to the output's first 50 %"),
+    ("slews from 20 to 80 % of vdd", "slews from 10 to 90 % of vdd"),
+    ("with a straight input ramp", "with a smooth input edge"),
+    ("drives Z with the same data", "drives Z with the other data"),
+    ("disabled by a 50 ps edge at 0.1 ns", "disabled by a 100 ps edge at 0.1 ns"),
+    ("through 50 Ohm", "through 5 kOhm"),
+    ("from 10 ps after that edge to 1 ps before", "from 10 ps after that edge to 50 ps before"),
+    ("the enable edge at 0.6 ns", "the enable edge at 1.6 ns"),
+    ("pulled to the other rail", "pulled to the same rail"),
+])
+def test_changed_enable_definition_fails(tmp_path, old, new):
+    assert sum(old in definition for definition in ENABLE_DEFINITIONS) == 1 and case_text().count(old) == 1
+    with pytest.raises(ThreeStateError, match="does not hold the three_state_enable definition"):
+        figures_of(case_text().replace(old, new), tmp_path)
+
+
+def test_missing_enable_definition_fails(tmp_path):
+    text = case_text().replace(ENABLE_DEFINITIONS[1] + "; ", "")
+    assert text != case_text()
+    with pytest.raises(ThreeStateError, match="does not hold the three_state_enable definition"):
+        figures_of(text, tmp_path)
 
 
 def test_definition_across_lines_passes(tmp_path):
@@ -281,18 +367,39 @@ def test_capacitance_near_ten_percent(tmp_path, ratio, passes):
     assert failed(rows) == ([] if passes else ["Z capacitance, driver off"])
 
 
+# Liberty 130 ps: just past 5 % of our figure on either side fails, just inside passes.
+@pytest.mark.parametrize("kind", ["cell_fall", "fall_transition"])
+@pytest.mark.parametrize("ratio, passes", [(1.0501, False), (1.0499, True), (0.9499, False), (0.9501, True)])
+def test_enable_figure_near_five_percent(tmp_path, kind, ratio, passes):
+    text = scaled_at_middle(case_text(), "einvp_4", kind, 130.0 / ENABLE_PS[kind])
+    rows = rows_of(text, tmp_path, simulated(**{kind: 130.0 / ratio}))
+    assert [figure.split(" (")[0] for figure in failed(rows)] == ([] if passes else [f"three_state_enable {kind}"])
+
+
+# Liberty 30 ps: 5 % of it is below 2 ps, so 2 ps is the limit.
+@pytest.mark.parametrize("ours, passes", [(27.99, False), (28.01, True), (32.01, False), (31.99, True)])
+def test_enable_figure_near_two_picoseconds(tmp_path, ours, passes):
+    text = scaled_at_middle(case_text(), "einvp_4", "cell_rise", 30.0 / ENABLE_PS["cell_rise"])
+    rows = rows_of(text, tmp_path, simulated(cell_rise=ours))
+    assert failed(rows) == ([] if passes else ["three_state_enable cell_rise (Z to 1)"])
+
+
 def test_capacitance_is_the_mean_of_every_edge():
     charges = ((0, "up", 8.0), (0, "down", 7.0), (1, "up", 5.0), (1, "down", 6.0))
     assert Simulated(charges=charges).capacitance_ff == pytest.approx(6.5)
 
 
 def test_missing_simulated_figure_fails():
-    point = DisablePoint(0.122474, 0.0108681, 0.0041, 0.1032)
-    figures = three_state.LibertyFigures(point, 0.00668)
+    figures = case_figures()
     with pytest.raises(ThreeStateError, match="no simulated three_state_disable cell_fall"):
         judge(figures, TT, EINVP, Simulated(rise_ps=4.1))
-    with pytest.raises(ThreeStateError, match="no simulated capacitance"):
+    with pytest.raises(ThreeStateError, match="no simulated three_state_enable cell_rise"):
         judge(figures, TT, EINVP, Simulated(4.1, 103.2))
+    enable = {kind: value for kind, value in ENABLE_PS.items() if kind != "fall_transition"}
+    with pytest.raises(ThreeStateError, match="no simulated three_state_enable fall_transition"):
+        judge(figures, TT, EINVP, Simulated(4.1, 103.2, enable=enable))
+    with pytest.raises(ThreeStateError, match="no simulated capacitance"):
+        judge(figures, TT, EINVP, Simulated(4.1, 103.2, enable=ENABLE_PS))
 
 
 # CELLS
@@ -340,9 +447,14 @@ def test_garbled_expression_fails(expression):
 
 
 # DECK
+def case_figures(slew_ns=0.122474, load_pf=0.0108681):
+    point = DisablePoint(slew_ns, load_pf, 0.0041, 0.1032)
+    enable = EnablePoint(slew_ns, load_pf, {kind: value / 1e3 for kind, value in ENABLE_PS.items()})
+    return LibertyFigures(point, 0.00668, enable)
+
+
 def test_deck():
-    point = DisablePoint(0.122474, 0.0108681, 0.0041, 0.1032)
-    text = deck_text(EINVP, TT, point, PORTS, "cell.spice", "models.lib")
+    text = deck_text(EINVP, TT, case_figures(), PORTS, "cell.spice", "models.lib")
     assert text.startswith("* three_state: adsel_sc_dh__einvp_4, tt, 25 C, 1.8 V\n")
     assert "set num_threads=1" in text and ".meas" not in text.lower() and "\nmeas" not in text
     assert ".lib \"models.lib\" tt\n" in text and ".temp 25\n" in text
@@ -354,22 +466,33 @@ def test_deck():
     assert "vd_data d_data 0 dc 1.8\n" in text and "vd_pull d_pull 0 dc 1.8\n" in text
     assert "alter vd_data dc = 0\nalter vd_pull dc = 0\n" in text
     assert "vc_enable c_enable 0 dc 0\n" in text
-    assert text.count("tran 1p ") == 2 and "wrdata rise.txt v(d_z) v(d_enable) v(c_z)" in text
+    assert text.count("tran 1p ") == 2 and "wrdata rise.txt v(d_z) v(d_enable) v(e_z) v(e_enable) v(c_z)" in text
+    # the enable bench: TE disables the cell by a 50 ps slew edge at 0.1 ns and enables it at 0.6 ns
+    assert "ve_enable e_enable 0 pwl(0 1.8 100.0000p 1.8 183.3333p 0 600.0000p 0 804.1233p 1.8)" in text
+    assert "xenable e_data e_enable vgnd vnb vpb vpwr e_z adsel_sc_dh__einvp_4" in text
+    # Z is pulled through 50 Ohm from 10 ps after the history edge to 1 ps before the enable edge
+    assert ".model pullswitch sw vt=0.5 vh=0 ron=50 roff=1e12" in text
+    assert "ve_switch e_switch 0 pwl(0 0 192.8333p 0 193.8333p 1 598.5000p 1 599.5000p 0)" in text
+    assert "se_pull e_z e_pull e_switch 0 pullswitch" in text and "ce_load e_z 0 10.868100f" in text
+    # the rise run drives Z to 1 with A low and pulls it down first, the fall run the other way
+    assert "ve_data e_data 0 dc 0\n" in text and "ve_pull e_pull 0 dc 0\n" in text
+    assert "alter ve_data dc = 1.8\nalter ve_pull dc = 1.8\n" in text
 
 
 def test_deck_of_an_active_low_enable():
-    point = DisablePoint(0.223607, 0.0161293, 0.14, 0.03)
-    text = deck_text(EINVN, SS, point, ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), "cell.spice", "models.lib")
+    figures = case_figures(0.223607, 0.0161293)
+    text = deck_text(EINVN, SS, figures, ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), "cell.spice", "models.lib")
     assert "vd_enable d_enable 0 pwl(0 0 1000.0000p 0 1372.6783p 1.6)" in text
+    assert "ve_enable e_enable 0 pwl(0 0 100.0000p 0 183.3333p 1.6 600.0000p 1.6 972.6783p 0)" in text
     assert "vc_enable c_enable 0 dc 1.6\n" in text and ".lib \"models.lib\" ss\n" in text
 
 
 @pytest.mark.parametrize("checks, wanted, unwanted", [
-    (("disable",), "vd_enable", "ic_z"), (("capacitance",), "ic_z", "vd_enable")])
+    (("disable",), "vd_enable", ("ic_z", "ve_enable")), (("capacitance",), "ic_z", ("vd_enable", "ve_enable")),
+    (("enable",), "ve_enable", ("ic_z", "vd_enable"))])
 def test_deck_of_one_check(checks, wanted, unwanted):
-    point = DisablePoint(0.122474, 0.0108681, 0.0041, 0.1032)
-    text = deck_text(EINVP, TT, point, PORTS, "cell.spice", "models.lib", checks)
-    assert wanted in text and unwanted not in text
+    text = deck_text(EINVP, TT, case_figures(), PORTS, "cell.spice", "models.lib", checks)
+    assert wanted in text and not any(name in text for name in unwanted)
     assert f"wrdata rise.txt {' '.join(columns(checks))}" in text
 
 
@@ -464,6 +587,78 @@ def test_z_that_never_moves_fails():
     wave = disable_wave(0.3, 5000.0, True, False)
     with pytest.raises(ThreeStateError, match="Z never rises through 0.4800 V"):
         disable_delay(wave, RUNS[0], EINVP, 1.8, "case")
+
+
+def test_last_crossing_interpolates():
+    times, values = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.0, 1.0, 1.0]
+    assert last_crossing(times, values, 0.25, True, 0.0, "v") == pytest.approx(2.25)
+    assert last_crossing(times, values, 0.25, False, 0.0, "v") == pytest.approx(1.75)
+    with pytest.raises(ThreeStateError, match="v never falls through 0.2500 V after 2.0 ps"):
+        last_crossing([t * 1e-12 for t in times], values, 0.25, False, 2e-12, "v")
+
+
+def enable_wave(cell, rising, delay_ps=150.0, edge_ps=100.0, glitch=False, vdd=1.8, pulled=None, end=None):
+    """Z pulled to one rail, then a straight edge to the other of edge_ps from 0 to 100 %, whose middle
+    lies delay_ps after the enable's 50 % crossing; the enable ramp takes 200 ps from 0.6 ns. A glitch
+    crosses every threshold once before the edge."""
+    times = [k * 1e-12 for k in range(3000)]
+    start = ENABLE_START_PS * 1e-12
+    enable_rising = cell.disabled == 0
+    enable = ramp(start, start + 200e-12, 0.0, vdd, times) if enable_rising else \
+        ramp(start, start + 200e-12, vdd, 0.0, times)
+    middle = start + 100e-12 + delay_ps * 1e-12
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    z = ramp(middle - edge_ps * 0.5e-12, middle + edge_ps * 0.5e-12, low, high, times)
+    if glitch:
+        z = [high if start + 20e-12 <= t <= start + 30e-12 else value for t, value in zip(times, z)]
+    if pulled is not None:
+        z = [pulled if t <= start else value for t, value in zip(times, z)]
+    if end is not None:
+        z[-1] = end
+    return three_state.Waveform(times, {"v(e_z)": z, "v(e_enable)": enable})
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.short)
+@pytest.mark.parametrize("run", RUNS, ids=lambda run: run.name)
+@pytest.mark.parametrize("glitch", [False, True])
+def test_enable_figures(cell, run, glitch):
+    rising = run.enable_to == 1
+    found, pulled = enable_figures(enable_wave(cell, rising, glitch=glitch), run, cell, 1.8, "case")
+    kinds = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
+    # the slew, 20 to 80 %, is 0.6 of the 100 ps edge
+    assert found == {kinds[0]: pytest.approx(150.0, abs=1e-6), kinds[1]: pytest.approx(60.0, abs=1e-6)}
+    assert pulled == (0.0 if rising else 1.8)
+
+
+def test_enable_figures_of_a_slower_edge():
+    found, _ = enable_figures(enable_wave(EINVP, False, 400.0, 500.0), RUNS[1], EINVP, 1.8, "case")
+    assert found == {"cell_fall": pytest.approx(400.0, abs=1e-6), "fall_transition": pytest.approx(300.0, abs=1e-6)}
+
+
+def test_z_pulled_to_the_wrong_rail_fails():
+    wave = enable_wave(EINVP, True, pulled=1.0)
+    with pytest.raises(ThreeStateError, match="Z is 1.000 V before the enable edge, where the pull should hold it low"):
+        enable_figures(wave, RUNS[0], EINVP, 1.8, "case")
+
+
+@pytest.mark.parametrize("run, end", [(RUNS[0], 1.76), (RUNS[1], 0.04)])
+def test_z_that_does_not_settle_fails(run, end):
+    wave = enable_wave(EINVN, run.enable_to == 1, end=end)
+    with pytest.raises(ThreeStateError, match="not within 2 % of vdd"):
+        enable_figures(wave, run, EINVN, 1.8, "case")
+
+
+@pytest.mark.parametrize("run, end", [(RUNS[0], 1.765), (RUNS[1], 0.035)])
+def test_z_just_within_its_rail_passes(run, end):
+    wave = enable_wave(EINVN, run.enable_to == 1, end=end)
+    assert enable_figures(wave, run, EINVN, 1.8, "case")[0]
+
+
+def test_enable_that_never_enables_fails():
+    wave = enable_wave(EINVP, True)
+    wave = three_state.Waveform(wave.times, {**wave.values, "v(e_enable)": [0.0] * len(wave.times)})
+    with pytest.raises(ThreeStateError, match="TE never rises through 0.9000 V"):
+        enable_figures(wave, RUNS[0], EINVP, 1.8, "case")
 
 
 def charge_wave(farads, low=-0.6, high=2.4, vdd=1.8, current=20e-6, step_ps=1.0):

@@ -1,5 +1,5 @@
 library (adsel_sc_dh__tt_025C_1v80) {
-  comment : "Delays run from 50 % of the input to 50 % of the output and slews from 20 to 80 %, each input a straight ramp; three_state_disable: Z is held at its driven level by the enabled cell, with the load outside the cell and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z; three_state_enable: Z starts at the other rail";
+  comment : "delays run from the input's 50 % crossing to the output's last 50 % crossing and slews from 20 to 80 % of vdd, with a straight input ramp; an enable arc's cell first drives Z with the same data, is disabled by a 50 ps edge at 0.1 ns, and has Z pulled to the other rail through 50 Ohm from 10 ps after that edge to 1 ps before the enable edge at 0.6 ns; three_state_disable: Z is held at its driven level by the enabled cell, with the load outside the cell and 10 kOhm from Z to the other rail; the delay runs from the enable pin's 50 % crossing to Z moving 10 % of vdd from that level; cell_rise is 0 to Z, cell_fall is 1 to Z";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
