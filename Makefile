@@ -51,7 +51,7 @@ DISTURBANCE_INPUTS := $(PACKAGE) tests/cases/mux2i_2_no_input_inverters.spice te
 THREE_STATE_STAMP  := build/three_state/passed
 THREE_STATE_INPUTS := $(LIBERTY) $(EXTRACTED) $(PACKAGE) cells/cells.csv
 # ngspice runs of the three-state check at once
-THREE_STATE_JOBS   ?= 2
+THREE_STATE_JOBS   ?= 4
 
 # the STA agreement bench reruns when a Liberty, an extracted netlist, the package or the cell list changes
 STA_AGREEMENT_STAMP  := build/sta_agreement/passed
