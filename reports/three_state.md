@@ -2,14 +2,14 @@
 
 # Three-state outputs against a second simulation
 
-Made by `make three-state` at commit 25200e6, in 26 s. Its last step is `python -m adsel.three_state --jobs 2`.
+Made by `make three-state` at commit 0963694, in 22 s. Its last step is `python -m adsel.three_state --jobs 4`.
 
-We read the three_state_disable arcs and the output capacitance of each cell with a three_state
-expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and simulate the
-extracted netlist build/extracted/CELL.spice again with ngspice and the kit's combined models at
-tt_025C_1v80 (tt, 25 C, 1.8 V), ss_100C_1v60 (ss, 100 C, 1.6 V). Each cell and corner is one ngspice process (build/three_state/CORNER/CELL/deck.sp) with
-two plain transients, one for each disable edge. We find every crossing in Python from the
-waveforms that `wrdata` writes there.
+We read the three_state_disable and three_state_enable arcs and the output capacitance of each cell
+with a three_state expression in cells/cells.csv from build/lib/CORNER/adsel_sc_dh__CORNER.lib, and
+simulate the extracted netlist build/extracted/CELL.spice again with ngspice and the kit's combined
+models at tt_025C_1v80 (tt, 25 C, 1.8 V), ss_100C_1v60 (ss, 100 C, 1.6 V). Each cell and corner is one ngspice process
+(build/three_state/CORNER/CELL/deck.sp) with two plain transients, one for each edge of Z. We find
+every crossing in Python from the waveforms that `wrdata` writes there.
 
 - Disable delay: the definition in the Liberty's library comment, which the check finds there
   before it runs. The enabled cell holds Z with the load outside the cell and 10 kOhm to the other
@@ -18,6 +18,14 @@ waveforms that `wrdata` writes there.
   from its level just before the ramp. cell_rise holds Z at 0, cell_fall at 1. The slew is the
   tables' (4, 4) index. The load outside is their (4, 4) load index less Z's capacitance, which
   the index holds as OpenSTA sums a net. Limit: 5 % of our figure or 2 ps, whichever is larger.
+- Enable delay and slew: the definitions in the library comment, which the check finds there
+  before it runs. The cell drives Z with the data of the edge to come, its enable falls back to the
+  disabled level by a 50 ps edge at 0.1 ns, and a 50 Ohm switch pulls Z to the other rail from
+  10 ps after that edge to 1 ps before the enable edge at 0.6 ns. The enable edge is a straight ramp
+  of slew / 0.6. The delay runs from the enable's 50 % crossing to Z's last 50 % crossing, the slew
+  from Z's last 20 % to its last 80 % crossing. cell_rise and rise_transition take Z to 1, cell_fall
+  and fall_transition to 0. The slew and the load outside are taken at (4, 4) as for the disable
+  delay. Limit: 5 % of our figure or 2 ps, whichever is larger.
 - Output capacitance, driver off: the enable at its disabled level and no load. A current of 20 uA
   pulls Z below 0 V, pushes it above vdd and pulls it below 0 V again. C = I t / vdd, t being the
   time from 0 V to vdd and from vdd to 0 V at full current. The figure is the mean of both edges
@@ -29,22 +37,38 @@ waveforms that `wrdata` writes there.
 |---|---|---|---|---|---|---|---|---|
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_disable cell_rise (0 to Z) | slew 122.474 ps, load 10.8680 fF | 3.39 ps | 3.45 ps | -0.05 ps | 2.00 ps | pass |
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_disable cell_fall (1 to Z) | slew 122.474 ps, load 10.8680 fF | 103.14 ps | 103.17 ps | -0.03 ps | 5.16 ps | pass |
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_enable cell_rise (Z to 1) | slew 122.474 ps, load 10.8680 fF | 193.26 ps | 193.23 ps | +0.03 ps | 9.66 ps | pass |
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_enable cell_fall (Z to 0) | slew 122.474 ps, load 10.8680 fF | 83.75 ps | 83.78 ps | -0.02 ps | 4.19 ps | pass |
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_enable rise_transition (Z to 1) | slew 122.474 ps, load 10.8680 fF | 130.71 ps | 130.70 ps | +0.01 ps | 6.53 ps | pass |
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | three_state_enable fall_transition (Z to 0) | slew 122.474 ps, load 10.8680 fF | 59.81 ps | 59.56 ps | +0.25 ps | 2.98 ps | pass |
 | adsel_sc_dh__einvp_4 | tt_025C_1v80 | Z capacitance, driver off | TE=0, no load, 20 uA, mean of A=0 and 1, up and down | 6.79 fF | 6.66 fF | +0.13 fF | 0.67 fF | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_disable cell_rise (0 to Z) | slew 223.607 ps, load 15.7590 fF | -38.42 ps | -38.29 ps | -0.13 ps | 2.00 ps | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_disable cell_fall (1 to Z) | slew 223.607 ps, load 15.7590 fF | 167.07 ps | 167.19 ps | -0.12 ps | 8.36 ps | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_enable cell_rise (Z to 1) | slew 223.607 ps, load 15.7590 fF | 368.21 ps | 368.18 ps | +0.02 ps | 18.41 ps | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_enable cell_fall (Z to 0) | slew 223.607 ps, load 15.7590 fF | 191.54 ps | 191.56 ps | -0.01 ps | 9.58 ps | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_enable rise_transition (Z to 1) | slew 223.607 ps, load 15.7590 fF | 244.26 ps | 244.17 ps | +0.09 ps | 12.21 ps | pass |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | three_state_enable fall_transition (Z to 0) | slew 223.607 ps, load 15.7590 fF | 131.89 ps | 131.51 ps | +0.37 ps | 6.58 ps | pass |
 | adsel_sc_dh__einvp_4 | ss_100C_1v60 | Z capacitance, driver off | TE=0, no load, 20 uA, mean of A=0 and 1, up and down | 7.04 fF | 6.82 fF | +0.22 fF | 0.68 fF | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_disable cell_rise (0 to Z) | slew 122.474 ps, load 11.0550 fF | 80.86 ps | 80.84 ps | +0.02 ps | 4.04 ps | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_disable cell_fall (1 to Z) | slew 122.474 ps, load 11.0550 fF | -3.93 ps | -3.96 ps | +0.02 ps | 2.00 ps | pass |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_enable cell_rise (Z to 1) | slew 122.474 ps, load 11.0550 fF | 162.84 ps | 162.87 ps | -0.03 ps | 8.14 ps | pass |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_enable cell_fall (Z to 0) | slew 122.474 ps, load 11.0550 fF | 135.33 ps | 135.31 ps | +0.02 ps | 6.77 ps | pass |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_enable rise_transition (Z to 1) | slew 122.474 ps, load 11.0550 fF | 131.93 ps | 131.86 ps | +0.07 ps | 6.59 ps | pass |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | three_state_enable fall_transition (Z to 0) | slew 122.474 ps, load 11.0550 fF | 64.71 ps | 64.49 ps | +0.22 ps | 3.22 ps | pass |
 | adsel_sc_dh__einvn_4 | tt_025C_1v80 | Z capacitance, driver off | TE_B=1, no load, 20 uA, mean of A=0 and 1, up and down | 6.75 fF | 6.63 fF | +0.11 fF | 0.66 fF | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_disable cell_rise (0 to Z) | slew 223.607 ps, load 16.1290 fF | 140.01 ps | 140.08 ps | -0.08 ps | 7.00 ps | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_disable cell_fall (1 to Z) | slew 223.607 ps, load 16.1290 fF | -33.63 ps | -33.72 ps | +0.09 ps | 2.00 ps | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_enable cell_rise (Z to 1) | slew 223.607 ps, load 16.1290 fF | 306.78 ps | 306.82 ps | -0.04 ps | 15.34 ps | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_enable cell_fall (Z to 0) | slew 223.607 ps, load 16.1290 fF | 268.99 ps | 268.97 ps | +0.02 ps | 13.45 ps | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_enable rise_transition (Z to 1) | slew 223.607 ps, load 16.1290 fF | 247.25 ps | 247.17 ps | +0.08 ps | 12.36 ps | pass |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | three_state_enable fall_transition (Z to 0) | slew 223.607 ps, load 16.1290 fF | 151.34 ps | 151.08 ps | +0.26 ps | 7.55 ps | pass |
 | adsel_sc_dh__einvn_4 | ss_100C_1v60 | Z capacitance, driver off | TE_B=1, no load, 20 uA, mean of A=0 and 1, up and down | 7.00 fF | 6.81 fF | +0.19 fF | 0.68 fF | pass |
 
-## Held levels and each edge's capacitance
+## Held and pulled levels and each edge's capacitance
 
-| cell | corner | Z held low V | Z held high V | C up, data 0 fF | C down, data 0 fF | C up, data 1 fF | C down, data 1 fF |
-|---|---|---|---|---|---|---|---|
-| adsel_sc_dh__einvp_4 | tt_025C_1v80 | 0.245 | 1.207 | 7.813 | 7.037 | 5.730 | 6.069 |
-| adsel_sc_dh__einvp_4 | ss_100C_1v60 | 0.384 | 0.847 | 8.175 | 7.195 | 5.801 | 6.108 |
-| adsel_sc_dh__einvn_4 | tt_025C_1v80 | 0.293 | 1.212 | 7.907 | 7.135 | 5.593 | 5.896 |
-| adsel_sc_dh__einvn_4 | ss_100C_1v60 | 0.456 | 0.853 | 8.287 | 7.298 | 5.690 | 5.959 |
+| cell | corner | Z held low V | Z held high V | Z pulled low V | Z pulled high V | C up, data 0 fF | C down, data 0 fF | C up, data 1 fF | C down, data 1 fF |
+|---|---|---|---|---|---|---|---|---|---|
+| adsel_sc_dh__einvp_4 | tt_025C_1v80 | 0.245 | 1.207 | 0.000 | 1.800 | 7.813 | 7.037 | 5.730 | 6.069 |
+| adsel_sc_dh__einvp_4 | ss_100C_1v60 | 0.384 | 0.847 | 0.000 | 1.600 | 8.175 | 7.195 | 5.801 | 6.108 |
+| adsel_sc_dh__einvn_4 | tt_025C_1v80 | 0.293 | 1.212 | 0.000 | 1.800 | 7.907 | 7.135 | 5.593 | 5.896 |
+| adsel_sc_dh__einvn_4 | ss_100C_1v60 | 0.456 | 0.853 | 0.000 | 1.600 | 8.287 | 7.298 | 5.690 | 5.959 |
