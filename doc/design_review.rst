@@ -43,6 +43,8 @@ each ending SIGNOFF OPEN with every failing item on signoff/pending.
    7 of 8, the eighth on pending. rebuilt: no lib/ until ``make views``."
    U, "``pytest tests/test_leakage.py``", 861ca21, "einvp_4 at tt against operating points at gmin
    1e-15 S: !A&!TE 8.307e-05 nW against 8.180e-05, A&TE 0.01615 nW against 0.01615."
+   V, ``make three-state``, 0963694, "22 s. The 16 enable figures of einvp_4 and einvn_4 at (4,4)
+   within 0.37 ps of ngspice at both corners."
    P, "``make proof``, row 4 at 0.30 um in a copy", 6860480, "Names rules/sky130.csv:4 and :8."
    c143969, ``make balance BALANCE_JOBS=2``, c143969, "Tri-state delays, hd's muxes beside Liberty."
    1ede28c, ``make area``, 1ede28c, "einvp_4 and einvn_4 15.01 um2 against hd's 13.76."
@@ -299,6 +301,9 @@ Findings
    CH11, "Three-state timing tables were indexed by the outside load, so OpenSTA read them 6.8 to
    7.0 fF heavy, +124 % at (1,1).", high, "The timing index adds Z's own capacitance.", "adsel.
    sta_agreement.", "Done in run L."
+   CH12, "No check of ours simulated the enable tables again: signoff's arcs items of einvp_4 and
+   einvn_4 stand on tool: rows.", medium, "adsel.three_state simulates all four enable tables at
+   (4,4).", "tests/test_three_state.py: a table 7 % off.", "Done in run V."
 
 Documents cited
 ---------------

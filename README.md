@@ -56,7 +56,7 @@ areas and delays over 1.25 times hd's. Datasheets come later, in doc/datasheets/
     make balance  # rise and fall of every data input beside the hd neighbour's after extraction, into build/reports/balance.md
     make area     # each cell's LEF area beside its hd neighbour's, and the 1.25 allowance against signoff/pending
     make disturbance  # the source disturbance bench's method check and second way, into build/reports/disturbance.md
-    make three-state  # the Liberty's three_state_disable delays and Z's driver-off capacitance against a second simulation, into build/reports/three_state.md
+    make three-state  # the Liberty's three_state_disable delays, three_state_enable delays and slews, and Z's driver-off capacitance against a second simulation, into build/reports/three_state.md
     make sta-agreement  # each three-state cell's delays and slews as OpenSTA reads them against ngspice with the same outside load, into build/reports/sta_agreement.md
     make route    # each cell placed R0, MX, MY and R180 on a rail-checked grid and routed by OpenROAD, every pin's access points in a table, failing where a pin has fewer than two
     make reports  # fresh proof, balance, disturbance, three-state and STA agreement runs, then their reports copied to the committed reports/
@@ -157,8 +157,8 @@ files to lib/CORNER/, and signoff's rebuilt check holds each copy to the one jus
   `liberty_enable_inverted` and `liberty_outside_index` use.
 
 adsel.verilog writes each model's specify block from the tt Liberty's (4, 4) entries (see the
-generator's comment on each path), and the three-state check below compares the disable delays and
-Z's capacitance with a second simulation.
+generator's comment on each path), and the three-state check below compares the disable delays, the
+enable delays and slews, and Z's capacitance with a second simulation.
 
 ## Tools this project needs
 
@@ -244,17 +244,23 @@ Z's capacitance with a second simulation.
 
 ## The three-state check
 
-signoff does not simulate three_state_disable arcs again, so adsel.three_state does, with Z's
-pin capacitance beside them. It takes each cell with a three_state expression in cells/cells.csv
+signoff does not simulate three_state_disable arcs again, and its arcs check counts Z's
+capacitance twice in our three-state tables (the tool: rows of einvp_4 and einvn_4 in
+signoff/pending). So adsel.three_state simulates the disable and enable arcs again, with Z's pin
+capacitance beside them. It takes each cell with a three_state expression in cells/cells.csv
 and reads build/lib/CORNER/adsel_sc_dh__CORNER.lib at both corners.
 
-- It first checks that the library comment holds the three_state_disable definition that it
-  simulates. A changed definition fails.
+- It first checks that the library comment holds the three_state_disable definition and the
+  three_state_enable definitions (how a delay and a slew are measured, and the edges before the
+  enable edge) that it simulates. A changed or missing definition fails.
 - It runs the `signoff extract` netlist in ngspice, one process a cell and corner, with two plain
   transients, and finds each crossing in Python from the waveforms that `wrdata` writes.
 - The disable delay at the table's (4, 4) point, with the load outside the cell (the load index
   less Z's capacitance), must lie within 5 % of our figure or 2 ps, whichever is larger. Z's
   capacitance must lie within 10 % of a charge simulation with the driver off.
+- The enable arcs' cell_rise, cell_fall, rise_transition and fall_transition at the same point,
+  with the same load outside the cell and the history that the library comment states, must lie
+  within 5 % of our figure or 2 ps, whichever is larger.
 
 `make three-state` writes build/reports/three_state.md. It fails on a figure past its limit, on a
 missing Liberty, cell, arc or table, on an ngspice failure and on a crossing not found.
