@@ -582,25 +582,13 @@ def read_waveform(path, names, rows=None):
     return Waveform([row[0] for row in table], {name: [row[k] for row in table] for k, name in enumerate(names, 1)})
 
 
-def crossing(times, values, level, rising, after, what):
-    """The first time at or after `after` that values cross level in the given direction, interpolated
-    linearly. None fails."""
-    for k in range(1, len(times)):
+def crossing(times, values, level, rising, after, what, last=False):
+    """The first time at or after `after` that values cross level in the given direction, or with
+    last the last such time, interpolated linearly. None fails."""
+    steps = range(len(times) - 1, 0, -1) if last else range(1, len(times))
+    for k in steps:
         if times[k - 1] < after:
             continue
-        low, high = values[k - 1], values[k]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            return times[k - 1] + (level - low) * (times[k] - times[k - 1]) / (high - low)
-    raise ThreeStateError(f"{what} never {'rises' if rising else 'falls'} through {level:.4f} V after "
-                          f"{after * 1e12:.1f} ps")
-
-
-def last_crossing(times, values, level, rising, after, what):
-    """The last time after `after` that values cross level in the given direction, interpolated
-    linearly. None fails."""
-    for k in range(len(times) - 1, 0, -1):
-        if times[k - 1] < after:
-            break
         low, high = values[k - 1], values[k]
         if (rising and low < level <= high) or (not rising and low > level >= high):
             return times[k - 1] + (level - low) * (times[k] - times[k - 1]) / (high - low)
@@ -649,7 +637,7 @@ def enable_figures(wave, run, cell, vdd, what):
                               f"{goal:g} V")
     enable = crossing(times, wave.values["v(e_enable)"], ENABLE_SHARE * vdd, cell.disabled == 0, start,
                       f"{what}: {cell.enable}")
-    middle, low, high = (last_crossing(times, z, share * vdd, rising, start, f"{what}: Z")
+    middle, low, high = (crossing(times, z, share * vdd, rising, start, f"{what}: Z", last=True)
                          for share in (ENABLE_SHARE, SLEW_LOW_SHARE, SLEW_HIGH_SHARE))
     slew = (high - low) if rising else (low - high)
     if not slew > 0:

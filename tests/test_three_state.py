@@ -8,7 +8,7 @@ from adsel.cells import evaluate
 from adsel.three_state import (CORNERS, DEFINITION, EDGE_START_PS, ENABLE_DEFINITIONS, ENABLE_START_PS, PHASE_PS,
                                RUNS, DisablePoint, EnablePoint, LibertyFigures, Simulated, ThreeStateCell,
                                ThreeStateError, charge_capacitances, columns, crossing, deck_text, disable_delay,
-                               enable_figures, judge, last_crossing, liberty_figures, read_library, read_waveform,
+                               enable_figures, judge, liberty_figures, read_library, read_waveform,
                                three_state_cell, three_state_cells)
 from adsel.template import ROOT
 
@@ -591,10 +591,10 @@ def test_z_that_never_moves_fails():
 
 def test_last_crossing_interpolates():
     times, values = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.0, 1.0, 1.0]
-    assert last_crossing(times, values, 0.25, True, 0.0, "v") == pytest.approx(2.25)
-    assert last_crossing(times, values, 0.25, False, 0.0, "v") == pytest.approx(1.75)
+    assert crossing(times, values, 0.25, True, 0.0, "v", last=True) == pytest.approx(2.25)
+    assert crossing(times, values, 0.25, False, 0.0, "v", last=True) == pytest.approx(1.75)
     with pytest.raises(ThreeStateError, match="v never falls through 0.2500 V after 2.0 ps"):
-        last_crossing([t * 1e-12 for t in times], values, 0.25, False, 2e-12, "v")
+        crossing([t * 1e-12 for t in times], values, 0.25, False, 2e-12, "v", last=True)
 
 
 def enable_wave(cell, rising, delay_ps=150.0, edge_ps=100.0, glitch=False, vdd=1.8, pulled=None, end=None):
