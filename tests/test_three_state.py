@@ -168,15 +168,7 @@ def test_load_index_not_above_z_capacitance_fails(tmp_path):
 # ENABLE TABLES
 def scaled_at_middle(text, cell, kind, ratio):
     """The case with the (4, 4) value of one of a cell's three_state_enable tables times ratio."""
-    opening, closing = timing_arc(text, cell, "three_state_enable")
-    arc = text[opening:closing]
-    table = re.search(rf"{kind} \(delay_7x7\) {{.*?\n *}}", arc, re.S)
-    values = table.group(0).index("values (")
-    row = list(re.finditer(r'"([^"]*)"', table.group(0)[values:]))[3]
-    fields = row.group(1).split(", ")
-    fields[3] = f"{float(fields[3]) * ratio:.7f}"
-    start, end = opening + table.start() + values + row.start(1), opening + table.start() + values + row.end(1)
-    return text[:start] + ", ".join(fields) + text[end:]
+    return scaled_at(text, cell, kind, 3, 3, ratio)
 
 
 def test_enable_value_scaled_in_its_table_only():
@@ -194,6 +186,29 @@ def test_enable_value_seven_percent_off_fails(tmp_path, cell, kind):
     text = scaled_at_middle(case_text(), cell.short, kind, 1.07)
     rows = rows_of(text, tmp_path, simulated_of(cell), cell)
     assert [figure.split(" (")[0] for figure in failed(rows)] == [f"three_state_enable {kind}"]
+
+
+def scaled_at(text, cell, kind, row, column, ratio):
+    """The case with one value of one of a cell's three_state_enable tables times ratio, 0-based."""
+    opening, closing = timing_arc(text, cell, "three_state_enable")
+    arc = text[opening:closing]
+    table = re.search(rf"{kind} \(delay_7x7\) {{.*?\n *}}", arc, re.S)
+    values = table.group(0).index("values (")
+    found = list(re.finditer(r'"([^"]*)"', table.group(0)[values:]))[row]
+    fields = found.group(1).split(", ")
+    fields[column] = f"{float(fields[column]) * ratio:.7f}"
+    start = opening + table.start() + values + found.start(1)
+    end = opening + table.start() + values + found.end(1)
+    return text[:start] + ", ".join(fields) + text[end:]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check simulates (4, 4) of each enable table only, so a "
+                                       "value wrong at another point passes")
+@pytest.mark.parametrize("row, column", [(0, 0), (6, 6), (3, 0)])
+def test_enable_value_twice_away_from_the_middle_fails(tmp_path, row, column):
+    text = scaled_at(case_text(), "einvp_4", "cell_rise", row, column, 2.0)
+    assert text != case_text()
+    assert failed(rows_of(text, tmp_path, simulated())) != []
 
 
 def enable_arc_text(cell="einvp_4"):
