@@ -233,7 +233,7 @@ class DisablePoint:
     fall_ns: float
 
 
-# the three_state_enable tables, each with the edge of Z it times
+# the three_state_enable tables, each with the edge of Z it times, delays before slews
 ENABLE_TABLES = {"cell_rise": 1, "cell_fall": 0, "rise_transition": 1, "fall_transition": 0}
 
 
@@ -642,7 +642,7 @@ def enable_figures(wave, run, cell, vdd, what):
     slew = (high - low) if rising else (low - high)
     if not slew > 0:
         raise ThreeStateError(f"{what}: Z's last 20 % and 80 % crossings are in the wrong order")
-    delay_kind, slew_kind = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
+    delay_kind, slew_kind = (kind for kind, edge in ENABLE_TABLES.items() if edge == run.enable_to)
     return {delay_kind: (middle - enable) * 1e12, slew_kind: slew * 1e12}, pulled
 
 
