@@ -579,7 +579,7 @@ class CellDrawer:
             self.out.add("npc", box)
 
     def _npc_boxes(self):
-        """npc around each poly licon1 (licon.6, at least npc.1 wide), merged where closer than npc.2."""
+        """npc around each poly licon1 (licon.15, at least npc.1 wide), merged where closer than npc.2."""
         d = self.dim
         grow = max(d.npc_encl, (d.npc_w - d.licon) // 2)
         boxes = [Box(x0 - grow, y0 - grow, x1 + grow, y1 + grow) for x0, y0, x1, y1 in self.pad_licons]

@@ -186,7 +186,7 @@ class Limits:
         self.cuts = {"licon1": rules.rule("licon1", "exact"), "mcon": rules.rule("mcon", "exact")}
         self.implant_cover = {"nsdm": rules.rule("nsdm", "enclosure", "diff"),
                               "psdm": rules.rule("psdm", "enclosure", "diff")}
-        self.npc_cover = rules.rule("npc", "enclosure", "licon1")  # licon.6
+        self.npc_cover = rules.rule("npc", "enclosure", "licon1")  # licon.15
         self.rows = device_rows(template, rules)
 
 
@@ -470,7 +470,7 @@ def check_devices(shapes, limits):
 # Magic's poly.7 rules name scpfet but not scpfethvt, our pull-ups, and its licon.9 is measured to p
 # diffusion, never to psdm, so the poly.7 and licon.9 checks below stand in for them (poly.7 on
 # nfets too). Magic flags difftap.8 on our pfets through their source and drain. The cut, implant
-# and npc checks stand in for licon.1, ct.1, nsd.5a, psd.5a and licon.6, which no deck checks here.
+# and npc checks stand in for licon.1, ct.1, nsd.5a, psd.5a and licon.15, which no deck checks here.
 
 # DIFFUSION PAST THE GATE
 
@@ -587,7 +587,7 @@ def check_implants_around_diffusion(shapes, limits):
 # NPC AROUND POLY CONTACTS
 
 def check_npc_around_poly_contacts(shapes, limits):
-    """licon.6: npc reaches the limit past every side of each licon1 on poly, not on diff."""
+    """licon.15: npc reaches the limit past every side of each licon1 on poly, not on diff."""
     poly, diff, npc = shapes.merged("poly", "diff", "npc")
     findings = []
     for contact in merged(shapes.polygons("licon1")):
@@ -632,7 +632,7 @@ STAND_INS = {
     "ct.1": check_cut_sizes,
     "nsd.5a": check_implants_around_diffusion,
     "psd.5a": check_implants_around_diffusion,
-    "licon.6": check_npc_around_poly_contacts,
+    "licon.15": check_npc_around_poly_contacts,
 }
 
 

@@ -106,8 +106,8 @@ on small drawn cases and on each built cell.
      - at least 0.18 um past every side of each p diffusion, gates included
      - rules/sky130.csv (difftap.8)
    * - poly contacts
-     - every licon1 on poly at least 0.11 um from psdm, npc at least 0.045 um past each side
-     - rules/sky130.csv (licon.9, licon.6)
+     - every licon1 on poly at least 0.11 um from psdm, npc at least 0.1 um past each side
+     - rules/sky130.csv (licon.9, licon.15)
    * - cuts
      - every licon1 and mcon exactly 0.17 x 0.17 um
      - rules/sky130.csv (licon.1, ct.1)

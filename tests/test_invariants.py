@@ -719,7 +719,7 @@ def test_slanted_p_diffusion_is_reported_unmeasured(tmp_path):
 
 # POLY CONTACTS AND PSDM
 
-def poly_contact(x0, y0, prefix, npc=(0.05, 0.05, 0.05, 0.05)):
+def poly_contact(x0, y0, prefix, npc=(0.1, 0.1, 0.1, 0.1)):
     """A licon1 with its lower left corner at (x0, y0) on a poly pad (licon.8 and licon.8a), and npc
     past its left, bottom, right and top sides by npc."""
     left, bottom, right, top = npc
@@ -853,13 +853,13 @@ def test_diffusion_at_and_one_step_past_its_implant_top_or_bottom(tmp_path, kind
 @pytest.mark.parametrize("past", [False, True])
 def test_npc_at_and_one_step_short_around_a_poly_contact(tmp_path, side, past):
     shapes, labels = good_cell()
-    npc = [0.05] * 4
-    npc[side] = 0.045 - (0.005 if past else 0)
+    npc = [0.1] * 4
+    npc[side] = 0.1 - (0.005 if past else 0)
     shapes.update(poly_contact(2.0, 0.315, "pc", tuple(npc)))
     findings = findings_for(tmp_path, shapes, labels)
     name = ("left", "bottom", "right", "top")[side]
     if past:
-        only(findings, "poly licon1 at (2.085, 0.400) um", f"npc 0.040 um past its {name} side", "< 0.045 um (licon.6)")
+        only(findings, "poly licon1 at (2.085, 0.400) um", f"npc 0.095 um past its {name} side", "< 0.100 um (licon.15)")
     else:
         assert findings == []
 

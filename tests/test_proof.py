@@ -576,7 +576,7 @@ def test_tool_row_without_a_stand_in_fails():
 
 
 def test_periphery_miss_on_a_row_without_tool_is_not_measured():
-    table, problems = proof.stand_ins([missed("licon.6")], {"licon.6": "no deck checks it"}, CELLS)
+    table, problems = proof.stand_ins([missed("licon.15")], {"licon.15": "no deck checks it"}, CELLS)
     assert table == [] and problems == []
 
 
