@@ -2,7 +2,7 @@
 
 # Rule proof of rules/sky130.csv
 
-Made by `make proof` at commit 25200e6, in 7 s.
+Made by `make proof` at commit 1abb626, in 5 s.
 
 Each rule has a shape drawn at the rule and one drawn 0.005 um past it (an exact size both
 0.005 um below and above). Magic and KLayout check them through signoff's drc. A rule is
@@ -73,7 +73,7 @@ drawn in those device contexts only, and there it takes the place of the periphe
 | licon.4 | periphery | licon1 | spacing | npc | all | 0.090 | klayout | clean | clean | 0.085: not flagged | 0.085: licon.4 | proved |
 | licon.4 | nfet_01v8 in areaid.standardc | licon1 | spacing | npc | all | 0.090 | klayout | clean | clean | 0.085: not flagged | 0.085: licon.4 | proved |
 | licon.4 | pfet_01v8_hvt in areaid.standardc, under hvtp | licon1 | spacing | npc | all | 0.090 | klayout | clean | clean | 0.085: not flagged | 0.085: licon.4 | proved |
-| licon.6 | periphery | npc | enclosure | licon1 | all | 0.045 | none | clean | clean | 0.040: not flagged | 0.040: not flagged | miss |
+| licon.15 | periphery | npc | enclosure | licon1 | all | 0.100 | none | clean | clean | 0.095: not flagged | 0.095: not flagged | miss |
 | npc.1 | periphery | npc | width | - | all | 0.270 | klayout | clean | clean | 0.265: not flagged | 0.265: npc.1 | proved |
 | npc.2 | periphery | npc | spacing | npc | all | 0.270 | klayout | clean | clean | 0.265: not flagged | 0.265: npc.2 | proved |
 | nsd.5a | periphery | nsdm | enclosure | diff | all | 0.125 | none | clean | clean | 0.120: not flagged | 0.120: not flagged | miss |
@@ -114,7 +114,7 @@ drawn in those device contexts only, and there it takes the place of the periphe
 - licon.1:pfet_01v8_hvt (licon1 exact all, pfet_01v8_hvt in areaid.standardc, under hvtp): klayout does not flag the 0.175 um shape under licon.1 (no marker).
 - licon.9 (licon1 spacing psdm all, periphery): magic does not flag the 0.105 um shape under licon.9 (no marker).
 - licon.9:pfet_01v8_hvt (licon1 spacing psdm all, pfet_01v8_hvt in areaid.standardc, under hvtp): magic does not flag the 0.105 um shape under licon.9 (no marker).
-- licon.6 (npc enclosure licon1 all, periphery): no deck checks it (decks none).
+- licon.15 (npc enclosure licon1 all, periphery): no deck checks it (decks none).
 - nsd.5a (nsdm enclosure diff all, periphery): no deck checks it (decks none).
 - nsd.5a:nfet_01v8 (nsdm enclosure diff all, nfet_01v8 in areaid.standardc): no deck checks it (decks none).
 - psd.5a (psdm enclosure diff all, periphery): no deck checks it (decks none).
@@ -134,7 +134,7 @@ adsel/invariants.py on every built cell of cells/cells.csv, from build/gds at th
 | adsel:proof:licon.1:pfet_01v8_hvt | check_cut_sizes | passes | passes | passes | passes | passes |
 | adsel:proof:licon.9 | check_poly_contacts_off_psdm | passes | passes | passes | passes | passes |
 | adsel:proof:licon.9:pfet_01v8_hvt | check_poly_contacts_off_psdm | passes | passes | passes | passes | passes |
-| adsel:proof:licon.6 | check_npc_around_poly_contacts | passes | passes | passes | passes | passes |
+| adsel:proof:licon.15 | check_npc_around_poly_contacts | passes | passes | passes | passes | passes |
 | adsel:proof:nsd.5a | check_implants_around_diffusion | passes | passes | passes | passes | passes |
 | adsel:proof:nsd.5a:nfet_01v8 | check_implants_around_diffusion | passes | passes | passes | passes | passes |
 | adsel:proof:psd.5a | check_implants_around_diffusion | passes | passes | passes | passes | passes |
