@@ -46,8 +46,9 @@ each ending SIGNOFF OPEN with every failing item on signoff/pending.
    V, ``make three-state``, 0963694, "22 s. The 16 enable figures of einvp_4 and einvn_4 at (4,4)
    within 0.37 ps of ngspice at both corners."
    W, "``klayout -b -r`` with a copy of the kit's sky130A.lydrc, FEOL set true", 1abb626, "No marker
-   on build/gds of the five cells, on signoff's abutment/placed.gds, nor on each cell, R0 and MY, between
-   eight hd cells in both rows. At c36c48f the cells gave 12, 12, 20, 50 and 20 licon.15 markers."
+   on build/gds of the five cells, on signoff's abutment/placed.gds, nor on each cell, R0 and MY,
+   between eight hd cells in both rows. At c36c48f the cells gave 12, 12, 20, 50 and 20 licon.15
+   markers."
    P, "``make proof``, row 4 at 0.30 um in a copy", 6860480, "Names rules/sky130.csv:4 and :8."
    c143969, ``make balance BALANCE_JOBS=2``, c143969, "Tri-state delays, hd's muxes beside Liberty."
    1ede28c, ``make area``, 1ede28c, "einvp_4 and einvn_4 15.01 um2 against hd's 13.76."
@@ -266,8 +267,8 @@ Findings
    NU16, "The kit's KLayout deck sky130A.lydrc flagged licon.15 in each of the five cells and in
    their abutment rows: npc 0.05 um past a poly licon1, 0.1 um required. Signoff's decks don't check
    it.", high, "The rule table's row is licon.15 at 0.1 um. adsel.draw and the npc check of
-   adsel/invariants.py read it.", "tests/test_invariants.py: npc 0.095 um past each side. The proof's
-   tool: row adsel:proof:licon.15.", "Done in run W."
+   adsel/invariants.py read it.", "tests/test_invariants.py: npc 0.095 um past each side. The
+   proof's tool: row adsel:proof:licon.15.", "Done in run W."
    SR6, "The disturbance bench ran 4 patterns on mux4_4 and missed 0110, 3.91 against 3.88 % at tt
    in a second simulation.", medium, "Every pattern with a pin high and one low: 14 on mux4_4, 2 on
    the others.", "tests/test_disturbance.py: each pair opposite under every other level.", "Done in
